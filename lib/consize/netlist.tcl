@@ -1,0 +1,239 @@
+# netlist.tcl -- read a sizes file (docs/sizes-format.md) and write its SPICE subcircuit.
+
+namespace eval consize::sizes {
+    # terminals and sizes of each known model, in netlist order
+    variable models {
+        sky130_fd_pr__nfet_01v8         {terms {d g s b} sizes {wf l}}
+        sky130_fd_pr__pfet_01v8         {terms {d g s b} sizes {wf l}}
+        sky130_fd_pr__res_xhigh_po_0p35 {terms {p n b}   sizes {l}}
+        sky130_fd_pr__cap_mim_m3_1      {terms {p n}     sizes {w l}}
+    }
+    # keys a device may carry besides model, terminals, sizes and m
+    variable extraKeys {role note}
+}
+
+namespace eval consize::netlist {
+    # the repository root (lib/consize/netlist.tcl is two folders below it)
+    variable root [file dirname [file dirname [file dirname [file normalize [info script]]]]]
+    # source/drain diffusion length beside the gate for ad, as, pd, ps, in um
+    variable sdLength 0.29
+}
+
+# Return 1 when s is a plain word (letters, digits, underscore).
+proc consize::sizes::isWord {s} {
+    regexp {^[A-Za-z0-9_]+$} $s
+}
+
+# Read the sizes file at path, check it, and return its dict.
+proc consize::sizes::read {path} {
+    if {![file isfile $path]} {
+        error "$path: no such sizes file"
+    }
+    set f [open $path r]
+    set text [::read $f]
+    close $f
+    set body {}
+    foreach line [split $text \n] {
+        if {[string index [string trimleft $line] 0] ne "#"} {
+            append body $line \n
+        }
+    }
+    if {[catch {dict size $body} msg]} {
+        error "$path: does not parse as a dict: $msg"
+    }
+    set sizes [dict create {*}$body]
+    check $sizes $path
+    set folder [file dirname [file normalize $path]]
+    set cell [dict get $sizes cell]
+    if {[file tail [file dirname $folder]] eq "cells" && [file tail $folder] ne $cell} {
+        error "$path: cell '$cell' is not its folder's name '[file tail $folder]'"
+    }
+    return $sizes
+}
+
+# Check a sizes dict; raise an error naming source (a file) and the device.
+proc consize::sizes::check {sizes source} {
+    variable models
+    variable extraKeys
+    if {[catch {dict size $sizes} msg]} {
+        error "$source: not a dict: $msg"
+    }
+    foreach key {cell ports devices} {
+        if {![dict exists $sizes $key]} {
+            error "$source: missing key '$key'"
+        }
+    }
+    foreach key [dict keys $sizes] {
+        if {$key ni {cell ports devices}} {
+            error "$source: unknown key '$key'"
+        }
+    }
+    set cell [dict get $sizes cell]
+    if {![isWord $cell]} {
+        error "$source: cell '$cell' is not a word"
+    }
+    set ports [dict get $sizes ports]
+    if {[catch {llength $ports}] || [llength $ports] == 0} {
+        error "$source: ports must be a non-empty list"
+    }
+    foreach p $ports {
+        if {![isWord $p]} {
+            error "$source: port '$p' is not a word"
+        }
+        if {[llength [lsearch -exact -all $ports $p]] > 1} {
+            error "$source: port '$p' is listed twice"
+        }
+    }
+    set devices [dict get $sizes devices]
+    if {[catch {dict size $devices} msg]} {
+        error "$source: devices is not a dict: $msg"
+    }
+    if {[dict size $devices] == 0} {
+        error "$source: devices is empty"
+    }
+    set used {}
+    set names {}
+    foreach {name dev} $devices {
+        set where "$source: device $name"
+        if {![isWord $name]} {
+            error "$where: instance name is not a word"
+        }
+        if {[string toupper $name] in $names} {
+            error "$where: instance name repeats another one (names are upper-cased)"
+        }
+        lappend names [string toupper $name]
+        if {[catch {dict size $dev} msg]} {
+            error "$where: not a dict: $msg"
+        }
+        if {![dict exists $dev model]} {
+            error "$where: missing key 'model'"
+        }
+        set model [dict get $dev model]
+        if {![dict exists $models $model]} {
+            error "$where: unknown model '$model'"
+        }
+        set terms [dict get $models $model terms]
+        set sizeKeys [dict get $models $model sizes]
+        foreach key [dict keys $dev] {
+            if {$key ni [list model m {*}$terms {*}$sizeKeys {*}$extraKeys]} {
+                error "$where: unknown key '$key' for model $model"
+            }
+        }
+        foreach t $terms {
+            if {![dict exists $dev $t]} {
+                error "$where: missing terminal '$t'"
+            }
+            set net [dict get $dev $t]
+            if {![isWord $net]} {
+                error "$where: terminal '$t' net '$net' is not a word"
+            }
+            lappend used $net
+        }
+        foreach s $sizeKeys {
+            if {![dict exists $dev $s]} {
+                error "$where: missing size '$s'"
+            }
+            set v [dict get $dev $s]
+            if {![string is double -strict $v] || !($v > 0)} {
+                error "$where: size '$s' = '$v' is not a positive number"
+            }
+            if {$v >= 1e-3} {
+                error "$where: size '$s' = $v m is 1 mm or more (sizes are in metres)"
+            }
+        }
+        if {![dict exists $dev m]} {
+            error "$where: missing size 'm'"
+        }
+        set m [dict get $dev m]
+        if {![regexp {^[1-9][0-9]*$} $m]} {
+            error "$where: m = '$m' is not a whole number of at least 1"
+        }
+    }
+    foreach p $ports {
+        if {$p ni $used} {
+            error "$source: port '$p' is not used by any device"
+        }
+    }
+    return
+}
+
+# Format a number in micrometres as the netlist prints it.
+proc consize::netlist::num {x} {
+    format %.6g $x
+}
+
+# Return the SPICE line of one device (sizes in metres in, micrometres out).
+proc consize::netlist::deviceLine {name dev} {
+    variable sdLength
+    set model [dict get $dev model]
+    set m [dict get $dev m]
+    set line "X[string toupper $name]"
+    switch -glob -- $model {
+        *fet* {
+            set w [expr {[dict get $dev wf] * 1e6}]
+            set l [expr {[dict get $dev l] * 1e6}]
+            set a [num [expr {$w * $sdLength}]]
+            set p [num [expr {2 * ($w + $sdLength)}]]
+            foreach t {d g s b} {append line " " [dict get $dev $t]}
+            append line " $model W=[num $w] L=[num $l] nf=1 ad=$a as=$a pd=$p ps=$p m=$m"
+        }
+        *res* {
+            set l [expr {[dict get $dev l] * 1e6}]
+            foreach t {p n b} {append line " " [dict get $dev $t]}
+            append line " $model L=[num $l] mult=1 m=$m"
+        }
+        *cap* {
+            set w [expr {[dict get $dev w] * 1e6}]
+            set l [expr {[dict get $dev l] * 1e6}]
+            foreach t {p n} {append line " " [dict get $dev $t]}
+            append line " $model W=[num $w] L=[num $l] m=$m"
+        }
+    }
+    return $line
+}
+
+# Return the .subckt text (from .subckt to .ends, newline-terminated) of a sizes dict.
+proc consize::netlist::subckt {sizes} {
+    consize::sizes::check $sizes "sizes of cell '[expr {[dict exists $sizes cell] ? [dict get $sizes cell] : {?}}]'"
+    set cell [dict get $sizes cell]
+    set text ".subckt $cell [join [dict get $sizes ports] { }]\n"
+    dict for {name dev} [dict get $sizes devices] {
+        append text [deviceLine $name $dev] \n
+    }
+    append text ".ends $cell\n"
+    return $text
+}
+
+# Return path relative to the repository root when it lies inside it, else normalized.
+proc consize::netlist::repoPath {path} {
+    variable root
+    set norm [file normalize $path]
+    if {[string first $root/ $norm] == 0} {
+        return [string range $norm [string length $root/] end]
+    }
+    return $norm
+}
+
+# Write the netlist of the sizes file sizesPath to outPath (default <cell>.spice beside it).
+proc consize::netlist::write {sizesPath {outPath {}}} {
+    set sizes [consize::sizes::read $sizesPath]
+    set cell [dict get $sizes cell]
+    if {$outPath eq {}} {
+        set outPath [file join [file dirname $sizesPath] $cell.spice]
+    }
+    set text "* generated by consize netlist from [repoPath $sizesPath]; do not edit\n"
+    append text [subckt $sizes]
+    set tmp $outPath.tmp[pid]
+    if {[catch {
+        set f [open $tmp w]
+        fconfigure $f -translation lf
+        puts -nonewline $f $text
+        close $f
+        file rename -force $tmp $outPath
+    } msg opts]} {
+        catch {close $f}
+        file delete $tmp
+        return -options $opts $msg
+    }
+    return $outPath
+}
