@@ -7,8 +7,9 @@
 # cascode branch 4 - 7.5/2 = 0.25 IREF. VFB comes from its own reference current IFB, drawn out of
 # the VFB diode. VREF is the DAC voltage VREFIN through a 16-unit (about 0.96 MOhm) res_xhigh_po
 # string into the VREF filter capacitor, so that the DAC's own noise is filtered below the shaping
-# band (no DC current flows in VREF: it drives gates only). Each bias line has a MOS filter
-# capacitor. Sizes in metres.
+# band (no DC current flows in VREF: it drives gates only). VCN is a replica of the VBN diode fed
+# IREF, so the cascodes' sources sit one VGS below VBN, above the degenerated sinks' saturation
+# voltage at every corner. Each bias line has a MOS filter capacitor. Sizes in metres.
 cell csa_bias
 ports {VBN VBP VCN VCP VFB VREFIN VREF VDD VSS}
 devices {
@@ -23,10 +24,9 @@ devices {
     rp3   {model sky130_fd_pr__res_xhigh_po_0p35 p sp3 n sp4 b VSS l 10.5e-6 m 1 role degeneration}
     rp4   {model sky130_fd_pr__res_xhigh_po_0p35 p sp4 n VSS b VSS l 10.5e-6 m 1 role degeneration}
     mpd  {model sky130_fd_pr__pfet_01v8 d VBP g VBP s VDD b VDD wf 1e-6 l 4e-6 m 2 role tail}
-    mpcn {model sky130_fd_pr__pfet_01v8 d VCN g VBP s VDD b VDD wf 1e-6 l 4e-6 m 1 role tail}
-    mcn1 {model sky130_fd_pr__nfet_01v8 d VCN g VCN s cn1 b VSS wf 1e-6 l 1e-6 m 1 role cascode}
-    mcn2 {model sky130_fd_pr__nfet_01v8 d cn1 g cn1 s cn2 b VSS wf 1e-6 l 2e-6 m 1 role sink}
-    rc1   {model sky130_fd_pr__res_xhigh_po_0p35 p cn2 n cn2 b VSS l 10.5e-6 m 1 role degeneration}
+    mpcn {model sky130_fd_pr__pfet_01v8 d VCN g VBP s VDD b VDD wf 1e-6 l 4e-6 m 2 role tail}
+    mcn  {model sky130_fd_pr__nfet_01v8 d VCN g VCN s cn1 b VSS wf 1e-6 l 2e-6 m 1 role sink}
+    rc1   {model sky130_fd_pr__res_xhigh_po_0p35 p cn1 n cn2 b VSS l 10.5e-6 m 1 role degeneration}
     rc2   {model sky130_fd_pr__res_xhigh_po_0p35 p cn2 n cn3 b VSS l 10.5e-6 m 1 role degeneration}
     rc3   {model sky130_fd_pr__res_xhigh_po_0p35 p cn3 n cn4 b VSS l 10.5e-6 m 1 role degeneration}
     rc4   {model sky130_fd_pr__res_xhigh_po_0p35 p cn4 n VSS b VSS l 10.5e-6 m 1 role degeneration}

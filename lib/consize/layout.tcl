@@ -1,0 +1,736 @@
+# layout.tcl - consize::layout, a small Magic library that draws a cell from its sizes dict
+# with the kit's device generators (Magic's sky130 procedures, magic::gencell_makecell
+# sky130::<model>) and routes it in channels.
+#
+# Run a cell's layout script from the project's root, in Magic's batch mode:
+#
+#   magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc \
+#         cells/<cell>/layout.tcl </dev/null
+#
+# It writes build/gds/<cell>.gds and build/lef/<cell>.lef and exits 0, or prints the error
+# and exits 1. The layout script sources this file, reads the sizes dict, places groups of
+# unit devices in rows (bottom to top, with channels between them), straps each terminal to
+# its net's track, joins tracks of a net by spines, labels the ports and calls finish.
+# A script is wrapped in `consize::layout::main { ... }`.
+#
+# Conventions. The interface takes SI units (metres) where sizes come from the sizes dict;
+# coordinates of the floorplan are in micrometres (the kit's unit), on the 5 nm grid. Every
+# MOS device is a unit (W = wf, L = l, nf = 1) repeated m times as m generator instances.
+# Routing: terminals are on metal1 (the generators' contacts with vias); a stub of metal1
+# runs from each terminal to its net's track (metal2, horizontal) in the channel beside the
+# row, with a via1; a spine (metal3, vertical) joins the tracks of one net across channels
+# with via2s; MIM plates are metal4 (top plate) and metal4 over via3 (bottom plate's contact).
+# Metal3 keeps CAPM_M3_S from every MIM (capm.11), so spines stand beside the MIM block.
+
+namespace eval consize::layout {
+    # Rules that bite, in um, read from the kit's Magic rule deck (sky130A.tech, drc section).
+    variable GRID 0.005         ;# manufacturing grid
+    variable LI_W 0.17          ;# li.1 width, li.3 spacing 0.17
+    variable MCON 0.17          ;# mcon.1 size; met1 overlap 0.03 (met1.4), 0.06 one way (met1.5)
+    variable M1_W 0.14          ;# met1.1 width, met1.2 spacing
+    variable M1_S 0.14
+    variable VIA1 0.26          ;# via1 with its 0.055 enclosure (via.1a + 2 via.4a)
+    variable VIA1_ENC 0.03      ;# met1/met2 beyond that, in one direction (via.5a, met2.5)
+    variable M2_S 0.14          ;# met2.2 spacing
+    variable VIA2 0.28          ;# via2 with enclosure (via2.1a + 2 via2.4)
+    variable VIA2_M2 0.045      ;# met2 beyond that, one direction (via2.4a)
+    variable VIA2_M3 0.025      ;# met3 beyond that, all sides (met3.4)
+    variable M3_W 0.30          ;# met3.1 width, met3.2 spacing 0.3
+    variable M3_S 0.30
+    variable VIA3 0.32          ;# via3 with enclosure (via3.1 + 2 via3.4)
+    variable M4_W 0.30          ;# met4.1 width, met4.2 spacing 0.3
+    variable M4_S 0.30
+    variable TAP_W 0.17         ;# tap strip = one licon wide, as the kit's guard rings
+    variable RING_INSET 0.4     ;# contacts stop this short of a ring's corner (mcon.2 0.19)
+    variable NW_ENC_TAP 0.18    ;# nwell encloses n+ tap (nsd.?, Magic: surround nsd nwell)
+    variable NW_S_PTAP 0.13     ;# p+ tap to nwell (Magic: spacing psd nwell)
+    variable NW_S_NDIFF 0.34    ;# n+ diffusion to nwell (difftap.8)
+    variable NW_S 1.27          ;# nwell.2a spacing
+    variable DIFF_S 0.28        ;# diffusion spacing used by the kit's generator (difftap.3 0.27)
+    variable CAPM_S 0.84        ;# capm.2a MIM to MIM
+    variable CAPM_M3_S 1.34     ;# capm.11 MIM to unrelated metal3
+    variable CAPM_M3_ENC 0.20   ;# generator's bottom-plate (metal3) margin around the MIM
+    variable RES_S 0.48         ;# generator's spacing between precision resistors
+    variable RES_PAD 1.08       ;# resistor end: pad centre to the cell's end
+    # Routing pitches derived from the rules above.
+    variable TRACK_W 0.28       ;# metal2 track: holds a via2 (0.28) and a via1 (0.26)
+    variable TRACK_P 0.42       ;# TRACK_W + M2_S
+    variable STUB_W 0.26        ;# metal1 stub = via1 width
+    variable SPINE_W 0.33       ;# metal3 spine: via2 + 2 VIA2_M3
+    variable SPINE_P 0.65       ;# SPINE_W + M3_S, rounded up
+    variable VIA_END 0.20       ;# metal beyond the centre of the last via on a track/spine
+    variable WIRE4_W 0.40       ;# metal4 wires
+    # Generator facts (sky130A.tcl: ruleset and the pfet/nfet draw procedures).
+    variable G2DC 0.145         ;# gate edge to diffusion contact centre (gate_to_diffcont)
+    variable G2PC_P 0.32        ;# gate edge to poly contact centre, pfet
+    variable G2PC_N 0.275       ;# same, nfet
+    variable DIFF_EXT 0.29      ;# diffusion beyond the gate (diff_extension)
+    variable SD_M1_HW 0.115     ;# half width of the metal1 over a diffusion contact
+    # State of the cell being drawn.
+    variable cell ""
+    variable gcache [dict create]
+    variable bbcache [dict create]
+    variable tracks [dict create]
+    variable chans [dict create]
+    variable stubs [dict create]
+    variable spines [dict create]
+    variable placed [dict create]
+    variable portno 0
+    variable ninst 0
+}
+
+# ---------------------------------------------------------------- basics
+
+# Run a layout script body; on any error print it and leave Magic with exit code 1.
+proc consize::layout::main {body} {
+    if {[catch {uplevel 1 $body} err opts]} {
+        puts stderr "layout: [dict get $opts -errorinfo]"
+        exit 1
+    }
+    quit -noprompt
+}
+
+# Round a length in um to the grid.
+proc consize::layout::grid {u} {
+    variable GRID
+    return [expr {round($u / $GRID) * $GRID}]
+}
+
+# Metres (SI, from the sizes dict) to um on the grid.
+proc consize::layout::um {m} {
+    return [grid [expr {$m * 1e6}]]
+}
+
+# Format um for Magic ("1.23um").
+proc consize::layout::U {u} {
+    return [format %.3fum [grid $u]]
+}
+
+# Paint a layer over the rectangle x1 y1 x2 y2 (um, any corner order).
+proc consize::layout::rect {layer x1 y1 x2 y2} {
+    set xa [expr {min($x1,$x2)}]; set xb [expr {max($x1,$x2)}]
+    set ya [expr {min($y1,$y2)}]; set yb [expr {max($y1,$y2)}]
+    box values [U $xa] [U $ya] [U $xb] [U $yb]
+    paint $layer
+}
+
+# A square of side s centred at x y on a layer.
+proc consize::layout::square {layer x y s} {
+    set h [expr {$s / 2.0}]
+    rect $layer [expr {$x-$h}] [expr {$y-$h}] [expr {$x+$h}] [expr {$y+$h}]
+}
+
+# Via1 at x y; its metal1 and metal2 overhangs are left to the stub and track through it.
+proc consize::layout::via1 {x y} {
+    variable VIA1
+    square via1 $x $y $VIA1
+}
+
+# Via2 at x y, with a metal3 patch on all sides (met3.4).
+proc consize::layout::via2 {x y} {
+    variable VIA2; variable VIA2_M3
+    square m3 $x $y [expr {$VIA2 + 2*$VIA2_M3}]
+    square via2 $x $y $VIA2
+}
+
+# Via3 at x y, with metal4 over it (met4.3) and metal3 beyond it (via3.5).
+proc consize::layout::via3 {x y} {
+    variable VIA3; variable WIRE4_W
+    square m4 $x $y $WIRE4_W
+    square via3 $x $y $VIA3
+}
+
+# An orthogonal wire of width w on a layer through the points {x y x y ...} (um).
+proc consize::layout::seg {layer w pts} {
+    set h [expr {$w / 2.0}]
+    foreach {x1 y1} [lrange $pts 0 end-2] {x2 y2} [lrange $pts 2 end] {
+        if {$x2 eq ""} break
+        rect $layer [expr {min($x1,$x2)-$h}] [expr {min($y1,$y2)-$h}] \
+            [expr {max($x1,$x2)+$h}] [expr {max($y1,$y2)+$h}]
+    }
+}
+
+# Start a new top cell named cell (nothing is read from disk).
+proc consize::layout::begin {name} {
+    variable cell $name
+    foreach v {gcache bbcache tracks chans stubs spines placed} { variable $v [dict create] }
+    variable portno 0
+    drc off
+    units internal
+    box values 0 0 0 0
+    if {[cellname list exists $name] ne "0" && [cellname list exists $name] ne ""} {
+        error "cell $name exists already"
+    }
+    load $name -silent
+    box values 0 0 0 0
+}
+
+# ---------------------------------------------------------------- sizes
+
+# Read a sizes file (comments dropped) and return its dict; uses consize::sizes::read if loaded.
+proc consize::layout::read_sizes {path} {
+    if {[info commands ::consize::sizes::read] ne ""} {
+        return [::consize::sizes::read $path]
+    }
+    if {![file readable $path]} { error "sizes: cannot read $path" }
+    set f [open $path r]; set text [read $f]; close $f
+    set body ""
+    foreach line [split $text \n] {
+        if {[string index [string trimleft $line] 0] ne "#"} { append body $line \n }
+    }
+    if {[catch {dict size $body}]} { error "sizes: $path is not a dict" }
+    foreach k {cell ports devices} {
+        if {![dict exists $body $k]} { error "sizes: $path has no key $k" }
+    }
+    return $body
+}
+
+# The device dict of instance name in sizes (error if absent).
+proc consize::layout::dev {sizes name} {
+    if {![dict exists $sizes devices $name]} { error "sizes: no device $name" }
+    return [dict get $sizes devices $name]
+}
+
+# ---------------------------------------------------------------- generator cells
+
+# Generator cell for model with kit parameters params (um); one cell per parameter set.
+proc consize::layout::gcell {model params} {
+    variable gcache
+    set key [list $model $params]
+    if {[dict exists $gcache $key]} { return [dict get $gcache $key] }
+    set p [dict merge [sky130::${model}_defaults] $params]
+    if {[info commands sky130::${model}_check] ne ""} {
+        set p [sky130::${model}_check $p]
+    }
+    set g [magic::gencell_makecell sky130::$model {*}$p]
+    load [set consize::layout::cell] -silent
+    dict set gcache $key $g
+    return $g
+}
+
+# Place generator cell g with its origin at x y (um) in orientation o; name it inst.
+proc consize::layout::place {g inst x y {o 0}} {
+    variable ninst
+    box values 0 0 0 0
+    set use [getcell $g $o child 0 0 parent [expr {round([grid $x]/0.005)}] [expr {round([grid $y]/0.005)}]]
+    select cell $use
+    identify $inst
+    select clear
+    return $inst
+}
+
+# Bounding box {x1 y1 x2 y2} (um) of generator cell g about its origin, orientation 0.
+proc consize::layout::bbox {g} {
+    variable bbcache
+    if {[dict exists $bbcache $g]} { return [dict get $bbcache $g] }
+    box values 0 0 0 0
+    set use [getcell $g child 0 0 parent 0 0]
+    select cell $use
+    set b [lmap v [box values] {grid [expr {$v * 0.005}]}]
+    delete
+    select clear
+    dict set bbcache $g $b
+    return $b
+}
+
+# Count a placed unit of device name (checked against m by check_counts).
+proc consize::layout::count {name} {
+    variable placed
+    dict incr placed $name
+}
+
+# Fail unless every device of sizes was placed exactly m times.
+proc consize::layout::check_counts {sizes} {
+    variable placed
+    set bad {}
+    dict for {name d} [dict get $sizes devices] {
+        set m [dict get $d m]
+        set n [expr {[dict exists $placed $name] ? [dict get $placed $name] : 0}]
+        if {$n != $m} { lappend bad "$name placed $n of m=$m" }
+    }
+    if {[llength $bad]} { error "layout: [join $bad {; }]" }
+}
+
+# ---------------------------------------------------------------- MOS units and rows
+
+# Is model a MOS device known to this library?
+proc consize::layout::is_mos {model} {
+    return [expr {$model in {sky130_fd_pr__nfet_01v8 sky130_fd_pr__pfet_01v8}}]
+}
+
+# Generator cell of one MOS unit of device d: nf = 1, no guard ring, gate contact on one side.
+proc consize::layout::mos_cell {d} {
+    set model [dict get $d model]
+    if {![is_mos $model]} { error "layout: $model is not a MOS model" }
+    set w [um [dict get $d wf]]; set l [um [dict get $d l]]
+    return [gcell $model [list w $w l $l nf 1 m 1 guard 0 topc 1 botc 0 \
+        full_metal 1 viasrc 100 viadrn 100 viagate 100]]
+}
+
+# Terminals of a MOS unit of device d with gate centre x y; flip 1 puts the gate contact below.
+# Returns {net x y dir}: a point on the terminal's metal1 and the way (1 up, -1 down) out of it.
+proc consize::layout::mos_terms {d x y flip} {
+    variable G2DC; variable G2PC_P; variable G2PC_N
+    set w [um [dict get $d wf]]; set l [um [dict get $d l]]
+    set g2pc [expr {[dict get $d model] eq "sky130_fd_pr__pfet_01v8" ? $G2PC_P : $G2PC_N}]
+    set s [expr {$flip ? -1 : 1}]
+    set dx [expr {$l/2.0 + $G2DC}]
+    set ysd [expr {$y - $s*($w/2.0 - 0.1)}]
+    set yg [expr {$y + $s*($w/2.0 + $g2pc)}]
+    return [list \
+        [list [dict get $d d] [expr {$x-$dx}] $ysd [expr {-$s}]] \
+        [list [dict get $d s] [expr {$x+$dx}] $ysd [expr {-$s}]] \
+        [list [dict get $d g] $x $yg $s]]
+}
+
+# Metal1 plate that shorts gate, source and drain of a dummy unit of device d at x y.
+proc consize::layout::dummy_plate {d x y flip} {
+    variable G2DC; variable G2PC_P; variable G2PC_N; variable SD_M1_HW
+    set w [um [dict get $d wf]]; set l [um [dict get $d l]]
+    set g2pc [expr {[dict get $d model] eq "sky130_fd_pr__pfet_01v8" ? $G2PC_P : $G2PC_N}]
+    set s [expr {$flip ? -1 : 1}]
+    set hx [expr {$l/2.0 + $G2DC + $SD_M1_HW}]
+    rect m1 [expr {$x-$hx}] [expr {$y - $s*$w/2.0}] [expr {$x+$hx}] \
+        [expr {$y + $s*($w/2.0 + $g2pc + $SD_M1_HW)}]
+}
+
+# Pitch (um) of a row of units of the devices in names: widest diffusion plus spacing.
+proc consize::layout::row_pitch {sizes names} {
+    variable DIFF_EXT; variable DIFF_S
+    set p 0
+    foreach n [lsort -unique $names] {
+        set l [um [dict get [dev $sizes $n] l]]
+        set p [expr {max($p, $l + 2*$DIFF_EXT + $DIFF_S)}]
+    }
+    return [grid $p]
+}
+
+# A row of MOS units: names lists the device of each unit, left to right; x is the row's left
+# edge and y the gates' centre line. A device whose role is dummy has d, g and s on one net
+# and gets a metal1 plate. Options: -flip 1 (gate contacts below), -pitch um.
+# Returns {terms {...} box {x1 y1 x2 y2}}.
+proc consize::layout::mos_row {sizes names x y args} {
+    set o [dict merge {-flip 0 -pitch 0} $args]
+    set flip [dict get $o -flip]
+    set pitch [dict get $o -pitch]
+    if {$pitch == 0} { set pitch [row_pitch $sizes $names] }
+    set terms {}; set bb {}
+    set xc [expr {$x + $pitch/2.0}]
+    foreach n $names {
+        set d [dev $sizes $n]
+        set g [mos_cell $d]
+        count $n
+        set inst [format %s_%d $n [dict get [set consize::layout::placed] $n]]
+        lassign [mos_origin $g $xc $y $flip] ox oy
+        place $g $inst $ox $oy [expr {$flip ? "v" : "0"}]
+        set bb [bbox_union $bb [bbox_at $g $ox $oy $flip]]
+        if {[dict exists $d role] && [dict get $d role] eq "dummy"} {
+            foreach t {d g s} {
+                if {[dict get $d $t] ne [dict get $d d]} { error "layout: dummy $n is not shorted" }
+            }
+            dummy_plate $d $xc $y $flip
+            lappend terms [lindex [mos_terms $d $xc $y $flip] 0]
+        } else {
+            lappend terms {*}[mos_terms $d $xc $y $flip]
+        }
+        set xc [expr {$xc + $pitch}]
+    }
+    return [list terms $terms box $bb]
+}
+
+# Centre {x y} (um) of the gate of MOS generator cell g about its origin (measured in the cell).
+proc consize::layout::gate_off {g} {
+    variable bbcache
+    if {[dict exists $bbcache gate,$g]} { return [dict get $bbcache gate,$g] }
+    load $g
+    select top cell
+    set b [box values]
+    select clear
+    select area [expr {[string match *pfet* $g] ? "pfet" : "nfet"}]
+    lassign [select bbox] x1 y1 x2 y2
+    select clear
+    load [set consize::layout::cell] -silent
+    set c [list [grid [expr {($x1+$x2)*0.0025}]] [grid [expr {($y1+$y2)*0.0025}]]]
+    dict set bbcache gate,$g $c
+    return $c
+}
+
+# Origin {x y} at which to place MOS cell g so that its gate centre lands on x y.
+proc consize::layout::mos_origin {g x y flip} {
+    lassign [gate_off $g] gx gy
+    return [list [expr {$x - $gx}] [expr {$flip ? $y + $gy : $y - $gy}]]
+}
+
+# Distances {below above} from the gate centre line to the bottom and top of a row of names.
+proc consize::layout::mos_extent {sizes names flip} {
+    set lo 0; set hi 0
+    foreach n [lsort -unique $names] {
+        set g [mos_cell [dev $sizes $n]]
+        lassign [bbox_at $g {*}[mos_origin $g 0 0 $flip] $flip] x1 y1 x2 y2
+        set lo [expr {min($lo, $y1)}]; set hi [expr {max($hi, $y2)}]
+    }
+    return [list [expr {-$lo}] $hi]
+}
+
+# A row of MOS units (see mos_row) whose bottom edge is at ybot.
+proc consize::layout::mos_row_up {sizes names x ybot args} {
+    set o [dict merge {-flip 0} $args]
+    lassign [mos_extent $sizes $names [dict get $o -flip]] below above
+    return [mos_row $sizes $names $x [grid [expr {$ybot + $below}]] {*}$args]
+}
+
+# Horizontal resistors (see res_row) whose bottom edge is at ybot.
+proc consize::layout::res_row_up {sizes names x ybot dir} {
+    lassign [bbox [res_cell [dev $sizes [lindex $names 0]]]] x1 y1 x2 y2
+    return [res_row $sizes $names $x [grid [expr {$ybot - $x1}]] $dir]
+}
+
+# Top, bottom, left and right edges of a row or block returned by the placing procs.
+proc consize::layout::top {r} { return [lindex [dict get $r box] 3] }
+proc consize::layout::bottom {r} { return [lindex [dict get $r box] 1] }
+proc consize::layout::left {r} { return [lindex [dict get $r box] 0] }
+proc consize::layout::right {r} { return [lindex [dict get $r box] 2] }
+
+# Bounding box of generator cell g with its origin at x y (flip 1: upside down).
+proc consize::layout::bbox_at {g x y {flip 0}} {
+    lassign [bbox $g] x1 y1 x2 y2
+    if {$flip} { lassign [list [expr {-$y2}] [expr {-$y1}]] y1 y2 }
+    return [list [expr {$x+$x1}] [expr {$y+$y1}] [expr {$x+$x2}] [expr {$y+$y2}]]
+}
+
+# Union of two boxes (an empty box is the identity).
+proc consize::layout::bbox_union {a b} {
+    if {$a eq ""} { return $b }
+    if {$b eq ""} { return $a }
+    lassign $a a1 a2 a3 a4; lassign $b b1 b2 b3 b4
+    return [list [expr {min($a1,$b1)}] [expr {min($a2,$b2)}] [expr {max($a3,$b3)}] [expr {max($a4,$b4)}]]
+}
+
+# Common-centroid interleaving of devices a and b, n units each, over rows rows: ABBA in
+# even rows, BAAB in odd rows, with dummy (a device name, or "") at each end of each row.
+proc consize::layout::cc_rows {a b n rows {dummy ""}} {
+    if {$n % $rows != 0 || ($n / $rows) % 2 != 0} {
+        error "layout: $n units of $a and $b do not split into $rows rows of ABBA"
+    }
+    set out {}
+    for {set r 0} {$r < $rows} {incr r} {
+        set row {}
+        if {$dummy ne ""} { lappend row $dummy }
+        for {set k 0} {$k < $n / $rows} {incr k} {
+            set first [expr {($k + $r) % 2 == 0}]
+            lappend row {*}[expr {$first ? [list $a $b] : [list $b $a]}]
+        }
+        if {$dummy ne ""} { lappend row $dummy }
+        lappend out $row
+    }
+    return $out
+}
+
+# ---------------------------------------------------------------- resistors
+
+# Generator cell of one res_xhigh_po_0p35 unit of device d (straight, no guard ring).
+proc consize::layout::res_cell {d} {
+    set model [dict get $d model]
+    if {$model ne "sky130_fd_pr__res_xhigh_po_0p35"} { error "layout: $model is not res_xhigh_po_0p35" }
+    return [gcell $model [list l [um [dict get $d l]] w 0.35 m 1 nx 1 guard 0 snake 0]]
+}
+
+# Horizontal resistors end to end, from left edge x on centre line y; names lists devices.
+# Both pads of each resistor are strapped on side dir (1 up, -1 down).
+# Returns {terms {...} box {...}}.
+proc consize::layout::res_row {sizes names x y dir} {
+    variable RES_S; variable RES_PAD
+    set terms {}; set bb {}
+    foreach n $names {
+        set d [dev $sizes $n]
+        set g [res_cell $d]
+        lassign [bbox $g] bx1 by1 bx2 by2
+        set half $by2
+        set xc [expr {$x + $half}]
+        count $n
+        place $g [format %s_%d $n [dict get [set consize::layout::placed] $n]] $xc $y 90
+        set bb [bbox_union $bb [list $x [expr {$y+$bx1}] [expr {$xc+$half}] [expr {$y+$bx2}]]]
+        lappend terms [list [dict get $d p] [expr {$xc - $half + $RES_PAD}] $y $dir]
+        lappend terms [list [dict get $d n] [expr {$xc + $half - $RES_PAD}] $y $dir]
+        set x [expr {$xc + $half + $RES_S}]
+    }
+    return [list terms $terms box $bb]
+}
+
+# ---------------------------------------------------------------- channels and straps
+
+# A channel of horizontal metal2 tracks, one per net of nets, bottom up from y.
+# Returns the channel's top edge.
+proc consize::layout::channel {name y nets} {
+    variable chans; variable tracks; variable TRACK_W; variable TRACK_P
+    if {[dict exists $chans $name]} { error "layout: channel $name twice" }
+    dict set chans $name [list y $y nets $nets]
+    set k 0
+    foreach n $nets {
+        set ty [grid [expr {$y + $TRACK_W/2.0 + $k*$TRACK_P}]]
+        dict set tracks $name $n [list y $ty xs {}]
+        incr k
+    }
+    return [grid [expr {$y + [llength $nets]*$TRACK_P - ($TRACK_P - $TRACK_W)}]]
+}
+
+# Height of a channel of n tracks.
+proc consize::layout::chan_h {n} {
+    variable TRACK_P; variable TRACK_W
+    return [grid [expr {$n*$TRACK_P - ($TRACK_P - $TRACK_W)}]]
+}
+
+# Y of net's track in channel chan (error if the channel has none).
+proc consize::layout::track_y {chan net} {
+    variable tracks
+    if {![dict exists $tracks $chan $net]} { error "layout: channel $chan has no track for $net" }
+    return [dict get $tracks $chan $net y]
+}
+
+# Note that net's track in chan must reach x.
+proc consize::layout::track_reach {chan net x} {
+    variable tracks
+    set xs [dict get $tracks $chan $net xs]
+    lappend xs $x
+    dict set tracks $chan $net xs $xs
+}
+
+# Strap the terminals of a row ({terms ...} from mos_row or res_row) that point towards
+# channel chan: a metal1 stub from the terminal to its track and a via1. Terminals pointing
+# the other way are left for another channel.
+proc consize::layout::strap {row chan} {
+    variable STUB_W; variable VIA1; variable VIA1_ENC
+    set cy [dict get [set consize::layout::chans] $chan y]
+    foreach t [dict get $row terms] {
+        lassign $t net x y dir
+        if {($cy - $y) * $dir <= 0} continue
+        set ty [track_y $chan $net]
+        set yend [expr {$ty + $dir*($VIA1/2.0 + $VIA1_ENC)}]
+        set h [expr {$STUB_W/2.0}]
+        stub_check $chan $net [expr {$x-$h}] [expr {min($y,$yend)}] [expr {$x+$h}] [expr {max($y,$yend)}]
+        rect m1 [expr {$x-$h}] $y [expr {$x+$h}] $yend
+        via1 $x $ty
+        track_reach $chan $net $x
+    }
+}
+
+# Fail if a new stub of net comes closer than the metal1 spacing to a stub of another net.
+proc consize::layout::stub_check {chan net x1 y1 x2 y2} {
+    variable stubs; variable M1_S
+    if {[dict exists $stubs $chan]} {
+        foreach s [dict get $stubs $chan] {
+            lassign $s n a1 b1 a2 b2
+            if {$n eq $net} continue
+            if {$x1 < $a2 + $M1_S && $a1 < $x2 + $M1_S && $y1 < $b2 + $M1_S && $b1 < $y2 + $M1_S} {
+                error "layout: stub of $net at x=$x1 crosses the stub of $n in channel $chan"
+            }
+        }
+    }
+    dict lappend stubs $chan [list $net $x1 $y1 $x2 $y2]
+}
+
+# Paint every track from its leftmost to its rightmost via.
+proc consize::layout::draw_tracks {} {
+    variable tracks; variable TRACK_W; variable VIA_END
+    dict for {chan nets} $tracks {
+        dict for {net t} $nets {
+            set xs [dict get $t xs]
+            if {[llength $xs] == 0} { error "layout: track $net in channel $chan joins nothing" }
+            set y [dict get $t y]
+            set x1 [expr {[tcl::mathfunc::min {*}$xs] - $VIA_END}]
+            set x2 [expr {[tcl::mathfunc::max {*}$xs] + $VIA_END}]
+            rect m2 $x1 [expr {$y - $TRACK_W/2.0}] $x2 [expr {$y + $TRACK_W/2.0}]
+        }
+    }
+}
+
+# A metal3 spine of net at x joining all of net's tracks (via2 on each) and the extra points
+# ys (y values where metal4 comes down with a via3, see drop4).
+proc consize::layout::spine {net x {ys {}}} {
+    variable tracks; variable SPINE_W; variable VIA_END; variable spines
+    set all $ys
+    dict for {chan nets} $tracks {
+        if {[dict exists $nets $net]} {
+            set ty [dict get $nets $net y]
+            track_reach $chan $net $x
+            via2 $x $ty
+            lappend all $ty
+        }
+    }
+    if {[llength $all] < 2} { error "layout: spine of $net joins fewer than two points" }
+    set h [expr {$SPINE_W/2.0}]
+    rect m3 [expr {$x-$h}] [expr {[tcl::mathfunc::min {*}$all] - $VIA_END}] \
+        [expr {$x+$h}] [expr {[tcl::mathfunc::max {*}$all] + $VIA_END}]
+    dict set spines $net $x
+}
+
+# Spines for nets, left to right from x at the spine pitch; extra maps net -> metal4 ys.
+# Returns the x right of the last spine.
+proc consize::layout::spines {nets x {extra {}}} {
+    variable SPINE_P; variable SPINE_W
+    set x [expr {$x + $SPINE_W/2.0}]
+    foreach n $nets {
+        set ys [expr {[dict exists $extra $n] ? [dict get $extra $n] : {}}]
+        spine $n [grid $x] $ys
+        set x [expr {$x + $SPINE_P}]
+    }
+    return [grid [expr {$x - $SPINE_P + $SPINE_W/2.0}]]
+}
+
+# Bring a metal4 wire down onto net's spine at height y (via3 at the crossing).
+proc consize::layout::drop4 {net y} {
+    variable spines
+    if {![dict exists $spines $net]} { error "layout: no spine for $net" }
+    via3 [dict get $spines $net] $y
+}
+
+# Strap a track to a ring's metal1 at x (a via1 where the track crosses the ring).
+proc consize::layout::to_ring {chan net x} {
+    variable VIA1; variable VIA1_ENC
+    track_reach $chan $net $x
+    square m1 $x [track_y $chan $net] [expr {$VIA1 + 2*$VIA1_ENC}]
+    via1 $x [track_y $chan $net]
+}
+
+# ---------------------------------------------------------------- rings
+
+# A tap ring on centre lines x1 y1 x2 y2: diffusion dtype, contacts ctype, li and metal1
+# (mcon) all round. The contacts stop short of the corners, as in the kit's guard rings.
+proc consize::layout::tap_ring {x1 y1 x2 y2 dtype ctype} {
+    variable TAP_W; variable MCON; variable RING_INSET
+    set h [expr {$TAP_W / 2.0}]
+    set hm [expr {$MCON/2.0 + 0.03}]
+    set sides [list [list $x1 $y1 $x2 $y1] [list $x1 $y2 $x2 $y2] \
+                    [list $x1 $y1 $x1 $y2] [list $x2 $y1 $x2 $y2]]
+    foreach s $sides {
+        lassign $s a b c d
+        rect $dtype [expr {$a-$h}] [expr {$b-$h}] [expr {$c+$h}] [expr {$d+$h}]
+        rect li [expr {$a-$h}] [expr {$b-$h}] [expr {$c+$h}] [expr {$d+$h}]
+        rect m1 [expr {$a-$hm}] [expr {$b-$hm}] [expr {$c+$hm}] [expr {$d+$hm}]
+    }
+    foreach s $sides {
+        lassign $s a b c d
+        set ia [expr {$a == $c ? 0 : $RING_INSET}]; set ib [expr {$b == $d ? 0 : $RING_INSET}]
+        rect $ctype [expr {$a-$h+$ia}] [expr {$b-$h+$ib}] [expr {$c+$h-$ia}] [expr {$d+$h-$ib}]
+        rect mcon [expr {$a-$h+$ia}] [expr {$b-$h+$ib}] [expr {$c+$h-$ia}] [expr {$d+$h-$ib}]
+    }
+}
+
+# Closed p+ tap guard ring (on the substrate net, VSS) on centre lines x1 y1 x2 y2.
+proc consize::layout::ptap_ring {x1 y1 x2 y2} {
+    tap_ring $x1 $y1 $x2 $y2 psd psc
+}
+
+# N-well over x1 y1 x2 y2 (centre lines of its n+ tap ring), with the ring.
+proc consize::layout::nwell_ring {x1 y1 x2 y2} {
+    variable TAP_W; variable NW_ENC_TAP
+    set g [expr {$TAP_W/2.0 + $NW_ENC_TAP}]
+    rect nwell [expr {$x1-$g}] [expr {$y1-$g}] [expr {$x2+$g}] [expr {$y2+$g}]
+    tap_ring $x1 $y1 $x2 $y2 nsd nsc
+}
+
+# ---------------------------------------------------------------- MIM strings
+
+# Generator cell of one cap_mim_m3_1 unit of device d.
+proc consize::layout::mim_cell {d} {
+    set model [dict get $d model]
+    if {$model ne "sky130_fd_pr__cap_mim_m3_1"} { error "layout: $model is not cap_mim_m3_1" }
+    return [gcell $model [list w [um [dict get $d w]] l [um [dict get $d l]] nx 1 ny 1]]
+}
+
+# MIM units in series, in the order of names (each unit's n is the next one's p), placed row
+# by row upwards from the bottom-left corner x y (um), cols units a row, gap um between the
+# metal3 plates (default: capm.11 less the plate's margin). Unit k's bottom-plate contact is
+# joined on metal4 to unit k+1's top plate.
+# Returns {top {x y} bot {x y} box {x1 y1 x2 y2}}: the centre of the first unit's top plate
+# (metal4; leave it downwards) and of the last unit's bottom-plate contact (metal4; leave it
+# to the right).
+proc consize::layout::mim_string {sizes names x y cols {gap 0}} {
+    variable CAPM_M3_S; variable CAPM_M3_ENC; variable WIRE4_W
+    if {$gap == 0} { set gap [expr {$CAPM_M3_S - $CAPM_M3_ENC}] }
+    set units {}
+    set k 0
+    foreach n $names {
+        set d [dev $sizes $n]
+        if {$k > 0 && [dict get $prev n] ne [dict get $d p]} {
+            error "layout: MIM string breaks between [lindex $names [expr {$k-1}]] and $n"
+        }
+        set g [mim_cell $d]
+        lassign [bbox $g] bx1 by1 bx2 by2
+        set r [expr {$k / $cols}]; set c [expr {$k % $cols}]
+        set ox [grid [expr {$x + $c*($bx2-$bx1+$gap) - $bx1}]]
+        set oy [grid [expr {$y + $r*($by2-$by1+$gap) - $by1}]]
+        count $n
+        place $g [format %s_%d $n [dict get [set consize::layout::placed] $n]] $ox $oy 0
+        set w [um [dict get $d w]]
+        lappend units [list tx [grid [expr {$ox+$bx1+$CAPM_M3_ENC+$w/2.0}]] ty $oy \
+            cx [expr {$ox+$bx2-0.26}] cy $oy y1 [expr {$oy+$by1}] y2 [expr {$oy+$by2}] \
+            x1 [expr {$ox+$bx1}] x2 [expr {$ox+$bx2}]]
+        set prev $d
+        incr k
+    }
+    set bb {}
+    foreach u $units {
+        set bb [bbox_union $bb [list [dict get $u x1] [dict get $u y1] [dict get $u x2] [dict get $u y2]]]
+    }
+    for {set k 0} {$k < [llength $units] - 1} {incr k} {
+        set a [lindex $units $k]; set b [lindex $units [expr {$k+1}]]
+        if {[dict get $a cy] == [dict get $b ty]} {
+            seg m4 $WIRE4_W [list [dict get $a cx] [dict get $a cy] [dict get $b tx] [dict get $b ty]]
+        } else {
+            set yg [grid [expr {([dict get $a y2] + [dict get $b y1]) / 2.0}]]
+            seg m4 $WIRE4_W [list [dict get $a cx] [dict get $a cy] [dict get $a cx] $yg \
+                [dict get $b tx] $yg [dict get $b tx] [dict get $b ty]]
+        }
+    }
+    set f [lindex $units 0]; set e [lindex $units end]
+    return [list top [list [dict get $f tx] [dict get $f ty]] \
+                 bot [list [dict get $e cx] [dict get $e cy]] box $bb]
+}
+
+# ---------------------------------------------------------------- ports and output
+
+# Label net as a port on layer at x y (um), in the top cell; a small square of the layer.
+proc consize::layout::pin {net layer x y} {
+    variable portno
+    set h 0.07
+    box values [U [expr {$x-$h}]] [U [expr {$y-$h}]] [U [expr {$x+$h}]] [U [expr {$y+$h}]]
+    label $net c $layer
+    port make [incr portno]
+}
+
+# Label net on its track in chan, at the track's left end.
+proc consize::layout::port_track {net chan} {
+    variable tracks
+    set t [dict get $tracks $chan $net]
+    pin $net metal2 [tcl::mathfunc::min {*}[dict get $t xs]] [dict get $t y]
+}
+
+# Run Magic's full DRC on the top cell; return the number of errors, printing each rule.
+proc consize::layout::drc_count {} {
+    variable cell
+    select top cell
+    drc style drc(full)
+    drc check
+    drc catchup
+    set n 0
+    foreach {why boxes} [drc listall why] {
+        set at [lmap b [lrange $boxes 0 5] {lmap v $b {grid [expr {$v * 0.005}]}}]
+        puts stderr "drc: $why: [llength $boxes] at [join $at {; }]"
+        incr n [llength $boxes]
+    }
+    return $n
+}
+
+# Write build/gds/<cell>.gds and build/lef/<cell>.lef under root; return the size {w h} in um.
+proc consize::layout::finish {{root .}} {
+    variable cell
+    select top cell
+    set b [lmap v [box values] {expr {$v * 0.005}}]
+    file mkdir [file join $root build gds] [file join $root build lef]
+    gds write [file join $root build gds $cell.gds]
+    lef write [file join $root build lef $cell.lef]
+    set size [list [grid [expr {[lindex $b 2]-[lindex $b 0]}]] [grid [expr {[lindex $b 3]-[lindex $b 1]}]]]
+    puts "layout: $cell [lindex $size 0] x [lindex $size 1] um"
+    return $size
+}
