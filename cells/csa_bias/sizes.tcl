@@ -3,13 +3,14 @@
 # fed into the VBN diode, through unit devices matched to the pixel's, so that the tail and sink
 # currents track and no error between two reference currents can cut off the cascodes.
 # Ratios: pixel sink = 4 sink units over one resistor unit, VBN diode = 1 unit over 4 resistor
-# units in series: 4 IREF; tail = 15 tail units against a 2-unit diode fed IREF: 7.5 IREF; each
-# cascode branch 4 - 7.5/2 = 0.25 IREF. VFB comes from its own reference current IFB, drawn out of
+# units in series: 4 IREF; tail = 14 tail units against a 2-unit diode fed IREF: 7 IREF; each
+# cascode branch 4 - 7/2 = 0.5 IREF by ratio (about 0.2 IREF in simulation: the mirrors' VDS differ). VFB comes from its own reference current IFB, drawn out of
 # the VFB diode. VREF is the DAC voltage VREFIN through a 16-unit (about 0.96 MOhm) res_xhigh_po
 # string into the VREF filter capacitor, so that the DAC's own noise is filtered below the shaping
 # band (no DC current flows in VREF: it drives gates only). VCN is a replica of the VBN diode fed
-# IREF, so the cascodes' sources sit one VGS below VBN, above the degenerated sinks' saturation
-# voltage at every corner. Each bias line has a MOS filter capacitor. Sizes in metres.
+# IREF, so the cascodes' sources sit one cascode VGS below VBN (at ss_cold the sinks then run at
+# the edge of saturation; see docs/design-study.md). Each bias line has a MOS filter capacitor.
+# Sizes in metres.
 cell csa_bias
 ports {VBN VBP VCN VCP VFB VREFIN VREF VDD VSS}
 devices {
