@@ -77,6 +77,7 @@ namespace eval consize::layout {
     variable placed [dict create]
     variable portno 0
     variable ninst 0
+    variable drc_ran 0
 }
 
 # ---------------------------------------------------------------- basics
@@ -155,6 +156,7 @@ proc consize::layout::begin {name} {
     variable cell $name
     foreach v {gcache bbcache tracks chans stubs spines placed} { variable $v [dict create] }
     variable portno 0
+    variable drc_ran 0
     drc off
     units internal
     box values 0 0 0 0
@@ -268,7 +270,8 @@ proc consize::layout::mos_cell {d} {
 }
 
 # Terminals of a MOS unit of device d with gate centre x y; flip 1 puts the gate contact below.
-# Returns {net x y dir}: a point on the terminal's metal1 and the way (1 up, -1 down) out of it.
+# Returns {net x y dir kind}: a point on the terminal's metal1, the way (1 up, -1 down) out of
+# it, and sd or g.
 proc consize::layout::mos_terms {d x y flip} {
     variable G2DC; variable G2PC_P; variable G2PC_N
     set w [um [dict get $d wf]]; set l [um [dict get $d l]]
@@ -278,9 +281,9 @@ proc consize::layout::mos_terms {d x y flip} {
     set ysd [expr {$y - $s*($w/2.0 - 0.1)}]
     set yg [expr {$y + $s*($w/2.0 + $g2pc)}]
     return [list \
-        [list [dict get $d d] [expr {$x-$dx}] $ysd [expr {-$s}]] \
-        [list [dict get $d s] [expr {$x+$dx}] $ysd [expr {-$s}]] \
-        [list [dict get $d g] $x $yg $s]]
+        [list [dict get $d d] [expr {$x-$dx}] $ysd [expr {-$s}] sd] \
+        [list [dict get $d s] [expr {$x+$dx}] $ysd [expr {-$s}] sd] \
+        [list [dict get $d g] $x $yg $s g]]
 }
 
 # Metal1 plate that shorts gate, source and drain of a dummy unit of device d at x y.
@@ -294,33 +297,53 @@ proc consize::layout::dummy_plate {d x y flip} {
         [expr {$y + $s*($w/2.0 + $g2pc + $SD_M1_HW)}]
 }
 
+# Device dict of a unit named n in a row of names: a device of sizes, or for dummy:NET a
+# shorted dummy (d, g and s on NET) of the size and body of the row's first real device.
+proc consize::layout::unit_dev {sizes names n} {
+    if {![string match dummy:* $n]} { return [dev $sizes $n] }
+    foreach m $names {
+        if {![string match dummy:* $m]} {
+            set d [dev $sizes $m]
+            set net [string range $n 6 end]
+            return [dict merge $d [list d $net g $net s $net role dummy]]
+        }
+    }
+    error "layout: a row of dummies only"
+}
+
 # Pitch (um) of a row of units of the devices in names: widest diffusion plus spacing.
 proc consize::layout::row_pitch {sizes names} {
     variable DIFF_EXT; variable DIFF_S
     set p 0
     foreach n [lsort -unique $names] {
-        set l [um [dict get [dev $sizes $n] l]]
+        set l [um [dict get [unit_dev $sizes $names $n] l]]
         set p [expr {max($p, $l + 2*$DIFF_EXT + $DIFF_S)}]
     }
     return [grid $p]
 }
 
 # A row of MOS units: names lists the device of each unit, left to right; x is the row's left
-# edge and y the gates' centre line. A device whose role is dummy has d, g and s on one net
-# and gets a metal1 plate. Options: -flip 1 (gate contacts below), -pitch um.
-# Returns {terms {...} box {x1 y1 x2 y2}}.
+# edge and y the gates' centre line. A dummy (a device whose role is dummy, or dummy:NET, see
+# unit_dev) has d, g and s on one net and gets a metal1 plate over them; a dummy:NET unit is
+# not in the sizes and not counted. Options: -flip 1 (gate contacts below), -pitch um.
+# Returns {terms {...} box {x1 y1 x2 y2} y gate-line w smallest-W}.
 proc consize::layout::mos_row {sizes names x y args} {
     set o [dict merge {-flip 0 -pitch 0} $args]
     set flip [dict get $o -flip]
     set pitch [dict get $o -pitch]
     if {$pitch == 0} { set pitch [row_pitch $sizes $names] }
-    set terms {}; set bb {}
+    set terms {}; set bb {}; set wmin 1e9
     set xc [expr {$x + $pitch/2.0}]
     foreach n $names {
-        set d [dev $sizes $n]
+        set d [unit_dev $sizes $names $n]
         set g [mos_cell $d]
-        count $n
-        set inst [format %s_%d $n [dict get [set consize::layout::placed] $n]]
+        set wmin [expr {min($wmin, [um [dict get $d wf]])}]
+        if {[string match dummy:* $n]} {
+            set inst [format DUMMY_%d [incr consize::layout::ninst]]
+        } else {
+            count $n
+            set inst [format %s_%d $n [dict get [set consize::layout::placed] $n]]
+        }
         lassign [mos_origin $g $xc $y $flip] ox oy
         place $g $inst $ox $oy [expr {$flip ? "v" : "0"}]
         set bb [bbox_union $bb [bbox_at $g $ox $oy $flip]]
@@ -335,7 +358,7 @@ proc consize::layout::mos_row {sizes names x y args} {
         }
         set xc [expr {$xc + $pitch}]
     }
-    return [list terms $terms box $bb]
+    return [list terms $terms box $bb y $y w $wmin]
 }
 
 # Centre {x y} (um) of the gate of MOS generator cell g about its origin (measured in the cell).
@@ -365,7 +388,7 @@ proc consize::layout::mos_origin {g x y flip} {
 proc consize::layout::mos_extent {sizes names flip} {
     set lo 0; set hi 0
     foreach n [lsort -unique $names] {
-        set g [mos_cell [dev $sizes $n]]
+        set g [mos_cell [unit_dev $sizes $names $n]]
         lassign [bbox_at $g {*}[mos_origin $g 0 0 $flip] $flip] x1 y1 x2 y2
         set lo [expr {min($lo, $y1)}]; set hi [expr {max($hi, $y2)}]
     }
@@ -406,19 +429,20 @@ proc consize::layout::bbox_union {a b} {
     return [list [expr {min($a1,$b1)}] [expr {min($a2,$b2)}] [expr {max($a3,$b3)}] [expr {max($a4,$b4)}]]
 }
 
-# Common-centroid interleaving of devices a and b, n units each, over rows rows: ABBA in
-# even rows, BAAB in odd rows, with dummy (a device name, or "") at each end of each row.
+# Common-centroid interleaving of devices a and b, n units each, over rows rows: ABBA ABBA ...
+# in even rows, BAAB BAAB ... in odd rows (n/rows units of each a row), with dummy (a device
+# name, dummy:NET, or "") at each end of each row. An odd number of rows is refused.
 proc consize::layout::cc_rows {a b n rows {dummy ""}} {
-    if {$n % $rows != 0 || ($n / $rows) % 2 != 0} {
-        error "layout: $n units of $a and $b do not split into $rows rows of ABBA"
+    if {$n % $rows != 0 || $rows % 2 != 0} {
+        error "layout: $n units of $a and $b do not split into an even number ($rows) of rows"
     }
+    set k [expr {2 * $n / $rows}]
     set out {}
     for {set r 0} {$r < $rows} {incr r} {
         set row {}
         if {$dummy ne ""} { lappend row $dummy }
-        for {set k 0} {$k < $n / $rows} {incr k} {
-            set first [expr {($k + $r) % 2 == 0}]
-            lappend row {*}[expr {$first ? [list $a $b] : [list $b $a]}]
+        for {set i 0} {$i < $k} {incr i} {
+            lappend row [expr {(($i + 1) / 2 + $r) % 2 == 0 ? $a : $b}]
         }
         if {$dummy ne ""} { lappend row $dummy }
         lappend out $row
@@ -450,8 +474,8 @@ proc consize::layout::res_row {sizes names x y dir} {
         count $n
         place $g [format %s_%d $n [dict get [set consize::layout::placed] $n]] $xc $y 90
         set bb [bbox_union $bb [list $x [expr {$y+$bx1}] [expr {$xc+$half}] [expr {$y+$bx2}]]]
-        lappend terms [list [dict get $d p] [expr {$xc - $half + $RES_PAD}] $y $dir]
-        lappend terms [list [dict get $d n] [expr {$xc + $half - $RES_PAD}] $y $dir]
+        lappend terms [list [dict get $d p] [expr {$xc - $half + $RES_PAD}] $y $dir r]
+        lappend terms [list [dict get $d n] [expr {$xc + $half - $RES_PAD}] $y $dir r]
         set x [expr {$xc + $half + $RES_S}]
     }
     return [list terms $terms box $bb]
@@ -500,10 +524,11 @@ proc consize::layout::track_reach {chan net x} {
 # the other way are left for another channel.
 proc consize::layout::strap {row chan} {
     variable STUB_W; variable VIA1; variable VIA1_ENC
-    set cy [dict get [set consize::layout::chans] $chan y]
+    set chans [set consize::layout::chans]
+    set cy [dict get $chans $chan y]
     foreach t [dict get $row terms] {
-        lassign $t net x y dir
-        if {($cy - $y) * $dir <= 0} continue
+        lassign $t net x y dir kind
+        if {($cy - $y) * $dir <= 0 || [dict exists $chans $chan over]} continue
         set ty [track_y $chan $net]
         set yend [expr {$ty + $dir*($VIA1/2.0 + $VIA1_ENC)}]
         set h [expr {$STUB_W/2.0}]
@@ -527,6 +552,40 @@ proc consize::layout::stub_check {chan net x1 y1 x2 y2} {
         }
     }
     dict lappend stubs $chan [list $net $x1 $y1 $x2 $y2]
+}
+
+# A channel of tracks over the diffusion of a MOS row (its S/D contacts run across them),
+# centred on the gate line; fails if they do not fit inside the smallest W.
+proc consize::layout::channel_over {name row nets} {
+    variable chans; variable tracks; variable TRACK_P; variable VIA1; variable VIA1_ENC
+    if {[dict exists $chans $name]} { error "layout: channel $name twice" }
+    set n [llength $nets]
+    set need [expr {($n-1)*$TRACK_P + $VIA1 + 2*$VIA1_ENC}]
+    if {$need > [dict get $row w] + 1e-6} {
+        error "layout: $n tracks over channel $name need [grid $need] um of W, not [dict get $row w]"
+    }
+    set y0 [expr {[dict get $row y] - ($n-1)*$TRACK_P/2.0}]
+    dict set chans $name [list y $y0 nets $nets over 1]
+    set k 0
+    foreach net $nets {
+        dict set tracks $name $net [list y [grid [expr {$y0 + $k*$TRACK_P}]] xs {}]
+        incr k
+    }
+}
+
+# Strap the S/D terminals of a row to the tracks of channel_over chan over it: a via1 on each
+# contact's metal1, with a metal1 patch for the via's overhang (via.5a).
+proc consize::layout::strap_over {row chan} {
+    variable STUB_W; variable VIA1; variable VIA1_ENC
+    foreach t [dict get $row terms] {
+        lassign $t net x y dir kind
+        if {$kind ne "sd"} continue
+        set ty [track_y $chan $net]
+        rect m1 [expr {$x-$STUB_W/2.0}] [expr {$ty-$VIA1/2.0-$VIA1_ENC}] \
+            [expr {$x+$STUB_W/2.0}] [expr {$ty+$VIA1/2.0+$VIA1_ENC}]
+        via1 $x $ty
+        track_reach $chan $net $x
+    }
 }
 
 # Paint every track from its leftmost to its rightmost via.
@@ -707,8 +766,11 @@ proc consize::layout::port_track {net chan} {
 }
 
 # Run Magic's full DRC on the top cell; return the number of errors, printing each rule.
+# Call it after finish: once a DRC has run, Magic 8.3.629 writes GDS without the generator
+# cells' URPM (79/20), and the resistors read back as res_generic_po.
 proc consize::layout::drc_count {} {
-    variable cell
+    variable cell; variable drc_ran
+    set drc_ran 1
     select top cell
     drc style drc(full)
     drc check
@@ -724,7 +786,8 @@ proc consize::layout::drc_count {} {
 
 # Write build/gds/<cell>.gds and build/lef/<cell>.lef under root; return the size {w h} in um.
 proc consize::layout::finish {{root .}} {
-    variable cell
+    variable cell; variable drc_ran
+    if {$drc_ran} { error "layout: finish must come before drc_count" }
     select top cell
     set b [lmap v [box values] {expr {$v * 0.005}}]
     file mkdir [file join $root build gds] [file join $root build lef]

@@ -28,26 +28,28 @@ main {
     set y [channel c4 [expr {[top $cs] + $G}] {VCN}]
     strap $s2 c3; strap $cs c3; strap $cs c4
 
-    # PMOS pair, common centroid with dummies, in an n-well with its VDD ring
+    # PMOS pair, common centroid with dummies, in an n-well with its VDD ring; the S/D tracks
+    # run over the diffusion
     lassign [cc_rows M1 M2 8 2 MD1] pa pb
-    set nwy1 [expr {$y + 1.0}]
-    set y [channel c5 [expr {$nwy1 + 0.5}] {f1 f2 VDD}]
-    set p1 [mos_row_up $S $pa 0 [expr {$y + $G}]]
+    set nwy1 [expr {$y + 0.35}]
+    set p1 [mos_row_up $S $pa 0 [expr {$nwy1 + 0.2}]]
+    channel_over c5 $p1 {f1 f2 VDD}
     set y [channel c6 [expr {[top $p1] + $G}] {VREF IN}]
     set y [channel c7 [expr {$y + 0.3}] {IN VREF}]
     set p2 [mos_row_up $S $pb 0 [expr {$y + $G}] -flip 1]
-    set y [channel c8 [expr {[top $p2] + $G}] {f1 f2 VDD}]
-    strap $p1 c5; strap $p1 c6; strap $p2 c7; strap $p2 c8
-    set nwx2 [expr {[right $p1] + 0.5}]
-    set nwy2 [expr {$y + 0.5}]
-    nwell_ring -0.5 $nwy1 $nwx2 $nwy2
+    channel_over c8 $p2 {f1 f2 VDD}
+    strap_over $p1 c5; strap $p1 c6; strap $p2 c7; strap_over $p2 c8
+    set nwx2 [expr {[right $p1] + 0.35}]
+    set nwy2 [expr {[top $p2] + 0.2}]
+    nwell_ring -0.25 $nwy1 $nwx2 $nwy2
     to_ring c5 VDD $nwx2; to_ring c8 VDD $nwx2
 
-    # Cinj above Cf, both over the pair; first top plates (IN) leave downwards
-    set cf [mim_string $S {CF1 CF2 CF3 CF4} 0 [expr {$nwy2 - 10.6}] 2]
-    set ci [mim_string $S {CI1 CI2 CI3} 0 [expr {[top $cf] + 1.14}] 3]
+    # Cf (2 x 2) and Cinj (2 + 1) over the devices, Cinj above; the first top plates (IN)
+    # leave downwards, the last bottom contacts (OUT, INJ) to the right
+    set cf [mim_string $S {CF1 CF2 CF3 CF4} 0 [expr {$nwy2 - 18.4}] 2]
+    set ci [mim_string $S {CI1 CI2 CI3} 0 [expr {[top $cf] + 1.14}] 2]
     set xs [expr {max([right $cf], [right $ci]) + 1.34}]
-    lassign [dict get $cf top] fx fy; set fy2 [expr {[bottom $cf] - 0.6}]
+    lassign [dict get $cf top] fx fy; set fy2 [expr {[bottom $cf] - 0.5}]
     lassign [dict get $ci top] ix iy; set iy2 [expr {[bottom $ci] - 0.57}]
     lassign [dict get $cf bot] ox oy
     lassign [dict get $ci bot] jx jy
@@ -63,19 +65,19 @@ main {
 
     # guard ring (VSS) round everything
     set gx2 [expr {$xe + 0.6}]
-    set gy2 [expr {max($nwy2 + 0.9, [top $ci] + 0.6)}]
-    ptap_ring -1.2 -0.7 $gx2 $gy2
-    to_ring c0 VSS -1.2
+    set gy2 [expr {max($nwy2 + 0.55, [top $ci] + 0.6)}]
+    ptap_ring -0.75 -0.7 $gx2 $gy2
+    to_ring c0 VSS -0.75
     draw_tracks
 
     # ports
     port_track VBN c2; port_track VCN c4; port_track VREF c6; port_track IN c6
     port_track OUT c3; port_track VDD c5
     pin INJ metal4 [expr {$xe - 0.4}] $jy
-    pin VSS metal1 -1.2 [expr {$gy2 / 2.0}]
+    pin VSS metal1 -0.75 [expr {$gy2 / 2.0}]
     dict for {c t} $::consize::layout::tracks { puts "TRK $c [dict map {n v} $t {dict get $v y}]" }
     foreach r {r3 r4 s1 s2 cs p1 p2 cf ci} { puts "BOX $r [dict get [set $r] box]" }
     check_counts $S
-    puts "drc errors (Magic, full): [drc_count]"
     finish
+    puts "drc errors (Magic, full): [drc_count]"
 }

@@ -1,0 +1,177 @@
+# measure.test -- the `* measure:` blocks of benches/csa/pulse.sp and noise.sp, run by ngspice on
+# ideal circuits with hand-known answers (tests/cases/rc_step.sp, integrator_pulse.sp,
+# crrc_noise.sp). Each run has its own folder with a .spiceinit setting one thread.
+package require tcltest
+namespace import ::tcltest::*
+set root [file dirname [file dirname [file normalize [info script]]]]
+set pulseBench [file join $root benches csa pulse.sp]
+set noiseBench [file join $root benches csa noise.sp]
+set casesDir [file join $root tests cases]
+set runBase [makeDirectory measure]
+
+# Return the lines (indentation stripped) of the block `* measure: NAME ...` in a bench file.
+proc measureBlock {bench name} {
+    set f [open $bench r]
+    set lines [split [read $f] \n]
+    close $f
+    set start -1
+    for {set i 0} {$i < [llength $lines]} {incr i} {
+        if {[regexp "^\\* measure: [string map {. \\.} $name](\\s|$)" [lindex $lines $i]]} {
+            set start $i
+            break
+        }
+    }
+    if {$start < 0} { error "$bench: no measure block '$name'" }
+    set block {}
+    for {set i [expr {$start + 1}]} {$i < [llength $lines]} {incr i} {
+        set line [string trimleft [lindex $lines $i]]
+        if {$line eq "* end measure"} { return $block }
+        lappend block $line
+    }
+    error "$bench: measure block '$name' has no '* end measure'"
+}
+
+# Return the lines of a block up to and including the first line starting with prefix.
+proc blockUpTo {block prefix} {
+    set n [lsearch -glob $block "$prefix*"]
+    if {$n < 0} { error "no line starting '$prefix' in the block" }
+    lrange $block 0 $n
+}
+
+# Return a tests/cases file's text with the string map applied; fail if the map changed nothing.
+proc caseText {file map} {
+    set text [viewFile $file $::casesDir]
+    set out [string map $map $text]
+    if {[llength $map] > 0 && $out eq $text} { error "$file: the map changed nothing" }
+    return $out
+}
+
+# Write case text plus control lines as a deck in its own run folder, run ngspice on it in batch
+# mode there, and return its output (stdout and stderr). Fails if ngspice exits non-zero.
+proc runDeck {name caseText controlLines} {
+    set dir [file join $::runBase $name]
+    file delete -force $dir
+    file mkdir $dir
+    set f [open [file join $dir .spiceinit] w]
+    puts $f "set num_threads=1"
+    close $f
+    set f [open [file join $dir deck.sp] w]
+    puts $f [string trimright $caseText \n]
+    puts $f ".control\n[join $controlLines \n]\n.endc\n.end"
+    close $f
+    set here [pwd]
+    cd $dir
+    try {
+        set out [exec ngspice -b deck.sp 2>@1]
+    } finally {
+        cd $here
+    }
+    return $out
+}
+
+# Run a deck as runDeck does and fail on any line ngspice starts with "Error".
+proc measureRun {name caseText controlLines} {
+    set out [runDeck $name $caseText $controlLines]
+    foreach line [split $out \n] {
+        if {[string match Error* [string trim $line]]} { error "$name: ngspice: [string trim $line]" }
+    }
+    return $out
+}
+
+# Return the number ngspice printed as `name = number`; fail if there is none.
+proc printed {out name} {
+    if {![regexp -line "^\\s*$name\\s*=\\s*(\\S+)" $out -> v] || ![string is double -strict $v]} {
+        error "no $name printed"
+    }
+    return $v
+}
+
+# Control lines for the pulse bench's gain and rise blocks after a transient, printing rise_ns.
+proc riseControl {} {
+    concat {{tran 0.1n 420n 0 0.1n} {let qc = 4000*1.602176634e-19}} \
+        [measureBlock $::pulseBench gain] [measureBlock $::pulseBench rise] {{print rise_ns}}
+}
+
+# Control lines for the pulse bench's gain block after a transient, printing gain_mv_per_fc.
+proc gainControl {} {
+    concat {{tran 0.1n 420n 0 0.1n} {let qc = 4000*1.602176634e-19}} \
+        [measureBlock $::pulseBench gain] {{print gain_mv_per_fc}}
+}
+
+# Hand value and check: |measured/expected - 1| <= tol; prints both numbers.
+proc near {what measured expected tol} {
+    puts "$what: measured $measured, expected $expected"
+    expr {abs($measured / $expected - 1) <= $tol}
+}
+
+test measure-1.1 {rise: RC step, tau = 20 ns, rise_ns = ln(9) tau = 43.94 ns within 2%} -body {
+    set out [measureRun rise_nominal [caseText rc_step.sp {}] [riseControl]]
+    near rise_ns [printed $out rise_ns] [expr {log(9) * 20.0}] 0.02
+} -result 1
+
+test measure-1.2 {rise: tau for a hand value of 40.0*1.01 ns gives above the 40 ns limit} -body {
+    set cc [format %.6g [expr {40.0 * 1.01e-9 / log(9) / 100e3}]]
+    set out [measureRun rise_limit [caseText rc_step.sp [list "cc = 200f" "cc = $cc"]] \
+        [riseControl]]
+    set v [printed $out rise_ns]
+    puts "rise_ns: measured $v, limit 40"
+    expr {$v > 40}
+} -result 1
+
+test measure-1.3 {rise: extracting a block named nosuch fails} -body {
+    measureBlock $pulseBench nosuch
+} -returnCodes error -match glob -result {*pulse.sp: no measure block 'nosuch'}
+
+test measure-1.4 {rise: OUT that never rises makes the measure fail and print no rise_ns} -body {
+    set out [runDeck rise_flat [caseText rc_step.sp {"dv = 0.064" "dv = 0"}] [riseControl]]
+    puts "rise_ns printed: [regexp {rise_ns\s*=} $out], measure failed: [regexp {failed} $out]"
+    list [regexp {rise_ns\s*=} $out] [regexp {t10_s .*failed} $out] \
+        [catch {measureRun rise_flat [caseText rc_step.sp {"dv = 0.064" "dv = 0"}] [riseControl]}]
+} -result {0 1 1}
+
+test measure-2.1 {gain: 4000 e into an ideal 10 fF gives 100 mV/fC within 1%} -body {
+    set out [measureRun gain_nominal [caseText integrator_pulse.sp {}] [gainControl]]
+    near gain_mv_per_fc [printed $out gain_mv_per_fc] 100.0 0.01
+} -result 1
+
+test measure-2.2 {gain: C for a hand value of 120*1.01 mV/fC gives above 120} -body {
+    set cc [format %.6g [expr {1e-12 / (120 * 1.01)}]]
+    set out [measureRun gain_high [caseText integrator_pulse.sp [list "cc = 10f" "cc = $cc"]] \
+        [gainControl]]
+    set v [printed $out gain_mv_per_fc]
+    puts "gain_mv_per_fc: measured $v, limit 120 (hand [expr {120 * 1.01}])"
+    expr {$v > 120}
+} -result 1
+
+test measure-2.3 {gain: C for a hand value of 80*0.99 mV/fC gives below 80} -body {
+    set cc [format %.6g [expr {1e-12 / (80 * 0.99)}]]
+    set out [measureRun gain_low [caseText integrator_pulse.sp [list "cc = 10f" "cc = $cc"]] \
+        [gainControl]]
+    set v [printed $out gain_mv_per_fc]
+    puts "gain_mv_per_fc: measured $v, limit 80 (hand [expr {80 * 0.99}])"
+    expr {$v < 80}
+} -result 1
+
+# Control lines: noise at OUT, the noise bench's enc block up to vn_v, then ngspice's own
+# integrated noise at crd (the ideal CR-RC output).
+proc encControl {block} {
+    concat {{noise v(OUT) iq dec 40 100 1e9 1} {setplot previous}} $block {{print vn_v}} \
+        {{noise v(crd) iq dec 40 100 1e9 1} {print onoise_total}}
+}
+
+test measure-3.1 {enc: the block's CR-RC weighted integral equals ngspice's total at crd within 2%} \
+    -body {
+    set block [blockUpTo [measureBlock $noiseBench enc] "let vn_v"]
+    set out [measureRun enc_integral [caseText crrc_noise.sp {}] [encControl $block]]
+    near vn_v [printed $out vn_v] [printed $out onoise_total] 0.02
+} -result 1
+
+test measure-3.2 {enc: a block without its integ line makes ngspice error and the run fail} -body {
+    set block [blockUpTo [measureBlock $noiseBench enc] "let vn_v"]
+    set garbled [lsearch -all -inline -not -glob $block "*integ(*"]
+    if {[llength $garbled] != [llength $block] - 1} { error "no single integ line to drop" }
+    measureRun enc_garbled [caseText crrc_noise.sp {}] [encControl $garbled]
+} -returnCodes error -match glob -result {enc_garbled: ngspice: Error: *vn2*}
+
+removeDirectory measure
+cleanupTests
