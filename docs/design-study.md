@@ -17,6 +17,10 @@ signoff/csa.limits.toml. Each bench runs the reference current IREF at 0.95, 1.0
   capacitors of 40 units of 5 x 5 um on every bias line.
 
 ## Figures (schematic, no mismatch)
+Worst values over the corners tt, ss_hot, sf_hot, tt_cold and ss_cold (pulse) and tt, tt_hot,
+ss_hot (noise), from `signoff sim ... --corner C`; `signoff run signoff/csa.toml` on the same
+sizes reported gain, rise, enc and idd met on the schematic at all 15 corners and 40 samples.
+
 | row | worst | where | limit |
 |---|---|---|---|
 | idd | 9.61 uA | IREF +5% | <= 10 |
