@@ -1,6 +1,7 @@
 # measure.test -- the `* measure:` blocks of benches/csa/pulse.sp and noise.sp, run by ngspice on
 # ideal circuits with hand-known answers (tests/cases/rc_step.sp, integrator_pulse.sp,
-# crrc_noise.sp). Each run has its own folder with a .spiceinit setting one thread.
+# crrc_noise.sp, integrator_noise.sp). Each run has its own folder with a .spiceinit setting one
+# thread.
 package require tcltest
 namespace import ::tcltest::*
 set root [file dirname [file dirname [file normalize [info script]]]]
@@ -172,6 +173,56 @@ test measure-3.2 {enc: a block without its integ line makes ngspice error and th
     if {[llength $garbled] != [llength $block] - 1} { error "no single integ line to drop" }
     measureRun enc_garbled [caseText crrc_noise.sp {}] [encControl $garbled]
 } -returnCodes error -match glob -result {enc_garbled: ngspice: Error: *vn2*}
+
+# ---------------------------------------------------------------------------
+# enc just past its limit
+# ---------------------------------------------------------------------------
+
+
+# noise, enc blocks and the bench's peak for one electron
+proc encRatioControl {} {
+    concat {{noise v(OUT) iq dec 40 100 1e9 1} {setplot previous}} \
+        [measureBlock $::noiseBench enc] [measureBlock $::noiseBench peak] \
+        [measureBlock $::noiseBench "enc, the ratio"] {{print enc_e}}
+}
+
+# White current 4kT/rn into an integrator of C, through H = s tau/(1+s tau)^2: the output
+# variance is (4kT/rn)/C^2 * integral of tau^2/(1+(2 pi f tau)^2)^2 df = (4kT/rn) tau/(8 C^2),
+# and the CR-RC peak for one electron is q/(C e), so ENC = (e/q) sqrt(kT tau/(2 rn)).
+set encTau 100e-9
+set encQ   1.602176634e-19
+
+# kT at 27 C, ngspice's default
+set encKT  [expr {1.380649e-23 * 300.15}]
+
+# hand ENC of rn
+proc encHand {rn} {
+    expr {exp(1) / $::encQ * sqrt($::encKT * $::encTau / (2 * $rn))}
+}
+
+# rn for a hand ENC
+proc encResistance {enc} {
+    format %.6g [expr {$::encKT * $::encTau / (2 * ($enc * $::encQ / exp(1)) ** 2)}]
+}
+
+test measure-3.3 {enc: rn for a hand value of 120*1.02 e- gives above 120, within 3% of hand} -body {
+    set rn [encResistance [expr {120 * 1.02}]]
+    set out [measureRun enc_high [caseText integrator_noise.sp [list "rn = 4meg" "rn = $rn"]] \
+        [encRatioControl]]
+    set v [printed $out enc_e]
+    set close [near enc_e $v [encHand $rn] 0.03]
+    puts "enc_e: rn $rn, limit 120"
+    list $close [expr {$v > 120}]
+} -result {1 1}
+
+test measure-3.4 {enc: rn for a hand value of 120*0.98 e- gives below 120} -body {
+    set rn [encResistance [expr {120 * 0.98}]]
+    set out [measureRun enc_low [caseText integrator_noise.sp [list "rn = 4meg" "rn = $rn"]] \
+        [encRatioControl]]
+    set v [printed $out enc_e]
+    puts "enc_e: measured $v, limit 120 (hand [encHand $rn], rn $rn)"
+    expr {$v < 120}
+} -result 1
 
 removeDirectory measure
 cleanupTests

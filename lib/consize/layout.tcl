@@ -325,11 +325,13 @@ proc consize::layout::row_pitch {sizes names} {
 # A row of MOS units: names lists the device of each unit, left to right; x is the row's left
 # edge and y the gates' centre line. A dummy (a device whose role is dummy, or dummy:NET, see
 # unit_dev) has d, g and s on one net and gets a metal1 plate over them; a dummy:NET unit is
-# not in the sizes and not counted. Options: -flip 1 (gate contacts below), -pitch um.
+# not in the sizes and not counted. Options: -flip 1 (gate contacts below), -pitch um, -dry 1
+# (place nothing, only return the terminals and box).
 # Returns {terms {...} box {x1 y1 x2 y2} y gate-line w smallest-W}.
 proc consize::layout::mos_row {sizes names x y args} {
-    set o [dict merge {-flip 0 -pitch 0} $args]
+    set o [dict merge {-flip 0 -pitch 0 -dry 0} $args]
     set flip [dict get $o -flip]
+    set dry [dict get $o -dry]
     set pitch [dict get $o -pitch]
     if {$pitch == 0} { set pitch [row_pitch $sizes $names] }
     set terms {}; set bb {}; set wmin 1e9
@@ -338,20 +340,22 @@ proc consize::layout::mos_row {sizes names x y args} {
         set d [unit_dev $sizes $names $n]
         set g [mos_cell $d]
         set wmin [expr {min($wmin, [um [dict get $d wf]])}]
-        if {[string match dummy:* $n]} {
-            set inst [format DUMMY_%d [incr consize::layout::ninst]]
-        } else {
-            count $n
-            set inst [format %s_%d $n [dict get [set consize::layout::placed] $n]]
-        }
         lassign [mos_origin $g $xc $y $flip] ox oy
-        place $g $inst $ox $oy [expr {$flip ? "v" : "0"}]
+        if {!$dry} {
+            if {[string match dummy:* $n]} {
+                set inst [format DUMMY_%d [incr consize::layout::ninst]]
+            } else {
+                count $n
+                set inst [format %s_%d $n [dict get [set consize::layout::placed] $n]]
+            }
+            place $g $inst $ox $oy [expr {$flip ? "v" : "0"}]
+        }
         set bb [bbox_union $bb [bbox_at $g $ox $oy $flip]]
         if {[dict exists $d role] && [dict get $d role] eq "dummy"} {
             foreach t {d g s} {
                 if {[dict get $d $t] ne [dict get $d d]} { error "layout: dummy $n is not shorted" }
             }
-            dummy_plate $d $xc $y $flip
+            if {!$dry} { dummy_plate $d $xc $y $flip }
             lappend terms [lindex [mos_terms $d $xc $y $flip] 0]
         } else {
             lappend terms {*}[mos_terms $d $xc $y $flip]
@@ -402,10 +406,33 @@ proc consize::layout::mos_row_up {sizes names x ybot args} {
     return [mos_row $sizes $names $x [grid [expr {$ybot + $below}]] {*}$args]
 }
 
+# Groups of MOS units side by side on one gate line, each group at its own pitch (see
+# mos_row), from left edge x, the band's bottom edge at ybot. Options as mos_row's, and -gap um
+# between groups. Returns the merged {terms box y w} of the groups.
+proc consize::layout::mos_band {sizes groups x ybot args} {
+    set o [dict merge {-flip 0 -gap 0 -dry 0} $args]
+    set flip [dict get $o -flip]
+    set below 0
+    foreach names $groups {
+        set below [expr {max($below, [lindex [mos_extent $sizes $names $flip] 0])}]
+    }
+    set y [grid [expr {$ybot + $below}]]
+    set terms {}; set bb {}; set w 1e9
+    foreach names $groups {
+        set pitch [row_pitch $sizes $names]
+        set r [mos_row $sizes $names $x $y -flip $flip -pitch $pitch -dry [dict get $o -dry]]
+        lappend terms {*}[dict get $r terms]
+        set bb [bbox_union $bb [dict get $r box]]
+        set w [expr {min($w, [dict get $r w])}]
+        set x [grid [expr {$x + [llength $names]*$pitch + [dict get $o -gap]}]]
+    }
+    return [list terms $terms box $bb y $y w $w]
+}
+
 # Horizontal resistors (see res_row) whose bottom edge is at ybot.
-proc consize::layout::res_row_up {sizes names x ybot dir} {
+proc consize::layout::res_row_up {sizes names x ybot dir {gap 0}} {
     lassign [bbox [res_cell [dev $sizes [lindex $names 0]]]] x1 y1 x2 y2
-    return [res_row $sizes $names $x [grid [expr {$ybot - $x1}]] $dir]
+    return [res_row $sizes $names $x [grid [expr {$ybot - $x1}]] $dir $gap]
 }
 
 # Top, bottom, left and right edges of a row or block returned by the placing procs.
@@ -431,9 +458,11 @@ proc consize::layout::bbox_union {a b} {
 
 # Common-centroid interleaving of devices a and b, n units each, over rows rows: ABBA ABBA ...
 # in even rows, BAAB BAAB ... in odd rows (n/rows units of each a row), with dummy (a device
-# name, dummy:NET, or "") at each end of each row. An odd number of rows is refused.
+# name, dummy:NET, or "") at each end of each row. One row of ABBA groups is common-centroid
+# when n is even; any other odd number of rows is refused.
 proc consize::layout::cc_rows {a b n rows {dummy ""}} {
-    if {$n % $rows != 0 || $rows % 2 != 0} {
+    set single [expr {$rows == 1 && $n % 2 == 0}]
+    if {!$single && ($n % $rows != 0 || $rows % 2 != 0)} {
         error "layout: $n units of $a and $b do not split into an even number ($rows) of rows"
     }
     set k [expr {2 * $n / $rows}]
@@ -460,10 +489,12 @@ proc consize::layout::res_cell {d} {
 }
 
 # Horizontal resistors end to end, from left edge x on centre line y; names lists devices.
-# Both pads of each resistor are strapped on side dir (1 up, -1 down).
+# Both pads of each resistor are strapped on side dir (1 up, -1 down). gap (um) between
+# resistors, at least the generator's spacing (the default).
 # Returns {terms {...} box {...}}.
-proc consize::layout::res_row {sizes names x y dir} {
+proc consize::layout::res_row {sizes names x y dir {gap 0}} {
     variable RES_S; variable RES_PAD
+    set gap [expr {max($gap, $RES_S)}]
     set terms {}; set bb {}
     foreach n $names {
         set d [dev $sizes $n]
@@ -476,7 +507,7 @@ proc consize::layout::res_row {sizes names x y dir} {
         set bb [bbox_union $bb [list $x [expr {$y+$bx1}] [expr {$xc+$half}] [expr {$y+$bx2}]]]
         lappend terms [list [dict get $d p] [expr {$xc - $half + $RES_PAD}] $y $dir r]
         lappend terms [list [dict get $d n] [expr {$xc + $half - $RES_PAD}] $y $dir r]
-        set x [expr {$xc + $half + $RES_S}]
+        set x [expr {$xc + $half + $gap}]
     }
     return [list terms $terms box $bb]
 }
@@ -539,19 +570,48 @@ proc consize::layout::strap {row chan} {
     }
 }
 
-# Fail if a new stub of net comes closer than the metal1 spacing to a stub of another net.
-proc consize::layout::stub_check {chan net x1 y1 x2 y2} {
+# Fail if a new stub of net comes closer than the metal1 spacing to another stub (of the
+# same net too, unless the two are on one line); record it unless record is 0.
+proc consize::layout::stub_check {chan net x1 y1 x2 y2 {record 1}} {
     variable stubs; variable M1_S
     if {[dict exists $stubs $chan]} {
         foreach s [dict get $stubs $chan] {
             lassign $s n a1 b1 a2 b2
-            if {$n eq $net} continue
+            if {$n eq $net && abs($a1 - $x1) < 1e-6} continue
             if {$x1 < $a2 + $M1_S && $a1 < $x2 + $M1_S && $y1 < $b2 + $M1_S && $b1 < $y2 + $M1_S} {
                 error "layout: stub of $net at x=$x1 crosses the stub of $n in channel $chan"
             }
         }
     }
-    dict lappend stubs $chan [list $net $x1 $y1 $x2 $y2]
+    if {$record} { dict lappend stubs $chan [list $net $x1 $y1 $x2 $y2] }
+}
+
+# Return 1 when the stubs of row into channel chan would clear every stub drawn there.
+proc consize::layout::strap_fits {row chan} {
+    variable STUB_W; variable VIA1; variable VIA1_ENC
+    set cy [dict get [set consize::layout::chans] $chan y]
+    set h [expr {$STUB_W/2.0}]
+    foreach t [dict get $row terms] {
+        lassign $t net x y dir kind
+        if {($cy - $y) * $dir <= 0} continue
+        set yend [expr {[track_y $chan $net] + $dir*($VIA1/2.0 + $VIA1_ENC)}]
+        if {[catch {stub_check $chan $net [expr {$x-$h}] [expr {min($y,$yend)}] \
+                [expr {$x+$h}] [expr {max($y,$yend)}] 0}]} {
+            return 0
+        }
+    }
+    return 1
+}
+
+# Left edge, from x upwards in 5 nm steps up to xmax, at which a band of groups (see
+# mos_band) straps into channel chan clear of the stubs there.
+proc consize::layout::band_offset {sizes groups x xmax ybot chan args} {
+    for {} {$x <= $xmax} {set x [grid [expr {$x + 0.005}]]} {
+        if {[strap_fits [mos_band $sizes $groups $x $ybot {*}$args -dry 1] $chan]} {
+            return $x
+        }
+    }
+    error "layout: no offset up to $xmax lets the band strap into channel $chan"
 }
 
 # A channel of tracks over the diffusion of a MOS row (its S/D contacts run across them),
@@ -654,13 +714,15 @@ proc consize::layout::to_ring {chan net x} {
 # ---------------------------------------------------------------- rings
 
 # A tap ring on centre lines x1 y1 x2 y2: diffusion dtype, contacts ctype, li and metal1
-# (mcon) all round. The contacts stop short of the corners, as in the kit's guard rings.
-proc consize::layout::tap_ring {x1 y1 x2 y2 dtype ctype} {
+# (mcon) all round, or on the sides named in which (b t l r) only. The contacts stop short
+# of the corners, as in the kit's guard rings.
+proc consize::layout::tap_ring {x1 y1 x2 y2 dtype ctype {which {b t l r}}} {
     variable TAP_W; variable MCON; variable RING_INSET
     set h [expr {$TAP_W / 2.0}]
     set hm [expr {$MCON/2.0 + 0.03}]
-    set sides [list [list $x1 $y1 $x2 $y1] [list $x1 $y2 $x2 $y2] \
-                    [list $x1 $y1 $x1 $y2] [list $x2 $y1 $x2 $y2]]
+    set all [dict create b [list $x1 $y1 $x2 $y1] t [list $x1 $y2 $x2 $y2] \
+                         l [list $x1 $y1 $x1 $y2] r [list $x2 $y1 $x2 $y2]]
+    set sides [lmap k $which {dict get $all $k}]
     foreach s $sides {
         lassign $s a b c d
         rect $dtype [expr {$a-$h}] [expr {$b-$h}] [expr {$c+$h}] [expr {$d+$h}]
@@ -680,12 +742,13 @@ proc consize::layout::ptap_ring {x1 y1 x2 y2} {
     tap_ring $x1 $y1 $x2 $y2 psd psc
 }
 
-# N-well over x1 y1 x2 y2 (centre lines of its n+ tap ring), with the ring.
-proc consize::layout::nwell_ring {x1 y1 x2 y2} {
+# N-well over x1 y1 x2 y2 (centre lines of its n+ tap ring), with the ring or the sides
+# named in which.
+proc consize::layout::nwell_ring {x1 y1 x2 y2 {which {b t l r}}} {
     variable TAP_W; variable NW_ENC_TAP
     set g [expr {$TAP_W/2.0 + $NW_ENC_TAP}]
     rect nwell [expr {$x1-$g}] [expr {$y1-$g}] [expr {$x2+$g}] [expr {$y2+$g}]
-    tap_ring $x1 $y1 $x2 $y2 nsd nsc
+    tap_ring $x1 $y1 $x2 $y2 nsd nsc $which
 }
 
 # ---------------------------------------------------------------- MIM strings
@@ -756,6 +819,17 @@ proc consize::layout::pin {net layer x y} {
     box values [U [expr {$x-$h}]] [U [expr {$y-$h}]] [U [expr {$x+$h}]] [U [expr {$y+$h}]]
     label $net c $layer
     port make [incr portno]
+}
+
+# Name an inner net with a label (no port) on its track in chan, at the track's left end, so
+# that the extracted netlist carries the name.
+proc consize::layout::name_track {net chan} {
+    variable tracks
+    set t [dict get $tracks $chan $net]
+    set x [tcl::mathfunc::min {*}[dict get $t xs]]
+    set y [dict get $t y]
+    box values [U [expr {$x-0.07}]] [U [expr {$y-0.07}]] [U [expr {$x+0.07}]] [U [expr {$y+0.07}]]
+    label $net c metal2
 }
 
 # Label net on its track in chan, at the track's left end.
