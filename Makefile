@@ -12,10 +12,11 @@ CELLS        := $(notdir $(patsubst %/,%,$(dir $(wildcard cells/*/sizes.tcl))))
 LAYOUT_CELLS := $(notdir $(patsubst %/,%,$(dir $(wildcard cells/*/layout.tcl))))
 NETLISTS     := $(foreach c,$(CELLS),cells/$(c)/$(c).spice)
 GDS          := $(foreach c,$(LAYOUT_CELLS),build/gds/$(c).gds)
+REBUILT      := $(foreach c,$(CELLS),build/netlists/$(c).spice)
 
-.PHONY: all netlists layouts lef test signoff clean
+.PHONY: all netlists rebuilt layouts lef test signoff clean
 
-all: netlists layouts
+all: netlists rebuilt layouts
 
 netlists: $(NETLISTS)
 
@@ -27,6 +28,13 @@ cells/$(1)/$(1).spice: cells/$(1)/sizes.tcl lib/consize/netlist.tcl
 	$(TCLSH) bin/consize netlist $$<
 endef
 $(foreach c,$(CELLS),$(eval $(call netlist_rule,$(c))))
+
+# the same netlists written again under build/, for signoff's [[rebuilt]] comparison
+rebuilt: $(REBUILT)
+
+build/netlists/%.spice: cells/%/sizes.tcl lib/consize/netlist.tcl
+	@mkdir -p build/netlists
+	$(TCLSH) bin/consize netlist -o $@ $<
 
 # layout: build/gds/<cell>.gds and build/lef/<cell>.lef from cells/<cell>/layout.tcl
 define layout_rule
