@@ -1,7 +1,7 @@
-# measure.test -- the `* measure:` blocks of benches/csa/pulse.sp and noise.sp, run by ngspice on
-# ideal circuits with hand-known answers (tests/cases/rc_step.sp, integrator_pulse.sp,
-# crrc_noise.sp, integrator_noise.sp). Each run has its own folder with a .spiceinit setting one
-# thread.
+# ---------------------------------------------------------------------------
+# measure.test  bench measure blocks on ideal circuits
+# ---------------------------------------------------------------------------
+
 package require tcltest
 namespace import ::tcltest::*
 set root [file dirname [file dirname [file normalize [info script]]]]

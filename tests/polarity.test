@@ -24,7 +24,7 @@ proc polarityDeck {csa deckText} {
         ".lib $lib tt" \
         ".include $csa" \
         ".include $::biasFile" \
-        ".option rshunt=1e15" \
+        ".option rshunt=1e15 reltol=1e-4 abstol=1e-14" \
         ".temp 27" \
         ".param vdd=1.8"]
     set lines [split $deckText \n]

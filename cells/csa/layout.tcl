@@ -52,9 +52,9 @@ main {
     lassign [dict get $ci bot] cin_x cin_y
     set cf_rise [expr {[top $cf] + 0.9}]
 
-    # spines: OUT innermost, IN outermost with VSS between
+    # spines: OUT innermost, IN between two VSS spines at the outer edge
     set xs [expr {$well_right + 0.6}]
-    set xe [spines {OUT s3 s4 f2 fd VSS IN} $xs \
+    set xe [spines {OUT s3 s4 f2 fd VSS IN VSS} $xs \
         [dict create IN [list $cf_rise $cin_y] OUT [list $out_y] VSS [list $cin_y]]]
     set sp [set ::consize::layout::spines]
     seg m4 0.4 [list $cf_x $cf_y $cf_x $cf_rise [dict get $sp IN] $cf_rise]
@@ -68,6 +68,11 @@ main {
     ptap_ring -1.0 -0.7 $ring_right $ring_top
     to_ring cB VSS -1.0; to_ring cD VSS -1.0; to_ring cE VSS -1.0
     draw_tracks
+
+    # IN shield: VSS metal3 over its tracks, VSS metal4 over its spine below the drops
+    shield_track cD IN VSS [expr {$xs - 0.3}]
+    shield_track cE IN VSS [expr {$xs - 0.3}]
+    shield_spine IN [expr {[track_y cD IN] - 0.5}] [expr {$cf_rise - 0.55}]
 
     # ports
     port_track VBN cC; port_track VCN cC; port_track VBP cE; port_track VCP cE

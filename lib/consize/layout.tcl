@@ -1,26 +1,6 @@
-# layout.tcl - consize::layout, a small Magic library that draws a cell from its sizes dict
-# with the kit's device generators (Magic's sky130 procedures, magic::gencell_makecell
-# sky130::<model>) and routes it in channels.
-#
-# Run a cell's layout script from the project's root, in Magic's batch mode:
-#
-#   magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc \
-#         cells/<cell>/layout.tcl </dev/null
-#
-# It writes build/gds/<cell>.gds and build/lef/<cell>.lef and exits 0, or prints the error
-# and exits 1. The layout script sources this file, reads the sizes dict, places groups of
-# unit devices in rows (bottom to top, with channels between them), straps each terminal to
-# its net's track, joins tracks of a net by spines, labels the ports and calls finish.
-# A script is wrapped in `consize::layout::main { ... }`.
-#
-# Conventions. The interface takes SI units (metres) where sizes come from the sizes dict;
-# coordinates of the floorplan are in micrometres (the kit's unit), on the 5 nm grid. Every
-# MOS device is a unit (W = wf, L = l, nf = 1) repeated m times as m generator instances.
-# Routing: terminals are on metal1 (the generators' contacts with vias); a stub of metal1
-# runs from each terminal to its net's track (metal2, horizontal) in the channel beside the
-# row, with a via1; a spine (metal3, vertical) joins the tracks of one net across channels
-# with via2s; MIM plates are metal4 (top plate) and metal4 over via3 (bottom plate's contact).
-# Metal3 keeps CAPM_M3_S from every MIM (capm.11), so spines stand beside the MIM block.
+# ---------------------------------------------------------------------------
+# layout.tcl    Magic drawing and channel routing from a sizes dict
+# ---------------------------------------------------------------------------
 
 namespace eval consize::layout {
     # Rules that bite, in um, read from the kit's Magic rule deck (sky130A.tech, drc section).
@@ -709,6 +689,36 @@ proc consize::layout::to_ring {chan net x} {
     track_reach $chan $net $x
     square m1 $x [track_y $chan $net] [expr {$VIA1 + 2*$VIA1_ENC}]
     via1 $x [track_y $chan $net]
+}
+
+# ---------------------------------------------------------------- shields
+
+# Metal3 over the track of net in chan and over its neighbour, the guard net's track in the
+# same channel, from the tracks' left end to x2; via2s every 4 um tie it to the guard track.
+proc consize::layout::shield_track {chan net guard x2} {
+    variable tracks; variable TRACK_W
+    set yn [track_y $chan $net]
+    set yg [track_y $chan $guard]
+    set x1 [expr {[tcl::mathfunc::min {*}[dict get $tracks $chan $net xs]] - 0.2}]
+    set ya [expr {min($yn, $yg) - $TRACK_W/2.0 - 0.03}]
+    set yb [expr {max($yn, $yg) + $TRACK_W/2.0 + 0.03}]
+    rect m3 $x1 $ya $x2 $yb
+    for {set x [expr {$x1 + 0.5}]} {$x < $x2 - 0.5} {set x [expr {$x + 4.0}]} {
+        via2 [grid $x] $yg
+    }
+}
+
+# Metal4 over the spine of net from y1 to y2, wide enough to cover the guard spines one pitch
+# either side of it; via3s every 4 um tie it to both.
+proc consize::layout::shield_spine {net y1 y2} {
+    variable spines; variable SPINE_P
+    set x [dict get $spines $net]
+    rect m4 [expr {$x - $SPINE_P - 0.25}] $y1 [expr {$x + $SPINE_P + 0.25}] $y2
+    for {set y [expr {$y1 + 0.4}]} {$y < $y2 - 0.4} {set y [expr {$y + 4.0}]} {
+        foreach xg [list [expr {$x - $SPINE_P}] [expr {$x + $SPINE_P}]] {
+            via3 [grid $xg] [grid $y]
+        }
+    }
 }
 
 # ---------------------------------------------------------------- rings

@@ -1,4 +1,6 @@
-# netlist.tcl -- read a sizes file (docs/sizes-format.md) and write its SPICE subcircuit.
+# ---------------------------------------------------------------------------
+# netlist.tcl   SPICE subcircuit from a sizes dict
+# ---------------------------------------------------------------------------
 
 namespace eval consize::sizes {
     # terminals and sizes of each known model, in netlist order

@@ -2,43 +2,54 @@
 
 consize sizes pixel front-ends on SKY130 by the gm/ID method, in Tcl 8.6 driving ngspice 45,
 and proves itself on blocks that are laid out and signed off: a charge-sensitive amplifier (CSA)
-first, a source-follower output buffer second. One sizes file per cell (`cells/<cell>/sizes.tcl`,
-format in `docs/sizes-format.md`) is the single source of both the schematic netlist and the
-layout.
+first, a source-follower output buffer second. One sizes file per cell
+(`cells/<cell>/sizes.tcl`, format in `doc/sizes-format.md`) is the single source of both the
+schematic netlist and the layout.
 
-## Commands
+## 1. Commands
 
-    make              the main job: the chain (so far: cells/<cell>/<cell>.spice from each sizes.tcl)
+Two commands set up and check a fresh machine with the tools of section 4:
+
+    make              the main job: netlists, rebuilt netlists, layouts (GDS) and LEF of every cell
     make test         the tcltest suites; the last line is `N passed, M failed`
-    bash .ci/run      what CI runs: apt-get update, install tcllib and gnuplot-nox, then make test
-    make clean        removes build/
+
+`bash .ci/run` is what CI runs: it installs tcllib (apt-get), runs `make`, `make test` and
+`signoff run signoff/csa.toml`, and prints `signoff/pending`. `make lef` copies the built LEF
+views into `lef/` (committed), and `make clean` removes `build/`.
 
 `bin/consize help` lists the command line: `netlist` is built; `characterise`, `lookup`, `size`,
 `sf` and `datasheet` are not yet (they exit 2).
 
-## Sign-off
+## 2. Sign-off
 
 Sign-off needs the `signoff` command (on this machine at `/usr/local/bin/signoff`; see
-`signoff help`), run as `signoff run signoff/csa.toml` from the repository's root. Only a last
-line `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means the failing items all stand on
-`signoff/pending`, the list of what is not yet met or not yet built.
+`signoff help`), run as `signoff run signoff/csa.toml` from the repository's root after `make`.
+Only a last line `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every item that fails
+stands on `signoff/pending`, the list of what is not yet met or not yet built, and that no
+release can be cut.
 
-## Layout of the repository
+The cells csa and csa_bias pass DRC, LVS, extraction, the LEF and rebuilt-view checks and the
+five planted faults, and every binding row of `signoff/csa.limits.toml` that has a bench is met
+after extraction at all 15 corners and over 40 mismatch samples. The rows `inl`, `va_gain` and
+`va_rise` have no bench yet, so the verdict is `SIGNOFF OPEN`. `doc/design-study.md` gives the
+figures and the runs that made them.
+
+## 3. Layout of the repository
 
     bin/consize        command line
-    lib/consize/       the Tcl package (namespace consize::), one file per step
-    design/            specification inputs of each sized block
-    cells/<cell>/      every view of a cell: sizes.tcl, <cell>.spice, layout.tcl, symbol
-    benches/           ngspice decks
-    checks/            the project's own layout checks (KLayout Python)
-    signoff/           sign-off configurations, locked limits, pending list
-    lef/               committed LEF
-    tests/             tcltest suites (*.test, run by tests/run.tcl), cases/, fixtures/, faults/;
-                       tests/misses.txt lists known failing tests with their reasons
-    docs/              formats, datasheets, notes
+    lib/consize/       the Tcl package (namespace consize::): netlist.tcl, layout.tcl (Magic)
+    cells/<cell>/      every view of a cell: sizes.tcl, <cell>.spice, layout.tcl
+    lef/               committed LEF views, compared with the rebuilt ones by signoff
+    benches/csa/       ngspice decks: op, pulse, noise
+    signoff/           csa.toml, the locked csa.limits.toml and sf.limits.toml, pending
+    tests/             tcltest suites (*.test, run by tests/run.tcl), cases/, faults/ (planted
+                       faults, applied to a copy by signoff); tests/misses.txt would list known
+                       failing tests with their reasons (there are none)
+    doc/               design study, design review table, budget, formats
     build/             everything built; ignored by git
 
-## Tools
+## 4. Tools
 
-ngspice 45, Magic, Netgen, KLayout, tclsh 8.6 with tcllib (tcltest, csv, json), GNU make; the
-SKY130 kit under `$PDK_ROOT` (sky130A).
+ngspice 45, Magic 8.3 with the kit's device generators, Netgen, KLayout, tclsh 8.6 with tcllib
+(tcltest), GNU make, `signoff`; the SKY130 kit under `$PDK_ROOT` (sky130A; `/opt/pdk` when
+unset).
