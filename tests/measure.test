@@ -224,5 +224,33 @@ test measure-3.4 {enc: rn for a hand value of 120*0.98 e- gives below 120} -body
     expr {$v < 120}
 } -result 1
 
+# ---------------------------------------------------------------------------
+# body-noise stand-in of the noise bench
+# ---------------------------------------------------------------------------
+
+# op voltage and output noise density of tests/cases/body_noise.sp
+proc bodyNoiseControl {} {
+    list {op} {let a_v = v(a)} {print a_v} {noise v(a) i1 lin 3 1k 3k} {setplot previous} \
+        {let vn_v_per_rthz = onoise_spectrum[0]} {print vn_v_per_rthz}
+}
+
+test measure-4.1 {body noise: noisy R beside a noiseless -R leaves 1 V on 1 MOhm and adds 4kT/R} \
+    -body {
+    set out [measureRun body_noise [caseText body_noise.sp {}] [bodyNoiseControl]]
+    set hand [expr {sqrt(4 * $::encKT / 100e3) * 1e6}]
+    list [near a_v [printed $out a_v] 1.0 1e-6] [near vn_v_per_rthz [printed $out vn_v_per_rthz] $hand 0.001]
+} -result {1 1}
+
+test measure-4.2 {body noise: R of 96.1k gives a density 2% above the hand value at 100k, outside 1%} \
+    -body {
+    set out [measureRun body_noise_off [caseText body_noise.sp {{rb = 100k} {rb = 96.1k}}] [bodyNoiseControl]]
+    set hand [expr {sqrt(4 * $::encKT / 100e3) * 1e6}]
+    near vn_v_per_rthz [printed $out vn_v_per_rthz] $hand 0.01
+} -result 0
+
+test measure-4.3 {body noise: a garbled -R value makes ngspice error and the run fail} -body {
+    measureRun body_noise_garbled [caseText body_noise.sp {{-rb} {-rbx}}] [bodyNoiseControl]
+} -returnCodes error -match glob -result {*Undefined parameter [rbx]*}
+
 removeDirectory measure
 cleanupTests

@@ -45,9 +45,12 @@ iq      IN       0    dc 0 ac 1 pwl(0 0 20n 0 20.1n {qe*1.602176634e-19/1n} 21n 
 * Body noise of the sink degeneration resistors. ngspice gives the res_xhigh_po body, a
 * voltage-dependent element, no noise, so each is stood in for by a noisy resistor of the
 * body's value in parallel with a noiseless negative one: no DC or AC conductance, only the
-* noise current 4kT/R. The value is set from the operating point before the .noise.
+* noise current 4kT/R. The value comes from a replica unit at this corner, fed the sinks'
+* current, before the .noise.
 .param rbody3 = 80k
 .param rbody4 = 80k
+xrrep   rrep     0    0    sky130_fd_pr__res_xhigh_po_0p35 l=10.5 mult=1 m=1
+irep    0        rrep 4.4u
 rnb3    xcsa.s3  0    {rbody3}
 rnc3    xcsa.s3  0    {-rbody3} noisy=0
 rnb4    xcsa.s4  0    {rbody4}
@@ -62,7 +65,7 @@ rcr2    crc      crd  100k noisy=0
 ccr2    crd      0    1p
 
 .control
-save OUT crd VBL IN xcsa.s3 xcsa.s4
+save OUT crd VBL IN rrep
 foreach k 0.95 1.0 1.05
   alterparam iref = {1.10e-6*$k}
   reset
@@ -78,19 +81,17 @@ foreach k 0.95 1.0 1.05
   meas tran base_v find v(OUT) at=19n
   meas tran vbl_v find v(VBL) at=19n
   meas tran vin_v find v(IN) at=19n
-  meas tran s3_v find v(xcsa.s3) at=19n
-  meas tran s4_v find v(xcsa.s4) at=19n
+  meas tran rrep_v find v(rrep) at=19n
   set op_ok = 1
   if abs(base_v - vbl_v) > 0.05 or vin_v < 0.5 or vin_v > 1.3
     set op_ok = 0
     echo transient away from the working point: this run prints no figures
   end
 
-  * sink resistor bodies: each carries four units' share, 4 IREF
-  let rbody3_ohm = s3_v/(4*1.10e-6*$k)
-  let rbody4_ohm = s4_v/(4*1.10e-6*$k)
-  alterparam rbody3 = $&rbody3_ohm
-  alterparam rbody4 = $&rbody4_ohm
+  * sink resistor bodies, from the replica
+  let rbody_ohm = rrep_v/4.4e-6
+  alterparam rbody3 = $&rbody_ohm
+  alterparam rbody4 = $&rbody_ohm
 
   * .noise on a fresh load, held to the working point: the charge-to-OUT
   * transimpedance at 1 MHz must give an effective feedback capacitance of 6 to 16 fF
