@@ -250,7 +250,7 @@ test measure-4.2 {body noise: R of 96.1k gives a density 2% above the hand value
 
 test measure-4.3 {body noise: a garbled -R value makes ngspice error and the run fail} -body {
     measureRun body_noise_garbled [caseText body_noise.sp {{-rb} {-rbx}}] [bodyNoiseControl]
-} -returnCodes error -match glob -result {*Undefined parameter [rbx]*}
+} -returnCodes error -match glob -result {*Undefined parameter*rbx*}
 
 removeDirectory measure
 cleanupTests
