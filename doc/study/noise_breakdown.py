@@ -1,8 +1,12 @@
 #!/usr/bin/env python3
-"""ENC contribution of each device, from an ngspice ASCII raw file of a .noise run at OUT
-(written with points-per-summary, so per-device densities are present) and the CR-RC peak for
-one electron. Usage: noise_breakdown.py noise.raw PEAK_V_PER_E [TAU_S]. Prints `enc_<device>_e`
-lines, largest first, and the total; contributions add in quadrature."""
+# ---------------------------------------------------------------------------
+# noise_breakdown.py    ENC of each device from a .noise raw file
+# ---------------------------------------------------------------------------
+"""Usage: noise_breakdown.py noise.raw PEAK_V_PER_E [TAU_S]
+
+Reads an ngspice ASCII raw file of a .noise run at OUT written with the points-per-summary
+argument, and the CR-RC peak for one electron; prints `enc_<element>_e = value` lines, largest
+first, and the total. Contributions add in quadrature."""
 import math
 import sys
 
@@ -60,7 +64,7 @@ def main():
     rows = []
     for name, dens in data.items():
         parts = name.split(".")
-        if not name.startswith("onoise.") or len(parts) < 3:
+        if not (name.startswith("onoise.") or name.startswith("onoise_r")) or len(parts) < 2:
             continue
         if parts[-1] in ("id", "1overf", "rd", "rs", "rg", "igs", "igd", "igb", "rbps", "rbpd", "rbpb", "rbsb", "rbdb"):
             continue
@@ -69,7 +73,7 @@ def main():
         rows.append((math.sqrt(weighted(freq, dens, tau)) / peak, name))
     total = math.sqrt(weighted(freq, data["onoise_spectrum"], tau)) / peak
     for enc, name in sorted(rows, reverse=True):
-        print(f"enc_{name[len('onoise.'):]}_e = {enc:.2f}")
+        print(f"enc_{name.split('.', 1)[1]}_e = {enc:.2f}")
     print(f"enc_total_e = {total:.2f}")
 
 

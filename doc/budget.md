@@ -1,0 +1,40 @@
+# CI budget
+
+## 1. Cost of one run of each bench
+
+Each bench deck runs its three IREF values in one ngspice run. The CPU seconds below are those
+of one run on the extracted netlists of csa and csa_bias at tt, rerun from a copy of
+signoff's run folder with signoff's `.spiceinit` lines and one thread (`ngspice -b run.sp` under
+`taskset`, commit 2b20bfd, this machine).
+
+| bench | analyses per run | CPU s per run |
+|---|---|---|
+| op | 3 operating points | 1.5 |
+| pulse | 6 transients of 420 ns (two charges at three IREF values) | 4.3 |
+| noise | 3 transients of 1020 ns and 3 .noise sweeps | 5.0 |
+
+## 2. Counts
+
+A whole `signoff run signoff/csa.toml` runs each bench at the 15 corners (the corner rows) and
+over 40 mismatch samples at tt (the locked rows), 55 runs a bench. Each spec fault re-runs its
+row over the 40 samples: cf_doubled and input_current_quartered_rise the pulse bench,
+input_current_quartered_enc the noise bench. The two layout faults rebuild the GDS and run LVS.
+The table estimates the CPU time from section 1.
+
+| item | runs | CPU min |
+|---|---|---|
+| op, pulse, noise at 15 corners and 40 samples | 3 x 55 | 9.9 |
+| spec faults | 40 pulse + 40 noise + 40 pulse | 9.1 |
+| DRC, LVS, extraction, LEF, two layout faults | | about 1 |
+| **estimate** | | **about 20** |
+
+## 3. Measured
+
+| run | cores | wall | CPU |
+|---|---|---|---|
+| `signoff run signoff/csa.toml`, commit be399b9 | 8 | 5 min 18 s | 22.6 min |
+| `.ci/run` on a clean clone of commit 2b20bfd, pinned to two cores with `taskset -c 0,1` | 2 | 12 min 18 s | 21.6 min |
+
+The 2-core run stands for CI on a 2-core machine: apt-get, `make`, 50 tests (about a minute),
+the sign-off's spec runs (335 s) and its five faults (382 s). It stays well below the 50 minutes
+at which simulation cost would have to be cut.

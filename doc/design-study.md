@@ -1,0 +1,159 @@
+# CSA first cut: design study
+
+## 1. Circuit
+
+The pixel amplifier csa is a folded-cascode charge-sensitive amplifier with one PMOS input
+device. The input device m1 has its source on VDD and its gate on IN, and its drain folds into
+the node f2, which two groups of degenerated NMOS sinks pull down. The NMOS cascode m6 carries
+the rest of the sink current to OUT, where a PMOS load (m8) with its own cascode (m10) sources
+exactly the reference current. The feedback is a Krummenacher-type stage (mft, mfa, mfb, mfd,
+mfc) that discharges IN with a constant current and holds the output baseline at VBL. Cf is a
+string of four MIM units and Cinj a string of three. The table below lists the devices of
+`cells/csa/sizes.tcl`; every MOS device is a unit of nf = 1 repeated m times.
+
+| device | kind | unit W x L (um) | m | role |
+|---|---|---|---|---|
+| m1 | pfet_01v8 | 3 x 0.5 | 20 | input device, IN to f2 |
+| m3, m4 | nfet_01v8 | 1 x 2 | 4 each | folding sinks, each group over one resistor unit |
+| r3, r4 | res_xhigh_po_0p35 | L 10.5 | 1 each | sink degeneration, about 77 kOhm at tt |
+| m6 | nfet_01v8 | 2 x 0.5 | 2 | cascode, f2 to OUT, gate VCN |
+| m8 | pfet_01v8 | 1 x 2 | 2 | load, gate VBP |
+| m10 | pfet_01v8 | 2 x 0.5 | 2 | load cascode, gate VCP |
+| mft | pfet_01v8 | 0.55 x 4 | 1 | feedback tail, gate VFB (0.5 nA) |
+| mfa, mfb | pfet_01v8 | 0.55 x 1 | 1 each | feedback pair, gates VBL and OUT |
+| mfd, mfc | nfet_01v8 | 0.42 x 4 | 1 each | feedback mirror, mfc's drain on IN |
+| cf1 to cf4 | cap_mim_m3_1 | 4.15 x 4.15 | 1 each | Cf, in series |
+| ci1 to ci3 | cap_mim_m3_1 | 2.3 x 2.3 | 1 each | Cinj, in series |
+
+The column bias cell csa_bias makes every bias line from the one reference current IREF
+(1.10 uA) with unit replicas of the pixel's devices. The VBN diode is one sink unit over four
+resistor units, so each pixel sink group (four units over one resistor unit) carries 4 IREF
+and the two groups 8 IREF. The VBP diode is two load units fed IREF, so the load, and with it
+the cascode branch, carries IREF whatever the sinks carry, and the input device takes the
+remaining 7 IREF (7.7 uA). VCN comes from a sink-unit diode over six resistor units, VCP from a
+load-unit diode fed IREF, and VFB from a diode from which the periphery draws 0.5 nA. Each line
+has a filter capacitor of 40 MOS units of 5 x 5 um.
+
+The currents by ratio give the pixel 8 IREF = 8.8 uA, and the column bias cell draws about
+4 IREF more, of which each of 64 pixels is charged 1/64.
+
+## 2. Figures after extraction
+
+All figures in this section come from `signoff run signoff/csa.toml` on commit 2b20bfd (the
+layout that commit builds with `make`), run on this machine. Every bench runs IREF at 0.95, 1.00
+and 1.05 of 1.10 uA, and every value printed is judged. The corner rows are the project's
+`gain_corners`, `rise_corners`, `enc_corners` and `idd_corners`, which repeat the locked limits
+without samples (section 6.1); the sample rows are the locked rows, over 40 mismatch samples at
+tt.
+
+| row | limit | worst over 15 corners | over 40 samples at tt | least margin |
+|---|---|---|---|---|
+| gain | 80 to 120 mV/fC | 83.6 (tt_hot) to 114.1 (tt_cold) | 97.2 to 98.6 | 4.5% (low side) |
+| rise | at most 40 ns | 36.8 (ss_hot) | at most 29.3 | 8% |
+| enc | at most 120 e- | 88.5 (sf_hot) | at most 78.8 | 26% |
+| idd | at most 10 uA | 9.25 (ff_hot) | at most 9.71 | 2.9% |
+| width | at most 40 um | 37.51 | | 6% |
+| height | at most 40 um | 34.62 | | 13% |
+
+The gain follows the MIM corner: 83.6 to 85.6 mV/fC at the high-capacitance corners, 98.0 to
+98.4 at the typical ones and 113.3 to 114.1 at the low ones. The rise time is slowest where the
+feedback capacitance is low and the input device hot (ss_hot, sf_hot: 33.1 to 36.8 ns). The
+stretch row baseline_spread misses at 12.6 mV sigma (target 5 mV). The rows inl, va_gain and
+va_rise have no bench yet and stand on signoff/pending.
+
+The open-loop IN to OUT transfer of the schematic at tt is 78 dB at 1 kHz with a phase of 179.1
+degrees (tests/polarity.test, `make test` on commit 2b20bfd).
+
+## 3. Noise contributions
+
+The ENC of each device was taken from the noise bench's own `.noise` run at IREF = 1.10 uA,
+written as a raw file and summed per device with `doc/study/noise_breakdown.py`. The runs were
+`signoff sim` on the extracted netlists of commit 318dce1 plus the IN shield (the layout of
+commit 2b20bfd), before the noise bench counted the resistor bodies. The table gives the
+largest contributors in e- rms; the units of one device add in quadrature.
+
+| device | tt | tt_hot | ff_hot |
+|---|---|---|---|
+| m1 (input) | 58.2 | 66.0 | 66.9 |
+| m8 (load) | 22.4 | 26.1 | 26.7 |
+| mfc (feedback mirror) | 23.4 | 23.4 | 23.7 |
+| r3, r4 bodies, each | 18.9 | 21.6 | 21.8 |
+| m3, m4 (sinks), each | 12.3 | 13.9 | 13.9 |
+| mfa (feedback pair) | 10.0 | 11.8 | 12.0 |
+| m6 (cascode) | 7.7 | 8.7 | 8.8 |
+| mft, mfb, mfd | 4.5 to 7.2 | 4.2 to 7.1 | 4.2 to 7.2 |
+| total without the bodies | 70.7 | 79.4 | 80.5 |
+
+ngspice gives the body of the kit's res_xhigh_po model, a voltage-dependent element, no noise,
+so the bench counted only the resistors' heads at first. The body figures above were estimated
+from the body resistance at the operating point (4kT/R, the same weighting) and checked by a
+current source across r3's body at tt (18.90 e-). The noise bench now adds the body noise of r3
+and r4 itself (section 6.4); the figures of section 2 include it. The bodies of the bias cell's
+resistor chains are still left out: together about 3 e- in quadrature at ff_hot.
+
+## 4. Layout
+
+The csa cell measures 37.5 x 34.6 um (signoff's bounding box). From the bottom: the two sink
+resistors, the sink rows with the cascode and the feedback mirror, the load and feedback row and
+the row of 20 input units with a dummy at each end, all PMOS in one n-well with n+ taps on
+three sides; Cf and Cinj stand above the input row, over no other wiring, so that their inner
+plates see the least capacitance. Metal2 tracks in channels between the rows join the
+terminals, metal3 spines on the right join the channels, and a p+ ring on VSS closes round the
+whole cell and every IN connection. IN runs on the outermost spine between two VSS spines, with
+VSS metal4 over it below the MIM drops, and its metal2 tracks lie beside VSS tracks under VSS
+metal3. The extracted IN to OUT coupling is 0.5 fF. csa_bias measures 102.1 x 110.9 um, most
+of it the four filter capacitors.
+
+## 5. Why the pair was replaced
+
+The first cut of this issue had a PMOS input pair (10 + 10 units, 8 uA tail) with a cascode
+mirror load. Its first layout (never committed) gave, in `signoff sim` on the extracted netlists,
+a rise time of 52 ns at tt and 73 ns at ss_hot against 40 ns. With every parasitic capacitor
+taken out of the extracted netlist the same cell still gave 36.7 ns at ss_hot, and the pair's gm
+there was 59 uS. The closed-loop time constant is C_T C_out / (gm Cf); with C_T near 300 fF,
+C_out near 40 fF after wiring and the low Cf of the slow corners, 40 ns needs about 70 uS of
+input transconductance. A pair delivers the gm of one of its devices at half the input current,
+so within 10 uA it cannot reach it. One input device with the same current doubles the gm
+(131 uS at tt) and gave 36.8 ns at ss_hot after extraction. It also roughly halves the ENC of
+the pair (110 e- on the schematic at tt_hot before; 88.5 e- worst now, bodies included), as the
+second review's case 1 expected.
+
+## 6. Simulation notes
+
+### 6.1 Sampled rows and corners
+
+signoff judges a row that names samples over those samples at the typical corner only; the
+locked gain, rise, enc and idd rows were never run at the other corners. The project's
+configuration repeats them with the same limits and no samples, and signoff then runs them at
+all 15 corners.
+
+### 6.2 The false root of res_xhigh_po
+
+The kit's res_xhigh_po body resistance falls with the voltage across it and turns negative past
+about 70 V, so the operating-point search can end with a sink source at 4e8 V. The benches start
+from nodesets with up to 500 first iterations and no gmin stepping, and clamp the two sink
+sources with diodes to 1.2 V that carry about 1e-18 A in operation (the gain was the same to
+five digits with and without them where both found the working point). The transient runs
+before any other analysis of a run: run after an `op`, its own operating point was seen to fail
+at sf_cold and fs_cold.
+
+### 6.3 Tolerance
+
+At ngspice's default reltol of 1e-3 the operating point at sf settled with OUT up to 12 mV off
+its baseline, and gain and ENC moved with IREF (gain 98.3 to 104.4 mV/fC). signoff/csa.toml sets
+reltol = 1e-4 and abstol = 1e-14 for every simulation; the gain at sf is then 98.0 to 98.4.
+
+### 6.4 Resistor body noise
+
+The noise bench stands in for the body noise of r3 and r4 with a noisy resistor of the body's
+value beside a noiseless negative one at each sink source, so that only the noise current
+4kT/R is added. The value is read from a replica res_xhigh_po unit that the bench feeds 4.4 uA
+at the same corner; signoff notes it as a kit device that is in no layout, which is what it is
+meant to be. tests/measure.test checks the stand-in against 4kT/R.
+
+## 7. Open points
+
+- The baseline sigma (12.6 mV over 40 samples) misses the 5 mV stretch row.
+- The inl, fe55, psrr and va benches are not built.
+- The ENC leaves out the bias cell's resistor bodies (about 3 e-).
+- idd has 2.9% of margin over the samples at IREF + 5%; the sinks' ratio sets it.
