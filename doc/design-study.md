@@ -68,8 +68,8 @@ degrees (tests/polarity.test, `make test` on commit 2b20bfd).
 
 The ENC of each device was taken from the noise bench's own `.noise` run at IREF = 1.10 uA,
 written as a raw file and summed per device with `doc/study/noise_breakdown.py`. The runs were
-`signoff sim` on the extracted netlists of commit 318dce1 plus the IN shield (the layout of
-commit 2b20bfd), before the noise bench counted the resistor bodies. The table gives the
+`signoff sim` on the extracted netlists of commit 2f2b8f8 (the layout has not changed since),
+before the noise bench counted the resistor bodies. The table gives the
 largest contributors in e- rms; the units of one device add in quadrature.
 
 | device | tt | tt_hot | ff_hot |
