@@ -534,20 +534,29 @@ proc consize::layout::track_reach {chan net x} {
 # channel chan: a metal1 stub from the terminal to its track and a via1. Terminals pointing
 # the other way are left for another channel.
 proc consize::layout::strap {row chan} {
-    variable STUB_W; variable VIA1; variable VIA1_ENC
-    set chans [set consize::layout::chans]
-    set cy [dict get $chans $chan y]
     foreach t [dict get $row terms] {
-        lassign $t net x y dir kind
-        if {($cy - $y) * $dir <= 0 || [dict exists $chans $chan over]} continue
-        set ty [track_y $chan $net]
-        set yend [expr {$ty + $dir*($VIA1/2.0 + $VIA1_ENC)}]
-        set h [expr {$STUB_W/2.0}]
-        stub_check $chan $net [expr {$x-$h}] [expr {min($y,$yend)}] [expr {$x+$h}] [expr {max($y,$yend)}]
-        rect m1 [expr {$x-$h}] $y [expr {$x+$h}] $yend
-        via1 $x $ty
+        set stub [stub_box $chan $t]
+        if {$stub eq ""} continue
+        lassign $stub net x1 y1 x2 y2
+        stub_check $chan $net $x1 $y1 $x2 $y2
+        rect m1 $x1 $y1 $x2 $y2
+        set x [lindex $t 1]
+        via1 $x [track_y $chan $net]
         track_reach $chan $net $x
     }
+}
+
+# The metal1 stub {net x1 y1 x2 y2} from terminal t {net x y dir ...} of a row to its track in
+# channel chan, or "" where t points away from chan or chan runs over a row's diffusion.
+proc consize::layout::stub_box {chan t} {
+    variable STUB_W; variable VIA1; variable VIA1_ENC
+    set chans [set consize::layout::chans]
+    lassign $t net x y dir
+    set cy [dict get $chans $chan y]
+    if {($cy - $y) * $dir <= 0 || [dict exists $chans $chan over]} { return "" }
+    set yend [expr {[track_y $chan $net] + $dir*($VIA1/2.0 + $VIA1_ENC)}]
+    set h [expr {$STUB_W/2.0}]
+    return [list $net [expr {$x-$h}] [expr {min($y,$yend)}] [expr {$x+$h}] [expr {max($y,$yend)}]]
 }
 
 # Fail if a new stub of net comes closer than the metal1 spacing to another stub (of the
@@ -568,17 +577,9 @@ proc consize::layout::stub_check {chan net x1 y1 x2 y2 {record 1}} {
 
 # Return 1 when the stubs of row into channel chan would clear every stub drawn there.
 proc consize::layout::strap_fits {row chan} {
-    variable STUB_W; variable VIA1; variable VIA1_ENC
-    set cy [dict get [set consize::layout::chans] $chan y]
-    set h [expr {$STUB_W/2.0}]
     foreach t [dict get $row terms] {
-        lassign $t net x y dir kind
-        if {($cy - $y) * $dir <= 0} continue
-        set yend [expr {[track_y $chan $net] + $dir*($VIA1/2.0 + $VIA1_ENC)}]
-        if {[catch {stub_check $chan $net [expr {$x-$h}] [expr {min($y,$yend)}] \
-                [expr {$x+$h}] [expr {max($y,$yend)}] 0}]} {
-            return 0
-        }
+        set stub [stub_box $chan $t]
+        if {$stub ne "" && [catch {stub_check $chan {*}$stub 0}]} { return 0 }
     }
     return 1
 }
