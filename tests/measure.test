@@ -178,7 +178,6 @@ test measure-3.2 {enc: a block without its integ line makes ngspice error and th
 # enc just past its limit
 # ---------------------------------------------------------------------------
 
-
 # noise, enc blocks and the bench's peak for one electron
 proc encRatioControl {} {
     concat {{noise v(OUT) iq dec 40 100 1e9 1} {setplot previous}} \

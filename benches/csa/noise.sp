@@ -35,8 +35,8 @@ dclamp3 xcsa.s3  clamp_v  dclamp
 dclamp4 xcsa.s4  clamp_v  dclamp
 .model  dclamp   d    is=1e-18
 
-* Gmin stepping is turned off, and the first Newton iteration may take 500 steps
-* from the nodesets.
+* Gmin stepping is turned off, and the operating point may take up to 500 Newton
+* iterations from the nodesets.
 .options gminsteps=0 itl1=500
 
 * detector: AC unit current, and qe electrons in 1 ns for the shaper's peak
