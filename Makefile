@@ -14,9 +14,15 @@ NETLISTS     := $(foreach c,$(CELLS),cells/$(c)/$(c).spice)
 GDS          := $(foreach c,$(LAYOUT_CELLS),build/gds/$(c).gds)
 REBUILT      := $(foreach c,$(CELLS),build/netlists/$(c).spice)
 
-.PHONY: all netlists rebuilt layouts lef test signoff clean
+JOBS          ?= $(shell nproc)
+MODELS        := $(PDK_ROOT)/sky130A/libs.tech/combined/continuous
+TABLE_DEVICES := nfet_01v8 pfet_01v8
+TABLE_CORNERS := $(foreach p,tt ss ff sf fs,$(foreach t,m30 27 85,$(p)_$(t)))
+TABLES        := $(foreach d,$(TABLE_DEVICES),$(foreach c,$(TABLE_CORNERS),build/tables/$(d)/$(c).csv))
 
-all: netlists rebuilt layouts
+.PHONY: all netlists rebuilt layouts lef tables table-files test signoff clean
+
+all: netlists rebuilt layouts tables
 
 netlists: $(NETLISTS)
 
@@ -53,7 +59,18 @@ lef: layouts
 	mkdir -p lef
 	for c in $(LAYOUT_CELLS); do cp build/lef/$$c.lef lef/$$c.lef; done
 
-test:
+# device tables: build/tables/<device>/<process>_<temp>.csv, one ngspice run each,
+# JOBS at a time
+tables:
+	@$(MAKE) --no-print-directory -j $(JOBS) table-files
+
+table-files: $(TABLES)
+
+build/tables/%.csv: lib/consize/characterise.tcl lib/consize/spice.tcl lib/consize/netlist.tcl \
+		$(MODELS)/sky130.lib.spice $(MODELS)/models_fet.spice
+	@$(TCLSH) bin/consize characterise --device $(patsubst %/,%,$(dir $*)) --corner $(notdir $*)
+
+test: tables
 	$(TCLSH) tests/run.tcl
 
 signoff: all

@@ -1,6 +1,8 @@
-# pkgIndex.tcl -- the consize package: one file per step, sourced in order.
+# ---------------------------------------------------------------------------
+# pkgIndex.tcl    the consize package, one file a step
+# ---------------------------------------------------------------------------
 package ifneeded consize 0.1 [list apply {{dir} {
-    foreach f {netlist.tcl} {
+    foreach f {netlist.tcl spice.tcl characterise.tcl lookup.tcl} {
         uplevel #0 [list source [file join $dir $f]]
     }
     package provide consize 0.1
