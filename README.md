@@ -10,15 +10,19 @@ schematic netlist and the layout.
 
 Two commands set up and check a fresh machine with the tools of section 4:
 
-    make              the main job: netlists, rebuilt netlists, layouts (GDS) and LEF of every cell
+    make              the main job: netlists, rebuilt netlists, layouts (GDS) and LEF of every
+                      cell, and the 30 device tables
     make test         the tcltest suites; the last line is `N passed, M failed`
 
 `bash .ci/run` is what CI runs: it installs tcllib (apt-get), runs `make`, `make test` and
-`signoff run signoff/csa.toml`, and prints `signoff/pending`. `make lef` copies the built LEF
-views into `lef/` (committed), and `make clean` removes `build/`.
+`signoff run signoff/csa.toml`, and prints `signoff/pending`. `make tables` builds only the
+device tables (`build/tables/`, JOBS runs at a time, the core count by default; format and
+accuracy in `doc/device-tables.md`). `make lef` copies the built LEF views into `lef/`
+(committed), and `make clean` removes `build/`.
 
-`bin/consize help` lists the command line: `netlist` is built; `characterise`, `lookup`, `size`,
-`sf` and `datasheet` are not yet (they exit 2).
+`bin/consize help` lists the command line. `netlist`, `characterise` (device tables) and
+`lookup` (one point of a table, by VGS, ID/W or gm/ID) are built; `size`, `sf` and `datasheet`
+are not yet (they exit 2).
 
 ## 2. Sign-off
 
@@ -37,7 +41,8 @@ figures and the runs that made them.
 ## 3. Layout of the repository
 
     bin/consize        command line
-    lib/consize/       the Tcl package (namespace consize::): netlist.tcl, layout.tcl (Magic)
+    lib/consize/       the Tcl package (namespace consize::): netlist.tcl, spice.tcl (ngspice
+                       runs), characterise.tcl and lookup.tcl (device tables), layout.tcl (Magic)
     cells/<cell>/      every view of a cell: sizes.tcl, <cell>.spice, layout.tcl
     lef/               committed LEF views, compared with the rebuilt ones by signoff
     benches/csa/       ngspice decks: op, pulse, noise
@@ -45,8 +50,8 @@ figures and the runs that made them.
     tests/             tcltest suites (*.test, run by tests/run.tcl), cases/, faults/ (planted
                        faults, applied to a copy by signoff); tests/misses.txt would list known
                        failing tests with their reasons (there are none)
-    doc/               design study, design review table, budget, formats
-    build/             everything built; ignored by git
+    doc/               design study, design review table, budget, device tables, formats
+    build/             everything built (tables/, runs/ of failed ngspice runs); ignored by git
 
 ## 4. Tools
 

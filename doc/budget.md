@@ -38,3 +38,22 @@ The table estimates the CPU time from section 1.
 The 2-core run stands for CI on a 2-core machine: apt-get, `make`, 50 tests (about a minute),
 the sign-off's spec runs (335 s) and its five faults (382 s). It stays well below the 50 minutes
 at which simulation cost would have to be cut.
+
+## 4. Device tables
+
+`make tables` runs one ngspice run a table, 30 in all. Each run sweeps 40 units over 18 DC
+sweeps of 91 points and runs 342 single-frequency `.noise` analyses; the Tcl side then builds
+65,520 rows and writes the CSV and its cache. The figures below were measured on this machine
+(8 cores) at commit f4c5609, with `build/tables` removed first and make pinned to two cores.
+
+| item | figure |
+|---|---|
+| `taskset -c 0,1 make tables JOBS=2`, wall | 241 s (goal: 6 min on 2 cores) |
+| the same, CPU (user + system) | 480 s, about 16 s a table |
+| 30 CSV files | 407 MB, 13.6 MB each |
+| 30 look-up caches | 375 MB |
+| loading one table through its cache (`consize::lookup::load`, six tables, one core) | 0.45 to 0.49 s (goal: 1 s) |
+| loading one table from its CSV alone | 2.4 s |
+| tests/tables.test, lookup.test, spice.test and characterise.test (73 cases) | 24 s wall |
+
+The tables add about 4 minutes to CI on two cores and are built once per clean clone.
