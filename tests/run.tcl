@@ -1,8 +1,10 @@
-# run.tcl -- run every tests/*.test (or the files named) in a child tclsh each, then print
-# "N passed, M failed". Listed misses (tests/misses.txt: NAME<tab>reason) that fail are
-# printed and not counted; a listed miss that passes, or is not found, counts as a failure.
-# A skipped test counts as a failure (a check that can't run fails). Exit 1 when M > 0.
-#   tclsh tests/run.tcl ?file.test ...?
+# ---------------------------------------------------------------------------
+# run.tcl    test runner: every suite in its own tclsh
+# ---------------------------------------------------------------------------
+
+# Listed misses (tests/misses.txt, name TAB reason) that fail are printed and
+# not counted; a listed miss that passes, or is not found, counts as failed.
+# A skipped test counts as failed, because a check that can't run fails.
 
 set testsDir [file dirname [file normalize [info script]]]
 set root [file dirname $testsDir]

@@ -1,4 +1,7 @@
-# sizes of a small test cell for tests/netlist.test; set by hand
+# hand-set: sizes of a small test cell
+# ---------------------------------------------------------------------------
+# sizes_small.tcl    small cell for the netlist tests
+# ---------------------------------------------------------------------------
 cell small
 ports {OUT IN VDD VSS}
 devices {
