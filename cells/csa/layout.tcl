@@ -31,7 +31,7 @@ main {
     set y  [channel cE [expr {[top $p2] + $G}] {OUT VBP VCP VFB VBL VSS IN}]
 
     # input device: one row of units with a dummy at each end
-    set p1 [mos_row_up $S [list dummy:VDD {*}[lrepeat 20 m1] dummy:VDD] 0 [expr {$y + $G}] -flip 1]
+    set p1 [mos_row_up $S [list dummy:VDD {*}[lrepeat 15 m1] dummy:VDD] 0 [expr {$y + $G}] -flip 1]
     channel_over cP $p1 {f2 VDD}
     strap $p2 cD; strap $p2 cE; strap $p1 cE; strap_over $p1 cP
 
@@ -53,7 +53,7 @@ main {
     set cf_rise [expr {[top $cf] + 0.9}]
 
     # spines: OUT innermost, IN between two VSS spines at the outer edge
-    set xs [expr {$well_right + 0.6}]
+    set xs [expr {max($well_right, [right $cf], [right $ci], [right $rs]) + 0.6}]
     set xe [spines {OUT s3 s4 f2 fd VSS IN VSS} $xs \
         [dict create IN [list $cf_rise $cin_y] OUT [list $out_y] VSS [list $cin_y]]]
     set sp [set ::consize::layout::spines]

@@ -5,7 +5,7 @@
 cell csa
 ports {IN OUT INJ VBL VBP VBN VCN VCP VFB VDD VSS}
 devices {
-    m1   {model sky130_fd_pr__pfet_01v8        d f2   g IN   s VDD  b VDD  wf 3e-6    l 0.5e-6  m 20  role input}
+    m1   {model sky130_fd_pr__pfet_01v8        d f2   g IN   s VDD  b VDD  wf 4e-6    l 0.5e-6  m 15  role input}
     m3   {model sky130_fd_pr__nfet_01v8        d f2   g VBN  s s3   b VSS  wf 1e-6    l 2e-6    m 4   role sink}
     m4   {model sky130_fd_pr__nfet_01v8        d f2   g VBN  s s4   b VSS  wf 1e-6    l 2e-6    m 4   role sink}
     r3   {model sky130_fd_pr__res_xhigh_po_0p35 p s3  n VSS  b VSS  l 10.5e-6  m 1  role degeneration}

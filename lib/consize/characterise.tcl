@@ -14,7 +14,7 @@ namespace eval consize::characterise {
     variable vgsStep   0.02
     variable vgsMax    1.8
     variable vdsList   {0.1 0.3 0.6 0.9 1.2 1.5}
-    variable vsbList   {0 0.3 0.6}
+    variable vsbList   {0 0.3 0.6 0.9}
     variable noiseStep 5
 
     variable columns {
@@ -407,12 +407,28 @@ proc consize::characterise::texts {device process temp} {
 proc consize::characterise::build {folder device process temp} {
     lassign [texts $device $process $temp] csv cache
     set path [tablePath $folder $device $process $temp]
+    set since [inputTime]
     withLock [file join $folder .lock] {
         consize::spice::writeAtomic $path $csv
         consize::spice::writeAtomic [file rootname $path].cache $cache
-        set count [llength [glob -nocomplain -directory $folder */*.csv]]
+        set count 0
+        foreach table [glob -nocomplain -directory $folder */*.csv] {
+            if {[file mtime $table] >= $since} { incr count }
+        }
     }
     list $path $count
+}
+
+# Return the newest modification time of the inputs of every table: this
+# code, the netlist writer and the kit's FET models. Tables older than it
+# are stale and not counted as finished.
+proc consize::characterise::inputTime {} {
+    variable root
+    set lib [modelLibrary]
+    set files [list [file join $root lib consize characterise.tcl] \
+        [file join $root lib consize spice.tcl] [file join $root lib consize netlist.tcl] \
+        $lib [file join [file dirname $lib] models_fet.spice]]
+    tcl::mathfunc::max {*}[lmap file $files {file mtime $file}]
 }
 
 # Run script while holding the lock file at path (created exclusively);
