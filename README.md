@@ -14,15 +14,18 @@ Two commands set up and check a fresh machine with the tools of section 4:
                       cell, and the 30 device tables
     make test         the tcltest suites; the last line is `N passed, M failed`
 
-`bash .ci/run` is what CI runs: it installs tcllib (apt-get), runs `make`, `make test` and
-`signoff run signoff/csa.toml`, and prints `signoff/pending`. `make tables` builds only the
-device tables (`build/tables/`, JOBS runs at a time, the core count by default; format and
+`bash .ci/run` is what CI runs: it installs tcllib (apt-get), runs `make`, `make test`,
+`signoff run signoff/csa.toml` and `consize predict --compare`, and prints `signoff/pending`.
+`make tables` builds only the device tables (`build/tables/`, JOBS runs at a time, the core count by default; format and
 accuracy in `doc/device-tables.md`). `make lef` copies the built LEF views into `lef/`
 (committed), and `make clean` removes `build/`.
 
-`bin/consize help` lists the command line. `netlist`, `characterise` (device tables) and
-`lookup` (one point of a table, by VGS, ID/W or gm/ID) are built; `size`, `sf` and `datasheet`
-are not yet (they exit 2).
+`bin/consize help` lists the command line. `netlist`, `characterise` (device tables),
+`lookup` (one point of a table, by VGS, ID/W or gm/ID), `predict` (the CSA's figures at every
+corner from the tables and `design/csa.tcl`) and `breakdown` (the ENC of every device of the noise
+bench) are built; `size`, `sf` and `datasheet` are not yet (they exit 2). After the sign-off, CI
+runs `consize predict design/csa.tcl cells/csa/sizes.tcl --compare`, which writes
+`doc/prediction.md` and fails when a prediction row that has been met misses.
 
 ## 2. Sign-off
 
@@ -41,8 +44,11 @@ figures and the runs that made them.
 ## 3. Layout of the repository
 
     bin/consize        command line
+    design/csa.tcl     the specification inputs of the CSA (detector, shaping, supply, currents)
     lib/consize/       the Tcl package (namespace consize::): netlist.tcl, spice.tcl (ngspice
-                       runs), characterise.tcl and lookup.tcl (device tables), layout.tcl (Magic)
+                       runs), characterise.tcl and lookup.tcl (device tables), corners.tcl
+                       (sign-off corners), csa.tcl (prediction), breakdown.tcl (ENC per
+                       device), layout.tcl (Magic)
     cells/<cell>/      every view of a cell: sizes.tcl, <cell>.spice, layout.tcl
     lef/               committed LEF views, compared with the rebuilt ones by signoff
     benches/csa/       ngspice decks: op, pulse, noise
@@ -50,7 +56,8 @@ figures and the runs that made them.
     tests/             tcltest suites (*.test, run by tests/run.tcl), cases/, faults/ (planted
                        faults, applied to a copy by signoff); tests/misses.txt would list known
                        failing tests with their reasons (there are none)
-    doc/               design study, design review table, budget, device tables, formats
+    doc/               design study, design review table, budget, device tables, prediction
+                       (generated), formats
     build/             everything built (tables/, runs/ of failed ngspice runs); ignored by git
 
 ## 4. Tools

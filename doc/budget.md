@@ -34,6 +34,7 @@ The table estimates the CPU time from section 1.
 |---|---|---|---|
 | `signoff run signoff/csa.toml`, commit be399b9 | 8 | 5 min 18 s | 22.6 min |
 | `.ci/run` on a clean clone of commit 2b20bfd, pinned to two cores with `taskset -c 0,1` | 2 | 12 min 18 s | 21.6 min |
+| `.ci/run` on a clean clone of commit 9903caa (device tables added), the same way | 2 | 15 min 34 s | 27.6 min |
 
 The 2-core run stands for CI on a 2-core machine: apt-get, `make`, 50 tests (about a minute),
 the sign-off's spec runs (335 s) and its five faults (382 s). It stays well below the 50 minutes
@@ -41,19 +42,26 @@ at which simulation cost would have to be cut.
 
 ## 4. Device tables
 
-`make tables` runs one ngspice run a table, 30 in all. Each run sweeps 40 units over 18 DC
-sweeps of 91 points and runs 342 single-frequency `.noise` analyses; the Tcl side then builds
-65,520 rows and writes the CSV and its cache. The figures below were measured on this machine
-(8 cores) at commit f4c5609, with `build/tables` removed first and make pinned to two cores.
+`make tables` runs one ngspice run a table, 30 in all. Each run sweeps 40 units over 24 DC
+sweeps of 91 points and runs 456 single-frequency `.noise` analyses; the Tcl side then builds
+87,360 rows and writes the CSV and its cache. The figures below were measured on this machine
+(8 cores) on a clean clone of commit d74713a, with make pinned to two cores.
 
 | item | figure |
 |---|---|
-| `taskset -c 0,1 make tables JOBS=2`, wall | 241 s (goal: 6 min on 2 cores) |
-| the same, CPU (user + system) | 480 s, about 16 s a table |
-| 30 CSV files | 407 MB, 13.6 MB each |
-| 30 look-up caches | 375 MB |
-| loading one table through its cache (`consize::lookup::load`, six tables, one core) | 0.45 to 0.49 s (goal: 1 s) |
-| loading one table from its CSV alone | 2.4 s |
-| tests/tables.test, lookup.test, spice.test and characterise.test (73 cases) | 24 s wall |
+| `taskset -c 6,7 make tables JOBS=2`, wall | 315 s (goal: 6 min on 2 cores) |
+| the same, CPU (user + system) | 630 s, about 21 s a table |
+| 30 CSV files | 544 MB, 18 MB each |
+| 30 look-up caches | 501 MB |
+| loading one table through its cache (`consize::lookup::load`, six tables, one core) | 0.36 to 0.41 s (goal: 1 s) |
+| loading one table from its CSV alone | 1.9 s |
 
-The tables add about 4 minutes to CI on two cores and are built once per clean clone.
+An earlier grid with VSB up to 0.6 V (commit f4c5609) took 241 s on two cores. The tables are
+built once per clean clone.
+
+## 5. Prediction
+
+`consize predict design/csa.tcl cells/csa/sizes.tcl --compare` runs after the sign-off in CI.
+It makes one small ngspice run a corner for the resistor and MIM strings and the flicker
+exponents, one op bench a corner for the input device's gm, and one noise bench at tt for the
+per-device ENC: 31 runs, 32 s wall on two cores of this machine (commit d74713a).

@@ -13,7 +13,7 @@ string of four MIM units and Cinj a string of three. The table below lists the d
 
 | device | kind | unit W x L (um) | m | role |
 |---|---|---|---|---|
-| m1 | pfet_01v8 | 3 x 0.5 | 20 | input device, IN to f2 |
+| m1 | pfet_01v8 | 4 x 0.5 | 15 | input device, IN to f2 |
 | m3, m4 | nfet_01v8 | 1 x 2 | 4 each | folding sinks, each group over one resistor unit |
 | r3, r4 | res_xhigh_po_0p35 | L 10.5 | 1 each | sink degeneration, about 77 kOhm at tt |
 | m6 | nfet_01v8 | 2 x 0.5 | 2 | cascode, f2 to OUT, gate VCN |
@@ -39,63 +39,68 @@ The currents by ratio give the pixel 8 IREF = 8.8 uA, and the column bias cell d
 
 ## 2. Figures after extraction
 
-All figures in this section come from `signoff run signoff/csa.toml` on commit 2b20bfd (the
-layout that commit builds with `make`), run on this machine. Every bench runs IREF at 0.95, 1.00
-and 1.05 of 1.10 uA, and every value printed is judged. The corner rows are the project's
-`gain_corners`, `rise_corners`, `enc_corners` and `idd_corners`, which repeat the locked limits
-without samples (section 6.1); the sample rows are the locked rows, over 40 mismatch samples at
-tt.
+All figures in this section come from `signoff run signoff/csa.toml` on the cell of commit
+d74713a (the layout that commit builds with `make`), run on this machine. Every bench runs IREF
+at 0.95, 1.00 and 1.05 of 1.10 uA, and every value printed is judged. The corner rows are the
+project's `gain_corners`, `rise_corners`, `enc_corners` and `idd_corners`, which repeat the
+locked limits without samples (section 6.1); the sample rows are the locked rows, over 40
+mismatch samples at tt.
 
 | row | limit | worst over 15 corners | over 40 samples at tt | least margin |
 |---|---|---|---|---|
-| gain | 80 to 120 mV/fC | 83.6 (tt_hot) to 114.1 (tt_cold) | 97.2 to 98.6 | 4.5% (low side) |
-| rise | at most 40 ns | 36.8 (ss_hot) | at most 29.3 | 8% |
-| enc | at most 120 e- | 88.5 (sf_hot) | at most 78.8 | 26% |
+| gain | 80 to 120 mV/fC | 84.4 (tt_hot) to 115.4 (fs_cold) | 97.9 to 99.5 | 3.8% (high side) |
+| rise | at most 40 ns | 36.5 (ss_hot) | at most 29.1 | 9% |
+| enc | at most 120 e- | 88.2 (sf_hot) | at most 78.8 | 27% |
 | idd | at most 10 uA | 9.25 (ff_hot) | at most 9.71 | 2.9% |
-| width | at most 40 um | 37.51 | | 6% |
-| height | at most 40 um | 34.62 | | 13% |
+| width | at most 40 um | 37.0 | | 7% |
+| height | at most 40 um | 35.62 | | 11% |
 
-The gain follows the MIM corner: 83.6 to 85.6 mV/fC at the high-capacitance corners, 98.0 to
-98.4 at the typical ones and 113.3 to 114.1 at the low ones. The rise time is slowest where the
-feedback capacitance is low and the input device hot (ss_hot, sf_hot: 33.1 to 36.8 ns). The
-stretch row baseline_spread misses at 12.6 mV sigma (target 5 mV). The rows inl, va_gain and
+The gain follows the MIM corner: 84.4 to 86.4 mV/fC at the high-capacitance corners, 99.0 to
+99.4 at the typical ones and 114.6 to 115.4 at the low ones. The rise time is slowest where the
+feedback capacitance is low and the input device hot (ss_hot, sf_hot: 32.8 to 36.5 ns). The
+stretch row baseline_spread misses at 13.0 mV sigma (target 5 mV). The rows inl, va_gain and
 va_rise have no bench yet and stand on signoff/pending.
 
+The input device was 20 units of 3 x 0.5 um until commit 9903caa. It is now 15 units of
+4 x 0.5 um, the same width and length, because the device tables hold finger widths of 0.55, 1,
+2 and 4 um only and the prediction reads every device from them. The figures moved by less than
+2% (rise at ss_hot 36.8 to 36.5 ns, ENC at sf_hot 88.5 to 88.2 e-, gain 83.6 to 84.4 mV/fC at the
+low end).
+
 The open-loop IN to OUT transfer of the schematic at tt is 78 dB at 1 kHz with a phase of 179.1
-degrees (tests/polarity.test, `make test` on commit 2b20bfd).
+degrees (tests/polarity.test, `make test` on commit 2b20bfd, the earlier input device).
 
 ## 3. Noise contributions
 
-The ENC of each device was taken from the noise bench's own `.noise` run at IREF = 1.10 uA,
-written as a raw file and summed per device with `doc/study/noise_breakdown.py`. The runs were
-`signoff sim` on the extracted netlists of commit 2f2b8f8 (the layout has not changed since),
-before the noise bench counted the resistor bodies. The table gives the
-largest contributors in e- rms; the units of one device add in quadrature.
+The ENC of each device comes from the noise bench's own `.noise` run at IREF = 1.10 uA, summed
+per device with the CR-RC weighting of the bench (`bin/consize breakdown --corner tt`, schematic
+netlists, commit d74713a). The table gives the largest contributors in e- rms; the units of one
+device add in quadrature. The total at tt is 71.7 e- on the schematic, against 75.5 e- after
+extraction (section 2). doc/prediction.md sets each contribution beside the prediction of the
+device tables.
 
-| device | tt | tt_hot | ff_hot |
-|---|---|---|---|
-| m1 (input) | 58.2 | 66.0 | 66.9 |
-| m8 (load) | 22.4 | 26.1 | 26.7 |
-| mfc (feedback mirror) | 23.4 | 23.4 | 23.7 |
-| r3, r4 bodies, each | 18.9 | 21.6 | 21.8 |
-| m3, m4 (sinks), each | 12.3 | 13.9 | 13.9 |
-| mfa (feedback pair) | 10.0 | 11.8 | 12.0 |
-| m6 (cascode) | 7.7 | 8.7 | 8.8 |
-| mft, mfb, mfd | 4.5 to 7.2 | 4.2 to 7.1 | 4.2 to 7.2 |
-| total without the bodies | 70.7 | 79.4 | 80.5 |
+| device | tt, schematic |
+|---|---|
+| m1 (input) | 54.8 |
+| mfc (feedback mirror output) | 23.3 |
+| m8 (load) | 20.3 |
+| r3, r4 bodies, each (stand-ins rnb3, rnb4) | 17.8 |
+| m3, m4 (sinks), each | 11.6 |
+| mfa (feedback pair, IN side) | 9.1 |
+| mft, mfd, mfb | 7.8, 7.1, 6.9 |
+| m6 (cascode) | 5.0 |
+| every bias-cell device, resistor and clamp diode | below 4 together |
 
-ngspice gives the body of the kit's res_xhigh_po model, a voltage-dependent element, no noise,
-so the bench counted only the resistors' heads at first. The body figures above were estimated
-from the body resistance at the operating point (4kT/R, the same weighting) and checked by a
-current source across r3's body at tt (18.90 e-). The noise bench now adds the body noise of r3
-and r4 itself (section 6.4); the figures of section 2 include it. The bodies of the bias cell's
-resistor chains are still left out: together about 3 e- in quadrature at ff_hot.
+ngspice gives the body of the kit's res_xhigh_po model, a voltage-dependent element, no noise.
+The noise bench adds the body noise of r3 and r4 itself (section 6.4); the figures above and in
+section 2 include it. The bodies of the bias cell's resistor chains are still left out: together
+about 3 e- in quadrature at ff_hot.
 
 ## 4. Layout
 
-The csa cell measures 37.5 x 34.6 um (signoff's bounding box). From the bottom: the two sink
+The csa cell measures 37.0 x 35.6 um (signoff's bounding box). From the bottom: the two sink
 resistors, the sink rows with the cascode and the feedback mirror, the load and feedback row and
-the row of 20 input units with a dummy at each end, all PMOS in one n-well with n+ taps on
+the row of 15 input units with a dummy at each end, all PMOS in one n-well with n+ taps on
 three sides; Cf and Cinj stand above the input row, over no other wiring, so that their inner
 plates see the least capacitance. Metal2 tracks in channels between the rows join the
 terminals, metal3 spines on the right join the channels, and a p+ ring on VSS closes round the
@@ -114,8 +119,8 @@ there was 59 uS. The closed-loop time constant is C_T C_out / (gm Cf); with C_T 
 C_out near 40 fF after wiring and the low Cf of the slow corners, 40 ns needs about 70 uS of
 input transconductance. A pair delivers the gm of one of its devices at half the input current,
 so within 10 uA it cannot reach it. One input device with the same current doubles the gm
-(131 uS at tt) and gave 36.8 ns at ss_hot after extraction. It also roughly halves the ENC of
-the pair (110 e- on the schematic at tt_hot before; 88.5 e- worst now, bodies included), as the
+(131 uS at tt) and gives 36.5 ns at ss_hot after extraction. It also roughly halves the ENC of
+the pair (110 e- on the schematic at tt_hot before; 88.2 e- worst now, bodies included), as the
 second review's case 1 expected.
 
 ## 6. Simulation notes
@@ -153,7 +158,7 @@ meant to be. tests/measure.test checks the stand-in against 4kT/R.
 
 ## 7. Open points
 
-- The baseline sigma (12.6 mV over 40 samples) misses the 5 mV stretch row.
+- The baseline sigma (13.0 mV over 40 samples) misses the 5 mV stretch row.
 - The inl, fe55, psrr and va benches are not built.
 - The ENC leaves out the bias cell's resistor bodies (about 3 e-).
 - idd has 2.9% of margin over the samples at IREF + 5%; the sinks' ratio sets it.

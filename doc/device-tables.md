@@ -13,17 +13,18 @@ code or the kit's FET models.
 
 Every table covers the grid below. A unit is one device of finger width Wf, length L and nf = 1.
 The kit's models are binned by W and L, so a device is always built from one unit repeated m
-times, and the tables are taken at those units.
+times, and the tables are taken at those units. VSB reaches 0.9 V because the pixel's NMOS
+cascode has its source on the folding node, up to 0.67 V above its bulk at the hot corners.
 
 | axis | values |
 |---|---|
 | L | 0.15, 0.18, 0.25, 0.35, 0.5, 0.75, 1, 1.5, 2, 4 um |
 | Wf | 0.42 (nfet) or 0.55 (pfet), 1, 2, 4 um |
-| VSB | 0, 0.3, 0.6 V |
+| VSB | 0, 0.3, 0.6, 0.9 V |
 | VDS | 0.1, 0.3, 0.6, 0.9, 1.2, 1.5 V |
 | VGS | 0 to 1.8 V in steps of 20 mV |
 
-The rows run with L outermost, then Wf, VSB, VDS and VGS, which gives 65,520 rows a table. The
+The rows run with L outermost, then Wf, VSB, VDS and VGS, which gives 87,360 rows a table. The
 file starts with a comment line that states the device, corner, units and noise method, then a
 header line. The columns are listed below, in SI units. For the pfet every voltage and current is
 a magnitude (VSG, VSD, VBS, |ID|).
@@ -108,7 +109,8 @@ The tables are checked against direct ngspice runs of single devices in `tests/t
 Each check builds its own deck at the exact bias, with m units on the kit's subcircuit. The
 acceptance points below take a gm target at a current density, read m, ID and gm from the table,
 and compare them with the drain current of a `.op` and the gm of a 1 Hz `.ac` of that device
-(`make test`, commit f4c5609).
+(`make test`, commit f4c5609, before VSB 0.9 V was added to the grid; the points lie inside
+the earlier grid, and the same test passes on the current one).
 
 | device, corner | L, Wf | VDS, VSB | ID/W | m | ID error | gm error |
 |---|---|---|---|---|---|---|
