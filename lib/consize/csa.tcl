@@ -41,8 +41,8 @@ namespace eval consize::csa {
     # prediction.csv columns
     variable columns {
         corner process temp_c vdd_v gm_in_s ct_f cf_f cinj_f c_out_f c_fold_f
-        tau_closed_s tau_fold_s rise_ns enc_e enc_first_order_e gain_mv_per_fc
-        idd_ua idd_max_ua headroom_min_v headroom_device
+        tau_closed_s tau_fold_s rise_ns enc_e enc_first_order_e gain_ideal_mv_per_fc
+        gain_mv_per_fc open_loop_gain idd_ua idd_max_ua headroom_min_v headroom_device
     }
 }
 
@@ -887,6 +887,7 @@ proc consize::csa::predict {tables corner csa bias design} {
         ct_f $ct cf_f $cf cinj_f $cinj c_out_f $cOut c_fold_f $cFold \
         tau_closed_s $tauClosed tau_fold_s $tauFold rise_ns [expr {$rise * 1e9}] \
         enc_e $enc enc_first_order_e $first gain_mv_per_fc $gain \
+        gain_ideal_mv_per_fc [expr {1e-12 / $cf}] open_loop_gain $a0 points $points \
         idd_ua [expr {$idd * 1e6}] idd_max_ua [expr {$iddMax * 1e6}] \
         headroom_min_v $worst headroom_device $worstName devices $result \
         nodes [dict get $op nodes]
