@@ -20,9 +20,18 @@ TABLE_DEVICES := nfet_01v8 pfet_01v8
 TABLE_CORNERS := $(foreach p,tt ss ff sf fs,$(foreach t,m30 27 85,$(p)_$(t)))
 TABLES        := $(foreach d,$(TABLE_DEVICES),$(foreach c,$(TABLE_CORNERS),build/tables/$(d)/$(c).csv))
 
-.PHONY: all netlists rebuilt layouts lef tables table-files test signoff clean
+.PHONY: all sizes netlists rebuilt layouts lef tables table-files test signoff clean
 
-all: netlists rebuilt layouts tables
+# The chain in order: tables, sizes from the design inputs, netlists, layouts.
+all:
+	@$(MAKE) --no-print-directory tables
+	@$(MAKE) --no-print-directory sizes
+	@$(MAKE) --no-print-directory netlists rebuilt layouts
+
+# sizes: cells/csa/sizes.tcl and cells/csa_bias/sizes.tcl from design/csa.tcl; a file is
+# rewritten only when its text changes, so that its netlist is not rebuilt for nothing
+sizes: tables
+	$(TCLSH) bin/consize size design/csa.tcl
 
 netlists: $(NETLISTS)
 

@@ -30,3 +30,22 @@ feedback_current         0.5e-9
 
 # saturation margin kept on every device
 saturation_margin        0.05
+
+# IN to OUT coupling of the layout, added to Cf
+feedback_parasitic       0.5e-15
+
+# limits of the rows and the margin the sizing keeps on each
+enc_limit                120
+rise_limit               40e-9
+gain_min_mv_per_fc       80
+gain_max_mv_per_fc       120
+idd_limit                10e-6
+enc_margin               0.15
+rise_margin              0.25
+gain_margin              0.03
+idd_margin               0.05
+
+# injection capacitor and the input row of the layout
+injection_capacitance    4.0e-15
+input_units_max          20
+mim_row_max              20e-6

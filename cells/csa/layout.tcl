@@ -31,7 +31,7 @@ main {
     set y  [channel cE [expr {[top $p2] + $G}] {OUT VBP VCP VFB VBL VSS IN}]
 
     # input device: one row of units with a dummy at each end
-    set p1 [mos_row_up $S [list dummy:VDD {*}[lrepeat 15 m1] dummy:VDD] 0 [expr {$y + $G}] -flip 1]
+    set p1 [mos_row_up $S [list dummy:VDD {*}[lrepeat [dict get $S devices m1 m] m1] dummy:VDD] 0 [expr {$y + $G}] -flip 1]
     channel_over cP $p1 {f2 VDD}
     strap $p2 cD; strap $p2 cE; strap $p1 cE; strap_over $p1 cP
 
@@ -44,8 +44,10 @@ main {
 
     # Cf and Cinj above the input device, over no other wiring
     # IN leaves Cf upwards, between the two strings, so that it passes under no plate of Cf.
-    set cf [mim_string $S {cf1 cf2 cf3 cf4} 0 [expr {$well_top + 1.0}] 4]
-    set ci [mim_string $S {ci1 ci2 ci3} 0 [expr {[top $cf] + 1.8}] 3]
+    set cf_names [dict keys [dict filter [dict get $S devices] script {name dev} {expr {[dict get $dev role] eq "cf"}}]]
+    set ci_names [dict keys [dict filter [dict get $S devices] script {name dev} {expr {[dict get $dev role] eq "cinj"}}]]
+    set cf [mim_string $S $cf_names 0 [expr {$well_top + 1.0}] [llength $cf_names]]
+    set ci [mim_string $S $ci_names 0 [expr {[top $cf] + 1.8}] [llength $ci_names]]
     lassign [dict get $cf top] cf_x cf_y
     lassign [dict get $cf bot] out_x out_y
     lassign [dict get $ci top] inj_x inj_y

@@ -23,7 +23,24 @@ namespace eval consize::csa {
         reference_tolerance   number
         feedback_current      positive
         saturation_margin     number
+        feedback_parasitic    number
+        enc_limit             positive
+        rise_limit            positive
+        gain_min_mv_per_fc    positive
+        gain_max_mv_per_fc    positive
+        idd_limit             positive
+        enc_margin            number
+        rise_margin           number
+        gain_margin           number
+        idd_margin            number
+        injection_capacitance positive
+        input_units_max       positive
+        mim_row_max           positive
     }
+
+    # passives runs already made, by deck text
+    variable passivesMemo
+    array set passivesMemo {}
 
     # bias ports driven from outside the cells: the reference current into
     # VBN and the feedback current out of VFB
@@ -367,7 +384,12 @@ proc consize::csa::passives {corner csa bias currents} {
         lappend lines "let ${role}_f = abs(imag(i(v${role}b)))/(2*pi*$frequency)" "print ${role}_f"
     }
     lappend lines ".endc" ".end"
-    set run [consize::spice::run passives_[dict get $corner name] [join $lines \n]\n]
+    variable passivesMemo
+    set deck [join $lines \n]\n
+    if {[info exists passivesMemo($deck)]} {
+        return $passivesMemo($deck)
+    }
+    set run [consize::spice::run passives_[dict get $corner name] $deck]
     set values [dict get $run values]
     set result [dict create cf [dict get $values cf_f] cinj [dict get $values cinj_f] \
         exponent [dict create nfet_01v8 [dict get $values ef_fn] pfet_01v8 [dict get $values ef_fp]]]
@@ -378,6 +400,7 @@ proc consize::csa::passives {corner csa bias currents} {
         dict set result resistance $owner [expr {$v / [dict get $currents $owner]}]
     }
     file delete -force [dict get $run folder]
+    set passivesMemo($deck) $result
     return $result
 }
 
@@ -476,7 +499,7 @@ proc consize::csa::operatingPoint {tables corner csa bias design currents passiv
         error [format "%s: %s cannot keep VDS above %.1f V: VCN %.3f V needs the fold node above %.3f V" \
             [dict get $corner name] $casc $vdsMin $vcn $hi]
     }
-    for {set k 0} {$k < 40} {incr k} {
+    for {set k 0} {$k < 24} {incr k} {
         set fold [expr {($lo + $hi) / 2}]
         set p [look $tables $corner $casc [dict get $cd $casc] $castCurrent [expr {$out - $fold}] $fold]
         if {$fold + [dict get $p vgs] < $vcn} { set lo $fold } else { set hi $fold }
@@ -514,7 +537,7 @@ proc consize::csa::operatingPoint {tables corner csa bias design currents passiv
         error [format "%s: %s cannot keep VSD above %.1f V: VCP %.3f V is too low" \
             [dict get $corner name] $lc $vdsMin $vcp]
     }
-    for {set k 0} {$k < 40} {incr k} {
+    for {set k 0} {$k < 24} {incr k} {
         set top [expr {($lo + $hi) / 2}]
         set p [look $tables $corner $lc [dict get $cd $lc] $loadCurrent [expr {$top - $out}] \
             [expr {$vdd - $top}]]
@@ -754,7 +777,7 @@ proc consize::csa::predict {tables corner csa bias design} {
     }
 
     # capacitances
-    set cf [dict get $passives cf]
+    set cf [expr {[dict get $passives cf] + [dict get $design feedback_parasitic]}]
     set cinj [dict get $passives cinj]
     set gm1 [{*}$P $points $in gm]
     set cIn [expr {[dict get $design detector_capacitance] + [{*}$P $points $in cgg] + $cinj}]
