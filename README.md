@@ -10,8 +10,8 @@ schematic netlist and the layout.
 
 Two commands set up and check a fresh machine with the tools of section 4:
 
-    make              the main job: netlists, rebuilt netlists, layouts (GDS) and LEF of every
-                      cell, and the 30 device tables
+    make              the main job: the 30 device tables, the sizes of csa and csa_bias from
+                      design/csa.tcl, netlists, rebuilt netlists, layouts (GDS) and LEF
     make test         the tcltest suites; the last line is `N passed, M failed`
 
 `bash .ci/run` is what CI runs: it installs tcllib (apt-get), runs `make`, `make test`,
@@ -22,8 +22,9 @@ accuracy in `doc/device-tables.md`). `make lef` copies the built LEF views into 
 
 `bin/consize help` lists the command line. `netlist`, `characterise` (device tables),
 `lookup` (one point of a table, by VGS, ID/W or gm/ID), `predict` (the CSA's figures at every
-corner from the tables and `design/csa.tcl`) and `breakdown` (the ENC of every device of the noise
-bench) are built; `size`, `sf` and `datasheet` are not yet (they exit 2). After the sign-off, CI
+corner from the tables and `design/csa.tcl`), `breakdown` (the ENC of every device of the noise
+bench) and `size` (both sizes files from `design/csa.tcl`) are built; `sf` and `datasheet` are
+not yet (they exit 2). CI fails when the sizes that `make` writes differ from the committed ones. After the sign-off, CI
 runs `consize predict design/csa.tcl cells/csa/sizes.tcl --compare`, which writes
 `doc/prediction.md` and fails when a prediction row that has been met misses.
 
@@ -48,7 +49,7 @@ figures and the runs that made them.
     lib/consize/       the Tcl package (namespace consize::): netlist.tcl, spice.tcl (ngspice
                        runs), characterise.tcl and lookup.tcl (device tables), corners.tcl
                        (sign-off corners), csa.tcl (prediction), breakdown.tcl (ENC per
-                       device), layout.tcl (Magic)
+                       device), size.tcl (sizing), layout.tcl (Magic)
     cells/<cell>/      every view of a cell: sizes.tcl, <cell>.spice, layout.tcl
     lef/               committed LEF views, compared with the rebuilt ones by signoff
     benches/csa/       ngspice decks: op, pulse, noise

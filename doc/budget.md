@@ -35,6 +35,7 @@ The table estimates the CPU time from section 1.
 | `signoff run signoff/csa.toml`, commit be399b9 | 8 | 5 min 18 s | 22.6 min |
 | `.ci/run` on a clean clone of commit 2b20bfd, pinned to two cores with `taskset -c 0,1` | 2 | 12 min 18 s | 21.6 min |
 | `.ci/run` on a clean clone of commit 9903caa (device tables added), the same way | 2 | 15 min 34 s | 27.6 min |
+| `.ci/run` on a clean clone of commit 1f2818b (VSB to 0.9 V, prediction), the same way | 2 | 17 min 14 s | 30.7 min |
 
 The 2-core run stands for CI on a 2-core machine: apt-get, `make`, 50 tests (about a minute),
 the sign-off's spec runs (335 s) and its five faults (382 s). It stays well below the 50 minutes
@@ -65,3 +66,10 @@ built once per clean clone.
 It makes one small ngspice run a corner for the resistor and MIM strings and the flicker
 exponents, one op bench a corner for the input device's gm, and one noise bench at tt for the
 per-device ENC: 31 runs, 32 s wall on two cores of this machine (commit d74713a).
+
+## 6. Sizing
+
+`consize size design/csa.tcl` runs in `make` after the tables. It predicts 54 input-device
+candidates at two corners and the chosen cell at 33 corners, with one small ngspice run per
+corner and supply for the passives: 42 s on one core of this machine (commit 1e95228).
+tests/size.test cuts the search grid to one candidate and takes about a minute.

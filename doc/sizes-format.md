@@ -1,8 +1,8 @@
 # The sizes file: cells/<cell>/sizes.tcl
 
 One sizes file per cell is the single source of both the schematic netlist (`consize netlist`)
-and the layout (`cells/<cell>/layout.tcl`). Until `consize size` exists the files are
-hand-set; the first line says so.
+and the layout (`cells/<cell>/layout.tcl`). The files of csa and csa_bias are written by
+`consize size design/csa.tcl`; their first line says so, and they are not edited by hand.
 
 The file is a Tcl dict, written as plain text. Lines whose first non-blank character is `#` are
 comments. Everything else, taken together, must be a well-formed dict with these keys:
