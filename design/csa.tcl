@@ -31,8 +31,10 @@ feedback_current         0.5e-9
 # saturation margin kept on every device
 saturation_margin        0.05
 
-# IN to OUT coupling of the layout, added to Cf
+# wiring of the layout at IN, from its extraction: the IN to OUT coupling
+# (added to Cf) and the rest of IN
 feedback_parasitic       0.5e-15
+input_parasitic          29e-15
 
 # limits of the rows and the margin the sizing keeps on each
 enc_limit                120

@@ -15,7 +15,7 @@ set designText [viewFile [file join $root design csa.tcl]]
 # each request takes seconds; the full grid runs in make.
 set consize::size::inputLengths {0.35e-6}
 set consize::size::inputWidths {2e-6}
-set consize::size::inputCounts {10}
+set consize::size::inputCounts {12}
 
 # Return the error message of script, or "no error".
 proc errorOf {script} {
@@ -33,7 +33,7 @@ proc designWithBudget {name budget} {
 proc threshold {k} {
     set design [consize::csa::readDesign [file join $::root design csa.tcl]]
     set iref [expr {[dict get $design reference_current] * (1 + [dict get $design reference_tolerance])}]
-    set csa [consize::size::csaSizes {2e-6 0.35e-6 10} $k {4 4.22e-6} {3 2.3e-6}]
+    set csa [consize::size::csaSizes {2e-6 0.35e-6 12} $k {4 4.21e-6} {3 2.3e-6}]
     set idd [consize::csa::supply $csa [consize::size::biasSizes $k] $design $iref]
     expr {$idd / (1 - [dict get $design idd_margin])}
 }

@@ -24,6 +24,7 @@ namespace eval consize::csa {
         feedback_current      positive
         saturation_margin     number
         feedback_parasitic    number
+        input_parasitic       number
         enc_limit             positive
         rise_limit            positive
         gain_min_mv_per_fc    positive
@@ -786,6 +787,7 @@ proc consize::csa::predict {tables corner csa bias design} {
             set cIn [expr {$cIn + [{*}$P $points $name cdd]}]
         }
     }
+    set cIn [expr {$cIn + [dict get $design input_parasitic]}]
     set ct [expr {$cIn + $cf}]
     set cOut [expr {[dict get $design load_capacitance] + [{*}$P $points $casc cdd] \
         + [{*}$P $points $lc cdd] + $cf}]
