@@ -181,7 +181,7 @@ test predict-unequal-mirror {a mirror of unequal units is an error} -body {
     set changed [dict replace $csa devices [dict replace [dict get $csa devices] m8 \
         [dict replace [dict get $csa devices m8] l 1e-6]]]
     errorOf {consize::csa::currents $changed $bias $design 1.1e-6}
-} -match glob -result {mirror mpd -> m8: unequal units (l 2e-6 and 1e-6)}
+} -match glob -result {mirror mpd -> m8: unequal units (l 2e-06 and 1e-6)}
 
 test predict-headroom {a device pushed out of saturation fails loudly} -body {
     set tight [dict replace $design baseline_level 0.55]

@@ -14,7 +14,7 @@ devices of the csa; every MOS device is a unit of nf = 1 repeated m times.
 
 | device | kind | unit W x L (um) | m | role |
 |---|---|---|---|---|
-| m1 | pfet_01v8 | 2 x 0.35 | 10 | input device, IN to f2 |
+| m1 | pfet_01v8 | 2 x 0.35 | 12 | input device, IN to f2 |
 | m3, m4 | nfet_01v8 | 1 x 2 | 4 each | folding sinks, each group over one resistor unit |
 | r3, r4 | res_xhigh_po_0p35 | L 10.5 | 1 each | sink degeneration, about 77 kOhm at tt |
 | m6 | nfet_01v8 | 2 x 0.5 | 2 | cascode, f2 to OUT, gate VCN |
@@ -23,7 +23,7 @@ devices of the csa; every MOS device is a unit of nf = 1 repeated m times.
 | mft | pfet_01v8 | 0.55 x 4 | 1 | feedback tail, gate VFB (0.5 nA) |
 | mfa, mfb | pfet_01v8 | 0.55 x 1 | 1 each | feedback pair, gates VBL and OUT |
 | mfd, mfc | nfet_01v8 | 0.42 x 4 | 1 each | feedback mirror, mfc's drain on IN |
-| cf1 to cf4 | cap_mim_m3_1 | 4.22 x 4.22 | 1 each | Cf, in series |
+| cf1 to cf4 | cap_mim_m3_1 | 4.21 x 4.21 | 1 each | Cf, in series |
 | ci1 to ci3 | cap_mim_m3_1 | 2.3 x 2.3 | 1 each | Cinj, in series |
 
 The column bias cell csa_bias makes every bias line from the one reference current IREF
@@ -40,7 +40,7 @@ The currents by ratio give the pixel 8 IREF = 8.8 uA, and the column bias cell d
 
 ## 2. Figures after extraction
 
-All figures in this section come from `signoff run signoff/csa.toml` on commit 39fc77e (the
+All figures in this section come from `signoff run signoff/csa.toml` on commit 954ed99 (the
 cell that `consize size` writes, and the layout that commit builds with `make`), run on this
 machine. Every bench runs IREF at 0.95, 1.00 and 1.05 of 1.10 uA, and every value printed is
 judged. The corner rows are the project's `gain_corners`, `rise_corners`, `enc_corners` and
@@ -49,17 +49,17 @@ the locked rows, over 40 mismatch samples at tt.
 
 | row | limit | worst over 15 corners | over 40 samples at tt | least margin |
 |---|---|---|---|---|
-| gain | 80 to 120 mV/fC | 83.4 (tt_hot) to 113.5 (fs_cold) | 96.7 to 97.8 | 4.2% (low side) |
-| rise | at most 40 ns | 29.7 (ss_hot) | at most 23.4 | 26% |
-| enc | at most 120 e- | 76.4 (ss_hot) | at most 69.8 | 36% |
-| idd | at most 10 uA | 9.25 (ff_hot) | at most 9.66 | 3.4% |
+| gain | 80 to 120 mV/fC | 83.6 (tt_hot) to 113.9 (fs_cold) | 97.1 to 98.1 | 4.5% (low side) |
+| rise | at most 40 ns | 30.2 (ss_hot) | at most 23.7 | 25% |
+| enc | at most 120 e- | 76.4 (ss_hot) | at most 68.7 | 36% |
+| idd | at most 10 uA | 9.25 (ff_hot) | at most 9.59 | 4.1% |
 | width | at most 40 um | 37.0 | | 7.5% |
-| height | at most 40 um | 33.69 | | 16% |
+| height | at most 40 um | 33.68 | | 16% |
 
 The gain follows the MIM corner: about 83 to 85 mV/fC at the high-capacitance corners, 97 at the
 typical ones and 112 to 114 at the low ones. The rise time is slowest where the feedback
 capacitance is low and the input device hot (ss_hot). The stretch row baseline_spread misses at
-12.1 mV sigma (target 5 mV). The rows inl, va_gain and va_rise have no bench yet and stand on
+12.2 mV sigma (target 5 mV). The rows inl, va_gain and va_rise have no bench yet and stand on
 signoff/pending.
 
 The open-loop IN to OUT transfer of the schematic at tt is checked by tests/polarity.test; on
@@ -70,20 +70,20 @@ degrees.
 
 The ENC of each device comes from the noise bench's own `.noise` run at IREF = 1.10 uA, summed
 per device with the CR-RC weighting of the bench (`bin/consize breakdown --corner tt`, schematic
-netlists, commit 39fc77e). The table gives the largest contributors in e- rms; the units of one
-device add in quadrature. The total at tt is 61.5 e- on the schematic. doc/prediction.md sets
+netlists, commit 954ed99). The table gives the largest contributors in e- rms; the units of one
+device add in quadrature. The total at tt is 61.4 e- on the schematic. doc/prediction.md sets
 each contribution beside the prediction of the device tables.
 
 | device | tt, schematic |
 |---|---|
-| m1 (input) | 46.2 |
-| mfc (feedback mirror output) | 23.3 |
-| m8 (load) | 16.1 |
-| r3, r4 bodies, each (stand-ins rnb3, rnb4) | 14.3 |
-| m3, m4 (sinks), each | 9.3 |
+| m1 (input) | 45.8 |
+| mfc (feedback mirror output) | 23.2 |
+| m8 (load) | 16.3 |
+| r3, r4 bodies, each (stand-ins rnb3, rnb4) | 14.4 |
+| m3, m4 (sinks), each | 9.4 |
 | mfa (feedback pair, IN side) | 9.1 |
 | mft, mfd, mfb | 7.8, 7.1, 6.9 |
-| m6 (cascode) | 3.4 |
+| m6 (cascode) | 3.6 |
 | every bias-cell device, resistor and clamp diode | below 4 together |
 
 The feedback stage (mfa to mfc) now gives about 28 e- in quadrature, nearly as much as the
@@ -98,7 +98,7 @@ about 3 e- in quadrature at ff_hot.
 
 The csa cell measures 37.0 x 33.7 um (signoff's bounding box). From the bottom: the two sink
 resistors, the sink rows with the cascode and the feedback mirror, the load and feedback row and
-the row of input units (ten) with a dummy at each end, all PMOS in one n-well with n+ taps on
+the row of input units (twelve) with a dummy at each end, all PMOS in one n-well with n+ taps on
 three sides; Cf and Cinj stand above the input row, over no other wiring, so that their inner
 plates see the least capacitance. Metal2 tracks in channels between the rows join the
 terminals, metal3 spines on the right join the channels, and a p+ ring on VSS closes round the
@@ -172,31 +172,35 @@ replicas and filters), and chooses:
   MIM corners, and the side that centres the predicted gain at tt_hot and tt_cold on 98 mV/fC,
   the geometric mean of the limits, with the 0.5 fF IN to OUT coupling of the layout added.
 
+The design inputs carry the wiring capacitance at IN of the extracted layout (29 fF besides the
+IN to OUT coupling), so that C_T, the ENC and the gain deficit count it. Without it the first
+run of the tool chose ten input units; with it, twelve.
+
 It then checks every row at its own worst corners, each also at 1.71 V: ENC at the five hot
 corners, rise at ss_hot and sf_hot, gain at the ten cold and hot corners, headroom at ss_cold and
 sf_cold, and the supply current at IREF + 5%. A request that misses is refused with the row,
-corner and predicted figure, and nothing is written. The choice at commit 1e95228 is ten units
-of 2 x 0.35 um for the input device (the hand-set cut had 15 of 4 x 0.5 um, earlier 20 of
-3 x 0.5 um) and Cf of four units of 4.22 um (4.15 um before). The search ran 54 candidates in
+corner and predicted figure, and nothing is written. The choice at commit 954ed99 is twelve
+units of 2 x 0.35 um for the input device (the hand-set cut had 15 of 4 x 0.5 um, earlier 20 of
+3 x 0.5 um) and Cf of four units of 4.21 um (4.15 um before). The search ran 54 candidates in
 42 s on one core.
 
 The margins of both cuts after extraction are given below, row by row at the worst corner of
 each. The hand-set figures come from the sign-off run on commit d74713a, those of the tool's
-cut from the run on commit 39fc77e.
+cut from the run on commit 954ed99.
 
 | row | limit | hand-set cut | margin | tool's cut | margin |
 |---|---|---|---|---|---|
-| gain, low | 80 mV/fC | 84.4 (tt_hot) | 5.5% | 83.4 (tt_hot) | 4.2% |
-| gain, high | 120 mV/fC | 115.4 (fs_cold) | 3.8% | 113.5 (fs_cold) | 5.4% |
-| rise | 40 ns | 36.5 (ss_hot) | 9% | 29.7 (ss_hot) | 26% |
+| gain, low | 80 mV/fC | 84.4 (tt_hot) | 5.5% | 83.6 (tt_hot) | 4.5% |
+| gain, high | 120 mV/fC | 115.4 (fs_cold) | 3.8% | 113.9 (fs_cold) | 5.1% |
+| rise | 40 ns | 36.5 (ss_hot) | 9% | 30.2 (ss_hot) | 25% |
 | enc | 120 e- | 88.2 (sf_hot) | 27% | 76.4 (ss_hot) | 36% |
-| idd, samples | 10 uA | 9.71 | 2.9% | 9.66 | 3.4% |
+| idd, samples | 10 uA | 9.71 | 2.9% | 9.59 | 4.1% |
 | width | 40 um | 37.0 | 7.5% | 37.0 | 7.5% |
-| height | 40 um | 35.62 | 11% | 33.69 | 16% |
+| height | 40 um | 35.62 | 11% | 33.68 | 16% |
 
 ## 8. Open points
 
-- The baseline sigma (12.1 mV over 40 samples) misses the 5 mV stretch row.
+- The baseline sigma (12.2 mV over 40 samples) misses the 5 mV stretch row.
 - The inl, fe55, psrr and va benches are not built.
 - The ENC leaves out the bias cell's resistor bodies (about 3 e-).
 - idd has 2.9% of margin over the samples at IREF + 5%; the sinks' ratio sets it.
