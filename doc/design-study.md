@@ -181,8 +181,8 @@ corners, rise at ss_hot and sf_hot, gain at the ten cold and hot corners, headro
 sf_cold, and the supply current at IREF + 5%. A request that misses is refused with the row,
 corner and predicted figure, and nothing is written. The choice at commit 954ed99 is twelve
 units of 2 x 0.35 um for the input device (the hand-set cut had 15 of 4 x 0.5 um, earlier 20 of
-3 x 0.5 um) and Cf of four units of 4.21 um (4.15 um before). The search ran 54 candidates in
-42 s on one core.
+3 x 0.5 um) and Cf of four units of 4.21 um (4.15 um before). The search runs 54 candidates in
+about 45 s on one core.
 
 The margins of both cuts after extraction are given below, row by row at the worst corner of
 each. The hand-set figures come from the sign-off run on commit d74713a, those of the tool's
