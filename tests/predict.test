@@ -136,6 +136,11 @@ test predict-design-unknown-key {an unknown key is an error} -body {
     errorOf {consize::csa::readDesign $path}
 } -match glob -result {*unknown key 'kit'}
 
+test predict-design-not-a-dict {a design file that is not key value pairs is an error} -body {
+    set path [variant design_odd.tcl $designText {"polarity                 electrons" "polarity"}]
+    errorOf {consize::csa::readDesign $path}
+} -match glob -result {*design_odd.tcl: does not parse as a dict: *}
+
 test predict-design-missing-file {a missing design file is an error} -body {
     errorOf {consize::csa::readDesign [file join [temporaryDirectory] none.tcl]}
 } -match glob -result {*none.tcl: no such design file}

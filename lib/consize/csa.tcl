@@ -72,22 +72,7 @@ namespace eval consize::csa {
 # garbled key is an error that names it.
 proc consize::csa::readDesign {path} {
     variable designKeys
-    if {![file isfile $path]} {
-        error "$path: no such design file"
-    }
-    set f [open $path r]
-    set text [read $f]
-    close $f
-    set body {}
-    foreach line [split $text \n] {
-        if {[string index [string trimleft $line] 0] ne "#"} {
-            append body $line \n
-        }
-    }
-    if {[catch {dict size $body} msg]} {
-        error "$path: does not parse as key value pairs: $msg"
-    }
-    set design [dict create {*}$body]
+    set design [consize::sizes::readDict $path design]
     dict for {key value} $design {
         if {![dict exists $designKeys $key]} {
             error "$path: unknown key '$key'"

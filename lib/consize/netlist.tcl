@@ -26,10 +26,11 @@ proc consize::sizes::isWord {s} {
     regexp {^[A-Za-z0-9_]+$} $s
 }
 
-# Read the sizes file at path, check it, and return its dict.
-proc consize::sizes::read {path} {
+# Read the file at path (a kind of file, for the messages) as a dict, its
+# comment lines left out.
+proc consize::sizes::readDict {path kind} {
     if {![file isfile $path]} {
-        error "$path: no such sizes file"
+        error "$path: no such $kind file"
     }
     set f [open $path r]
     set text [::read $f]
@@ -43,7 +44,12 @@ proc consize::sizes::read {path} {
     if {[catch {dict size $body} msg]} {
         error "$path: does not parse as a dict: $msg"
     }
-    set sizes [dict create {*}$body]
+    dict create {*}$body
+}
+
+# Read the sizes file at path, check it, and return its dict.
+proc consize::sizes::read {path} {
+    set sizes [readDict $path sizes]
     check $sizes $path
     set folder [file dirname [file normalize $path]]
     set cell [dict get $sizes cell]
