@@ -36,10 +36,12 @@ The table estimates the CPU time from section 1.
 | `.ci/run` on a clean clone of commit 2b20bfd, pinned to two cores with `taskset -c 0,1` | 2 | 12 min 18 s | 21.6 min |
 | `.ci/run` on a clean clone of commit 9903caa (device tables added), the same way | 2 | 15 min 34 s | 27.6 min |
 | `.ci/run` on a clean clone of commit 1f2818b (VSB to 0.9 V, prediction), the same way | 2 | 17 min 14 s | 30.7 min |
+| `.ci/run` on a clean clone of commit bf4b418 (sizing added), the same way | 2 | 19 min 19 s | 33.2 min |
 
-The 2-core run stands for CI on a 2-core machine: apt-get, `make`, 50 tests (about a minute),
-the sign-off's spec runs (335 s) and its five faults (382 s). It stays well below the 50 minutes
-at which simulation cost would have to be cut.
+Each 2-core run stands for CI on a 2-core machine. The last one holds apt-get, `make` (the 30
+tables, the sizing, the netlists and layouts), 188 tests, the sign-off (spec runs and five faults)
+and the prediction's comparison. It stays well below the 50 minutes at which simulation cost
+would have to be cut.
 
 ## 4. Device tables
 
