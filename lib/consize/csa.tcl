@@ -446,7 +446,6 @@ proc consize::csa::operatingPoint {tables corner csa bias design currents passiv
     set cd [dict get $csa devices]
     set bd [dict get $bias devices]
     set src [dict get $passives source]
-    set I [lambda {cell name} {dict get $currents [list $cell $name]}]
 
     set device {}
     foreach role {input cascode load_cascode} {
@@ -584,9 +583,14 @@ proc consize::csa::operatingPoint {tables corner csa bias design currents passiv
     dict create nodes $nodes points $points headroom $headroom
 }
 
-# Return a lambda-like script (apply) for small helpers.
-proc consize::csa::lambda {params body} {
-    list apply [list $params $body]
+# Return the value of key in the table point of csa device name.
+proc consize::csa::at {points name key} {
+    dict get $points [list csa $name] $key
+}
+
+# Return the flicker exponent of csa device name's type.
+proc consize::csa::exponentOf {ef csa name} {
+    dict get $ef [deviceType [dict get $csa devices $name]]
 }
 
 # ---------------------------------------------------------------------------
@@ -707,21 +711,6 @@ proc consize::csa::feedbackTransfer {which gm ct gmd cd w} {
     expr {$re * $re + $im * $im}
 }
 
-# Return the ENC of white parallel noise density si (A^2/Hz) that reaches
-# the input through a pole at fp (Hz; 0 for none).
-proc consize::csa::encParallelPole {si tau fp} {
-    variable electron
-    variable euler
-    variable pi
-    if {$fp <= 0} {
-        return [encParallelWhite $si $tau]
-    }
-    set r [expr {1.0 / (2 * $pi * $fp * $tau)}]
-    set integral [integrateLog [list apply {{x r} {expr {1.0 / pow(1 + $x * $x, 2) / (1 + $x * $x * $r * $r)}}}] $r]
-    set weighted [expr {$si * $tau / (2 * $pi) * $integral}]
-    expr {sqrt($euler * $euler * $weighted) / $electron}
-}
-
 # Return the ENC of white parallel noise density si (A^2/Hz).
 proc consize::csa::encParallelWhite {si tau} {
     variable electron
@@ -740,7 +729,6 @@ proc consize::csa::predict {tables corner csa bias design} {
     set passives [passives $corner $csa $bias $currents]
     set op [operatingPoint $tables $corner $csa $bias $design $currents $passives]
     set points [dict get $op points]
-    set P [lambda {points name key} {dict get $points [list csa $name] $key}]
     set cd [dict get $csa devices]
     set in [lindex [withRole $csa input] 0]
     set casc [lindex [withRole $csa cascode] 0]
@@ -748,7 +736,6 @@ proc consize::csa::predict {tables corner csa bias design} {
     set kT [expr {$boltzmann * ([dict get $corner temp] + 273.15)}]
     set tau [dict get $design shaping_time]
     set ef [dict get $passives exponent]
-    set EF [lambda {ef csa name} {dict get $ef [consize::csa::deviceType [dict get $csa devices $name]]}]
 
     # headroom
     set margin [dict get $design saturation_margin]
@@ -765,48 +752,48 @@ proc consize::csa::predict {tables corner csa bias design} {
     # capacitances
     set cf [expr {[dict get $passives cf] + [dict get $design feedback_parasitic]}]
     set cinj [dict get $passives cinj]
-    set gm1 [{*}$P $points $in gm]
-    set cIn [expr {[dict get $design detector_capacitance] + [{*}$P $points $in cgg] + $cinj}]
+    set gm1 [at $points $in gm]
+    set cIn [expr {[dict get $design detector_capacitance] + [at $points $in cgg] + $cinj}]
     foreach name [withRole $csa feedback] {
         if {[dict get $cd $name d] eq "IN"} {
-            set cIn [expr {$cIn + [{*}$P $points $name cdd]}]
+            set cIn [expr {$cIn + [at $points $name cdd]}]
         }
     }
     set cIn [expr {$cIn + [dict get $design input_parasitic]}]
     set ct [expr {$cIn + $cf}]
-    set cOut [expr {[dict get $design load_capacitance] + [{*}$P $points $casc cdd] \
-        + [{*}$P $points $lc cdd] + $cf}]
+    set cOut [expr {[dict get $design load_capacitance] + [at $points $casc cdd] \
+        + [at $points $lc cdd] + $cf}]
     foreach name [withRole $csa feedback] {
         if {[dict get $cd $name g] eq "OUT"} {
-            set cOut [expr {$cOut + [{*}$P $points $name cgg]}]
+            set cOut [expr {$cOut + [at $points $name cgg]}]
         }
     }
-    set cFold [expr {[{*}$P $points $in cdd] + [{*}$P $points $casc cgs] + [{*}$P $points $casc cdd]}]
+    set cFold [expr {[at $points $in cdd] + [at $points $casc cgs] + [at $points $casc cdd]}]
     foreach name [withRole $csa sink] {
-        set cFold [expr {$cFold + [{*}$P $points $name cdd]}]
+        set cFold [expr {$cFold + [at $points $name cdd]}]
     }
 
     # rise: closed loop and fold pole
     set tauClosed [expr {$ct * $cOut / ($gm1 * $cf)}]
-    set tauFold [expr {$cFold / ([{*}$P $points $casc gm] + [{*}$P $points $casc gmb])}]
+    set tauFold [expr {$cFold / ([at $points $casc gm] + [at $points $casc gmb])}]
     set rise [riseTwoPole $tauClosed $tauFold]
 
     # output resistance and open-loop gain
-    set gFold [{*}$P $points $in gds]
+    set gFold [at $points $in gds]
     foreach name [withRole $csa sink] {
         set r [dict get $passives resistance [list csa $name]]
-        set gmS [expr {[{*}$P $points $name gm] + [{*}$P $points $name gmb]}]
-        set gFold [expr {$gFold + [{*}$P $points $name gds] / (1 + $gmS * $r)}]
+        set gmS [expr {[at $points $name gm] + [at $points $name gmb]}]
+        set gFold [expr {$gFold + [at $points $name gds] / (1 + $gmS * $r)}]
     }
     set rFold [expr {1 / $gFold}]
-    set gmC [expr {[{*}$P $points $casc gm] + [{*}$P $points $casc gmb]}]
-    set roC [expr {1 / [{*}$P $points $casc gds]}]
+    set gmC [expr {[at $points $casc gm] + [at $points $casc gmb]}]
+    set roC [expr {1 / [at $points $casc gds]}]
     set rDown [expr {$roC + $rFold + $gmC * $roC * $rFold}]
     set rLoad 0.0
-    foreach name [withRole $csa load] { set rLoad [expr {$rLoad + [{*}$P $points $name gds]}] }
+    foreach name [withRole $csa load] { set rLoad [expr {$rLoad + [at $points $name gds]}] }
     set rLoad [expr {1 / $rLoad}]
-    set gmL [expr {[{*}$P $points $lc gm] + [{*}$P $points $lc gmb]}]
-    set roL [expr {1 / [{*}$P $points $lc gds]}]
+    set gmL [expr {[at $points $lc gm] + [at $points $lc gmb]}]
+    set roL [expr {1 / [at $points $lc gds]}]
     set rUp [expr {$roL + $rLoad + $gmL * $roL * $rLoad}]
     set rOut [expr {$rDown * $rUp / ($rDown + $rUp)}]
     set a0 [expr {$gm1 * $rOut}]
@@ -814,35 +801,35 @@ proc consize::csa::predict {tables corner csa bias design} {
 
     # noise: currents into the folding node and OUT, referred by gm1
     set devices {}
-    set th [expr {[{*}$P $points $in sth] / ($gm1 * $gm1)}]
-    set fl [expr {[{*}$P $points $in sfl] / ($gm1 * $gm1)}]
+    set th [expr {[at $points $in sth] / ($gm1 * $gm1)}]
+    set fl [expr {[at $points $in sfl] / ($gm1 * $gm1)}]
     dict set devices csa.$in [list [encSeriesWhite $th $ct $tau] \
-        [encSeriesFlicker $fl $ct [{*}$EF $ef $csa $in] $tau]]
+        [encSeriesFlicker $fl $ct [exponentOf $ef $csa $in] $tau]]
     foreach name [withRole $csa sink] {
         set r [dict get $passives resistance [list csa $name]]
-        set gmS [expr {[{*}$P $points $name gm] + [{*}$P $points $name gmb]}]
+        set gmS [expr {[at $points $name gm] + [at $points $name gmb]}]
         set d [expr {1 / (1 + $gmS * $r)}]
-        set th [expr {[{*}$P $points $name sth] * $d * $d / ($gm1 * $gm1)}]
-        set fl [expr {[{*}$P $points $name sfl] * $d * $d / ($gm1 * $gm1)}]
+        set th [expr {[at $points $name sth] * $d * $d / ($gm1 * $gm1)}]
+        set fl [expr {[at $points $name sfl] * $d * $d / ($gm1 * $gm1)}]
         dict set devices csa.$name [list [encSeriesWhite $th $ct $tau] \
-            [encSeriesFlicker $fl $ct [{*}$EF $ef $csa $name] $tau]]
+            [encSeriesFlicker $fl $ct [exponentOf $ef $csa $name] $tau]]
         set rn [expr {4 * $kT / $r * (1 - $d) * (1 - $d) / ($gm1 * $gm1)}]
         set rName [lindex [chain $csa [dict get $cd $name s]] 0]
         dict set devices csa.$rName [list [encSeriesWhite $rn $ct $tau] 0.0]
     }
     foreach name [withRole $csa load] {
-        set th [expr {[{*}$P $points $name sth] / ($gm1 * $gm1)}]
-        set fl [expr {[{*}$P $points $name sfl] / ($gm1 * $gm1)}]
+        set th [expr {[at $points $name sth] / ($gm1 * $gm1)}]
+        set fl [expr {[at $points $name sfl] / ($gm1 * $gm1)}]
         dict set devices csa.$name [list [encSeriesWhite $th $ct $tau] \
-            [encSeriesFlicker $fl $ct [{*}$EF $ef $csa $name] $tau]]
+            [encSeriesFlicker $fl $ct [exponentOf $ef $csa $name] $tau]]
     }
     foreach {name source} [list $casc $rFold $lc $rLoad] {
-        set gmX [expr {[{*}$P $points $name gm] + [{*}$P $points $name gmb]}]
+        set gmX [expr {[at $points $name gm] + [at $points $name gmb]}]
         set d [expr {1 / (1 + $gmX * $source)}]
-        set th [expr {[{*}$P $points $name sth] * $d * $d / ($gm1 * $gm1)}]
-        set fl [expr {[{*}$P $points $name sfl] * $d * $d / ($gm1 * $gm1)}]
+        set th [expr {[at $points $name sth] * $d * $d / ($gm1 * $gm1)}]
+        set fl [expr {[at $points $name sfl] * $d * $d / ($gm1 * $gm1)}]
         dict set devices csa.$name [list [encSeriesWhite $th $ct $tau] \
-            [encSeriesFlicker $fl $ct [{*}$EF $ef $csa $name] $tau]]
+            [encSeriesFlicker $fl $ct [exponentOf $ef $csa $name] $tau]]
     }
 
     # feedback: each device's noise current reaches IN through the tail node
@@ -867,15 +854,15 @@ proc consize::csa::predict {tables corner csa bias design} {
             set otherName $name
         }
     }
-    set gmPair [{*}$P $points $pairName gm]
-    set cTail [expr {[{*}$P $points $tailName cdd] + [{*}$P $points $pairName cgs] \
-        + [{*}$P $points $otherName cgs]}]
-    set gmDiode [{*}$P $points $diodeName gm]
-    set cMirror [expr {[{*}$P $points $diodeName cgg] + [{*}$P $points $sinkName cgg] \
-        + [{*}$P $points $diodeName cdd] + [{*}$P $points $otherName cdd]}]
+    set gmPair [at $points $pairName gm]
+    set cTail [expr {[at $points $tailName cdd] + [at $points $pairName cgs] \
+        + [at $points $otherName cgs]}]
+    set gmDiode [at $points $diodeName gm]
+    set cMirror [expr {[at $points $diodeName cgg] + [at $points $sinkName cgg] \
+        + [at $points $diodeName cdd] + [at $points $otherName cdd]}]
     dict for {name kind} $kinds {
         set transfer [list consize::csa::feedbackTransfer $kind $gmPair $cTail $gmDiode $cMirror]
-        dict set devices csa.$name [list [encParallelThrough [{*}$P $points $name sth] $tau $transfer] 0.0]
+        dict set devices csa.$name [list [encParallelThrough [at $points $name sth] $tau $transfer] 0.0]
     }
     set total 0.0
     set result {}

@@ -74,9 +74,6 @@ proc consize::size::biasSizes {sinks} {
     set res {model sky130_fd_pr__res_xhigh_po_0p35 l 10.5e-6 m 1}
     foreach {name drain stem role} {mnr VBN sr sink mnp VBP sp sink mncp VCP sq sink} {
         dict set devices $name [dict merge $nfet [list d $drain g VBN s ${stem}1 b VSS m 1 role $role]]
-        if {$name eq "mnr"} {
-            dict set devices $name g VBN
-        }
         set resName [dict get {sr rr sp rp sq rq} $stem]
         for {set k 1} {$k <= $sinks} {incr k} {
             set n [expr {$k == $sinks ? "VSS" : "$stem[expr {$k + 1}]"}]
@@ -135,9 +132,10 @@ proc consize::size::predictAt {tables corners name csa bias design} {
 proc consize::size::sinkUnits {design} {
     set budget [expr {[dict get $design current_budget] * (1 - [dict get $design idd_margin])}]
     set iref [expr {[dict get $design reference_current] * (1 + [dict get $design reference_tolerance])}]
+    variable referenceInput
     set best 0
     for {set k 2} {$k <= 8} {incr k} {
-        set csa [csaSizes {4e-6 0.5e-6 15} $k {4 4.15e-6} {3 2.3e-6}]
+        set csa [csaSizes $referenceInput $k {4 4.15e-6} {3 2.3e-6}]
         set bias [biasSizes $k]
         set idd [consize::csa::supply $csa $bias $design $iref]
         if {$idd <= $budget} { set best $k }
@@ -156,10 +154,11 @@ proc consize::size::mimSide {tables corners design count target} {
     variable sideMin
     variable sideMax
     variable sideStep
+    variable referenceInput
     # C of one string at two sides gives area and perimeter terms
     set c {}
     foreach side [list $sideMin $sideMax] {
-        set csa [csaSizes {4e-6 0.5e-6 15} 4 [list $count [expr {$side * 1e-6}]] [list $count [expr {$side * 1e-6}]]]
+        set csa [csaSizes $referenceInput 4 [list $count [expr {$side * 1e-6}]] [list $count [expr {$side * 1e-6}]]]
         set p [consize::csa::passives [dict get $corners tt] $csa [biasSizes 4] \
             [consize::csa::currents $csa [biasSizes 4] $design [dict get $design reference_current]]]
         lappend c [expr {[dict get $p cf] * $count}]

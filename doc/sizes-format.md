@@ -2,7 +2,8 @@
 
 One sizes file per cell is the single source of both the schematic netlist (`consize netlist`)
 and the layout (`cells/<cell>/layout.tcl`). The files of csa and csa_bias are written by
-`consize size design/csa.tcl`; their first line says so, and they are not edited by hand.
+`consize size design/csa.tcl`; their first line says so, and CI fails when they differ from
+what that command writes.
 
 The file is a Tcl dict, written as plain text. Lines whose first non-blank character is `#` are
 comments. Everything else, taken together, must be a well-formed dict with these keys:
