@@ -47,6 +47,11 @@ rise_margin              0.25
 gain_margin              0.03
 idd_margin               0.05
 
+# the closed-loop pole at least this many times slower than the folding
+# node's, so that the step does not overshoot the gain (phase margin about
+# 76 degrees at 4)
+pole_ratio_min           4
+
 # injection capacitor and the input row of the layout
 injection_capacitance    4.0e-15
 input_units_max          20

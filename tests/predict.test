@@ -185,8 +185,9 @@ test predict-missing-table {a missing table fails} -body {
 test predict-unequal-mirror {a mirror of unequal units is an error} -body {
     set changed [dict replace $csa devices [dict replace [dict get $csa devices] m8 \
         [dict replace [dict get $csa devices m8] l 1e-6]]]
-    errorOf {consize::csa::currents $changed $bias $design 1.1e-6}
-} -match glob -result {mirror mpd -> m8: unequal units (l 2e-06 and 1e-6)}
+    string equal [errorOf {consize::csa::currents $changed $bias $design 1.1e-6}] \
+        "mirror mpd -> m8: unequal units (l [dict get $bias devices mpd l] and 1e-6)"
+} -result 1
 
 test predict-headroom {a device pushed out of saturation fails loudly} -body {
     set tight [dict replace $design baseline_level 0.55]

@@ -11,11 +11,27 @@ set consize::spice::runRoot [file join [temporaryDirectory] runs]
 set tables [file join $root build tables]
 set designText [viewFile [file join $root design csa.tcl]]
 
-# The search grid is cut to the input device of the committed cell, so that
-# each request takes seconds; the full grid runs in make.
-set consize::size::inputLengths {0.35e-6}
-set consize::size::inputWidths {2e-6}
-set consize::size::inputCounts {12}
+# The search starts from the committed cell with each grid cut to its one
+# value, so that each request takes seconds; the full grid runs in make.
+set consize::size::start {
+    input {wf 2e-6 l 0.35e-6 m 8}
+    sink {wf 2e-6 l 1e-6 m 4 k 1}
+    cascode {wf 1e-6 l 0.5e-6 m 3}
+    load {wf 2e-6 l 4e-6 m 2}
+    load_cascode {wf 1e-6 l 0.25e-6 m 1}
+    vcn {k 6}
+    vcp {l 2e-6}
+    feedback {tail 4e-6 pair 1e-6 mirror 4e-6}
+    cf {4 4.21e-6}
+    cinj {3 2.3e-6}
+}
+set consize::size::grids [dict map {role choice} $consize::size::start {
+    if {$role in {cf cinj}} continue
+    dict map {key value} $choice { list $value }
+}]
+set consize::size::grids [dict map {role grid} $consize::size::grids {
+    if {$role eq "sink"} { dict remove $grid m } else { set grid }
+}]
 
 # Return the error message of script, or "no error".
 proc errorOf {script} {
@@ -33,13 +49,15 @@ proc designWithBudget {name budget} {
 proc threshold {k} {
     set design [consize::csa::readDesign [file join $::root design csa.tcl]]
     set iref [expr {[dict get $design reference_current] * (1 + [dict get $design reference_tolerance])}]
-    set csa [consize::size::csaSizes {2e-6 0.35e-6 12} $k {4 4.21e-6} {3 2.3e-6}]
-    set idd [consize::csa::supply $csa [consize::size::biasSizes $k] $design $iref]
+    set choice $consize::size::start
+    dict set choice sink m $k
+    set idd [consize::csa::supply [consize::size::csaSizes $choice] [consize::size::biasSizes $choice] $design $iref]
     expr {$idd / (1 - [dict get $design idd_margin])}
 }
 
 test size-same-twice {the same request twice gives identical files} -body {
     set a [consize::size::run [file join $root design csa.tcl] $tables]
+    consize::size::forget
     set b [consize::size::run [file join $root design csa.tcl] $tables]
     list [expr {[consize::size::text [dict get $a csa] x] eq [consize::size::text [dict get $b csa] x]}] \
         [expr {[consize::size::text [dict get $a bias] x] eq [consize::size::text [dict get $b bias] x]}]
@@ -51,8 +69,8 @@ test size-committed-cell {the cut grid gives the committed sizes files} -body {
         [expr {[consize::size::text [dict get $r bias] design/csa.tcl] eq [string trimright [viewFile [file join $root cells csa_bias sizes.tcl]]]}]
 } -result {1 1}
 
-test size-bias-netlist {the bias cell of four sink units writes the committed netlist} -body {
-    set text [consize::netlist::subckt [consize::size::biasSizes 4]]
+test size-bias-netlist {the committed bias cell's choices write the committed netlist} -body {
+    set text [consize::netlist::subckt [consize::size::biasSizes $consize::size::start]]
     set committed [viewFile [file join $root cells csa_bias csa_bias.spice]]
     string first [string trim $text] $committed
 } -match regexp -result {^[1-9][0-9]*$}
@@ -85,6 +103,77 @@ test size-pick-least-tie {of equal candidates the first is kept} -body {
     list [lindex [consize::size::pickLeast {{x 73.5} {y 73.5}} 1] 0] [lindex [consize::size::pickLeast {{y 73.5} {x 73.5}} 1] 0]
 } -result {x y}
 
+# Return a scored candidate {choice figure text} of role whose unit has
+# width wf and length l (um).
+proc scored {role wf l figure} {
+    set choice $consize::size::start
+    dict set choice $role wf [expr {$wf * 1e-6}]
+    dict set choice $role l [expr {$l * 1e-6}]
+    list $choice $figure x
+}
+
+# Return the key (wf or l, in um) of the choice that choose picks of the
+# scored candidates of role.
+proc picked {scored role key} {
+    format %g [expr {[dict get [lindex [consize::size::choose $scored $role] 0] $role $key] * 1e6}]
+}
+
+test size-choose-unequal-both-orders {the least figure is chosen whatever the order} -body {
+    set a [scored cascode 4 0.25 25.0]
+    set b [scored cascode 1 0.25 24.0]
+    list [picked [list $a $b] cascode wf] \
+        [picked [list $b $a] cascode wf]
+} -result {1 1}
+
+test size-choose-near-least-area {within the tolerance the least area wins, in both orders} -body {
+    set a [scored cascode 4 0.25 24.1]
+    set b [scored cascode 1 0.25 24.0]
+    set c [scored cascode 1 0.5 24.2]
+    list [picked [list $b $a $c] cascode l] \
+        [picked [list $c $a $b] cascode l]
+} -result {0.25 0.25}
+
+test size-choose-mirror-greatest-area {within the tolerance a mirror takes the greatest area, in both orders} -body {
+    set a [scored sink 2 4 80.0]
+    set b [scored sink 1 2 79.5]
+    list [picked [list $a $b] sink l] \
+        [picked [list $b $a] sink l]
+} -result {4 4}
+
+test size-choose-just-past-tolerance {a figure just past the tolerance loses to the least whatever its area} -body {
+    set least 80.0
+    set a [scored sink 2 4 [expr {$least * (1 + $consize::size::tolerance) * 1.0001}]]
+    set b [scored sink 1 2 $least]
+    set c [scored sink 2 4 [expr {$least * (1 + $consize::size::tolerance) * 0.9999}]]
+    list [picked [list $a $b] sink l] \
+        [picked [list $c $b] sink l]
+} -result {2 4}
+
+test size-choose-none {no scored candidate chooses nothing} -body {
+    consize::size::choose {} sink
+} -result {}
+
+test size-candidates-grid {a step's candidates are every combination, the input count at most the design's} -body {
+    set design [consize::csa::readDesign [file join $root design csa.tcl]]
+    dict set design input_units_max 14
+    set cs [consize::size::candidates $consize::size::start input {l {0.35e-6 0.5e-6} m {12 14 16}} $design]
+    lmap c $cs { list [dict get $c input l] [dict get $c input m] }
+} -result {{0.35e-6 12} {0.35e-6 14} {0.5e-6 12} {0.5e-6 14}}
+
+test size-refusal-names-row {a step with no feasible candidate is refused with its row, corner and figure} -body {
+    set path [makeFile [regsub -line {^enc_limit\s+\S+$} $designText "enc_limit                80"] enc80.tcl]
+    errorOf {consize::size::run $path $tables}
+} -match regexp -result {^refused: row enc at [a-z]+_hot: predicted [0-9.]+ e- > 68.0 e- \(no vcn of 1 candidates}
+
+test size-pole-ratio-boundary {a pole ratio bound just below the cell's least is accepted, just above it refused} -body {
+    set ratios {}
+    foreach bound {4.58 4.59} {
+        set path [makeFile [regsub -line {^pole_ratio_min\s+\S+$} $designText "pole_ratio_min           $bound"] ratio_$bound.tcl]
+        lappend ratios [errorOf {consize::size::run $path $tables}]
+    }
+    list [lindex $ratios 0] [string match "refused: row gain at ss_cold_low: pole ratio 4.586 < 4.59 (the step overshoots)*" [lindex $ratios 1]]
+} -result {{no error} 1}
+
 test size-missing-design {a missing design file fails} -body {
     errorOf {consize::size::run [file join [temporaryDirectory] none.tcl] $tables}
 } -match glob -result {*none.tcl: no such design file}
@@ -95,7 +184,7 @@ test size-garbled-design {a garbled design value fails and names its key} -body 
 } -match glob -result {*key 'mim_row_max' must be a positive number, not 'twenty'}
 
 test size-text-banner {the sizes file says it is generated and carries its banner} -body {
-    set lines [split [consize::size::text [consize::size::biasSizes 4] design/csa.tcl] \n]
+    set lines [split [consize::size::text [consize::size::biasSizes $consize::size::start] design/csa.tcl] \n]
     list [lindex $lines 0] [string match "# sizes.tcl*csa_bias*" [lindex $lines 2]]
 } -result {{# generated by consize size from design/csa.tcl; do not edit} 1}
 

@@ -11,21 +11,32 @@ main {
     begin [dict get $S cell]
     set G 0.2
 
+    # the sinks common-centroid over two rows: ABBA above BAAB
+    lassign [cc_rows m3 m4 [dict get $S devices m3 m] 2] sinks_a sinks_b
+
     # sink degeneration
     set rs [res_row_up $S {r3 r4} 0 0 1]
 
     # folding sinks, cascode, feedback sink and its diode
     set y  [channel cB [expr {[top $rs] + $G}] {VSS s3 f2 s4 fd}]
-    set n1 [mos_band $S {{m3 m4 m4 m3} {mfd}} 0 [expr {$y + $G}] -gap 0.8]
+    set n1 [mos_band $S [list $sinks_a {mfd}] 0 [expr {$y + $G}] -gap 0.8]
     set y  [channel cC [expr {[top $n1] + $G}] {VBN VCN fd}]
-    set n2 [mos_band $S {{m4 m3 m3 m4} {m6 m6} {mfc}} 0 [expr {$y + $G}] -flip 1]
+    strap $rs cB; strap $n1 cB; strap $n1 cC
+    # the sinks stay under their first row; the groups after them move right until the
+    # band's stubs into cC clear those of n1
+    set n2_groups [list $sinks_b [lrepeat [dict get $S devices m6 m] m6] {mfc}]
+    for {set gap 0.0} {$gap <= 8.0} {set gap [expr {$gap + 0.05}]} {
+        set n2 [mos_band $S $n2_groups 0 [expr {$y + $G}] -flip 1 -gap $gap -dry 1]
+        if {[strap_fits $n2 cC]} break
+    }
+    set n2 [mos_band $S $n2_groups 0 [expr {$y + $G}] -flip 1 -gap $gap]
     set cd_bottom [expr {[top $n2] + $G}]
     set y  [channel cD $cd_bottom {s4 s3 f2 OUT VSS IN VDD a8 ft fd}]
-    strap $rs cB; strap $n1 cB; strap $n1 cC; strap $n2 cC; strap $n2 cD
+    strap $n2 cC; strap $n2 cD
 
     # load, its cascode and the feedback stage, in the VDD well; the row starts where its
     # stubs down into cD clear those coming up from n2
-    set p2_groups {{m8 m8} {m10 m10} {mft} {mfa mfb}}
+    set p2_groups [list [lrepeat [dict get $S devices m8 m] m8] [lrepeat [dict get $S devices m10 m] m10] {mft} {mfa mfb}]
     set p2_x [band_offset $S $p2_groups 0 8 [expr {$y + $G}] cD]
     set p2 [mos_band $S $p2_groups $p2_x [expr {$y + $G}]]
     set y  [channel cE [expr {[top $p2] + $G}] {OUT VBP VCP VFB VBL VSS IN}]

@@ -5,14 +5,14 @@
 cell csa
 ports {IN OUT INJ VBL VBP VBN VCN VCP VFB VDD VSS}
 devices {
-    m1    {model sky130_fd_pr__pfet_01v8 d f2 g IN s VDD b VDD wf 2e-06 l 3.5e-07 m 12 role input}
-    m3    {model sky130_fd_pr__nfet_01v8 d f2 g VBN s s3 b VSS wf 1e-06 l 2e-06 m 4 role sink}
-    m4    {model sky130_fd_pr__nfet_01v8 d f2 g VBN s s4 b VSS wf 1e-06 l 2e-06 m 4 role sink}
+    m1    {model sky130_fd_pr__pfet_01v8 d f2 g IN s VDD b VDD wf 2e-06 l 3.5e-07 m 8 role input}
+    m3    {model sky130_fd_pr__nfet_01v8 d f2 g VBN s s3 b VSS wf 2e-06 l 1e-06 m 4 role sink}
+    m4    {model sky130_fd_pr__nfet_01v8 d f2 g VBN s s4 b VSS wf 2e-06 l 1e-06 m 4 role sink}
     r3    {model sky130_fd_pr__res_xhigh_po_0p35 p s3 n VSS b VSS l 1.05e-05 m 1 role degeneration}
     r4    {model sky130_fd_pr__res_xhigh_po_0p35 p s4 n VSS b VSS l 1.05e-05 m 1 role degeneration}
-    m6    {model sky130_fd_pr__nfet_01v8 d OUT g VCN s f2 b VSS wf 2e-06 l 5e-07 m 2 role cascode}
-    m10   {model sky130_fd_pr__pfet_01v8 d OUT g VCP s a8 b VDD wf 2e-06 l 5e-07 m 2 role load_cascode}
-    m8    {model sky130_fd_pr__pfet_01v8 d a8 g VBP s VDD b VDD wf 1e-06 l 2e-06 m 2 role load}
+    m6    {model sky130_fd_pr__nfet_01v8 d OUT g VCN s f2 b VSS wf 1e-06 l 5e-07 m 3 role cascode}
+    m10   {model sky130_fd_pr__pfet_01v8 d OUT g VCP s a8 b VDD wf 1e-06 l 2.5e-07 m 1 role load_cascode}
+    m8    {model sky130_fd_pr__pfet_01v8 d a8 g VBP s VDD b VDD wf 2e-06 l 4e-06 m 2 role load}
     mft   {model sky130_fd_pr__pfet_01v8 d ft g VFB s VDD b VDD wf 5.5e-07 l 4e-06 m 1 role feedback}
     mfa   {model sky130_fd_pr__pfet_01v8 d IN g VBL s ft b VDD wf 5.5e-07 l 1e-06 m 1 role feedback}
     mfb   {model sky130_fd_pr__pfet_01v8 d fd g OUT s ft b VDD wf 5.5e-07 l 1e-06 m 1 role feedback}

@@ -37,6 +37,7 @@ namespace eval consize::csa {
         injection_capacitance positive
         input_units_max       positive
         mim_row_max           positive
+        pole_ratio_min        positive
     }
 
     # passives runs already made, by deck text

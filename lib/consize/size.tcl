@@ -3,10 +3,53 @@
 # ---------------------------------------------------------------------------
 
 namespace eval consize::size {
-    # search grid of the input device
-    variable inputLengths {0.35e-6 0.5e-6 0.75e-6}
-    variable inputWidths  {2e-6 4e-6}
-    variable inputCounts  {6 8 10 12 14 15 16 18 20}
+    # memoised predictions: {tables corner csa bias design} -> prediction
+    variable memo
+    array set memo {}
+
+    # the steps of the search in order: the device (or bias level) each
+    # chooses and the figure it minimises (headroom: the least headroom,
+    # maximised); the levels come again after the devices have moved them
+    variable steps {
+        vcn headroom vcp headroom
+        sink enc load enc input enc
+        cascode rise load_cascode rise feedback enc
+        vcn headroom vcp headroom
+    }
+
+    # the grid of each step: key {values}, every combination a candidate;
+    # sink k and vcn k are resistor units, load m the load's units against
+    # the two of the VBP diode (the cascode branch current), input m at most
+    # the design's input_units_max
+    variable grids {
+        sink         {l {1e-6 2e-6 4e-6} wf {0.42e-6 1e-6 2e-6} k {1 2}}
+        load         {l {1e-6 2e-6 4e-6} wf {0.55e-6 1e-6 2e-6} m {1 2 3 4}}
+        input        {l {0.35e-6 0.5e-6 0.75e-6} wf {2e-6 4e-6} m {6 8 10 12 14 15 16 18 20}}
+        cascode      {l {0.25e-6 0.5e-6 1e-6} wf {1e-6 2e-6 4e-6} m {1 2 3 4}}
+        load_cascode {l {0.25e-6 0.5e-6 1e-6} wf {1e-6 2e-6 4e-6} m {1 2 3 4}}
+        feedback     {tail {2e-6 4e-6} pair {0.5e-6 1e-6 2e-6} mirror {2e-6 4e-6}}
+        vcn          {k {3 4 5 6 7 8 9}}
+        vcp          {l {1e-6 1.5e-6 2e-6 4e-6}}
+    }
+
+    # corners of every candidate: the hot ones (ENC, rise) and the slow cold
+    # ones at the low supply (headroom)
+    # figures within this fraction of the least count as equal (the
+    # prediction's own error is several times larger); the least area wins
+    variable tolerance 0.01
+
+    # the steps whose devices are mirrors: of equal figures the greatest
+    # area wins (matching), elsewhere the least (capacitance)
+    variable mirrors {sink load feedback}
+
+    # passes over the steps at most, the last of which must change nothing
+    variable passesMax 3
+
+    variable searchCorners {tt_hot ff_hot fs_hot ss_hot sf_hot ss_cold_low sf_cold_low}
+
+    # corners of each row's worst case in the final check
+    variable encCorners  {tt_hot ff_hot fs_hot ss_hot sf_hot}
+    variable riseCorners {ss_hot sf_hot}
 
     # MIM strings: units in series and the unit side grid (um)
     variable cfCounts   {3 4 5}
@@ -15,47 +58,88 @@ namespace eval consize::size {
     variable sideMax    6.0
     variable sideStep   0.01
 
-    # corners of each row's worst case
-    variable encCorners  {tt_hot ff_hot fs_hot ss_hot sf_hot}
-    variable riseCorners {ss_hot sf_hot}
-
-    # corners of the search: the worst ENC and rise of the hand-set cut's
-    # prediction both fall at the hot corners with low Cf
-    variable searchCorners {ss_hot sf_hot}
-
-    # the input device that the first Cf is found with
-    variable referenceInput {4e-6 0.5e-6 15}
+    # fixed units: the resistor unit (res_xhigh_po_0p35), the VBP diode's
+    # units, the least MOSFET widths of the tables, the bias filter unit
+    variable resistorUnit   10.5e-6
+    variable loadDiodeUnits 2
+    variable pfetWidthMin   0.55e-6
+    variable nfetWidthMin   0.42e-6
+    variable filterUnit     {wf 5e-6 l 5e-6 m 40}
 }
 
 # ---------------------------------------------------------------------------
-# the topology: every size that the search does not choose
+# the topology: the sizes of both cells from the choices
 # ---------------------------------------------------------------------------
 
-# Return the csa sizes dict for the choices: input {wf l m}, sinks (units
-# per sink group), cf {count side}, cinj {count side} (sides in m).
-proc consize::size::csaSizes {input sinks cf cinj} {
-    lassign $input wf l m
+# The choices of a cut, a dict: input, sink, cascode, load, load_cascode
+# {wf l m} (units per device; sink m per sink group, k resistor units under
+# each sink unit's share), vcn {k} (resistor units under the VCN diode),
+# vcp {l} (the VCP diode's length), feedback {tail pair mirror} (lengths),
+# cf and cinj {count side}. The search starts from the hand-set cut's
+# topology, consize::size::start.
+namespace eval consize::size {
+    variable start {
+        input {wf 2e-6 l 0.35e-6 m 12}
+        sink {wf 1e-6 l 2e-6 m 4 k 1}
+        cascode {wf 2e-6 l 0.5e-6 m 2}
+        load {wf 1e-6 l 2e-6 m 2}
+        load_cascode {wf 2e-6 l 0.5e-6 m 2}
+        vcn {k 6}
+        vcp {l 4e-6}
+        feedback {tail 4e-6 pair 1e-6 mirror 4e-6}
+        cf {4 4.21e-6}
+        cinj {3 2.3e-6}
+    }
+}
+
+# Return the units of a series string of count units from net top down to
+# bottom: {name p n} each, named prefix1, prefix2 ... (prefix alone for a
+# single unit when bare is 1), the inner nets inner<first>, inner<first+1> ...
+proc consize::size::seriesUnits {prefix count top bottom inner first {bare 0}} {
+    set result {}
+    set nets [list $top]
+    for {set k 0} {$k < $count - 1} {incr k} { lappend nets $inner[expr {$first + $k}] }
+    lappend nets $bottom
+    for {set k 1} {$k <= $count} {incr k} {
+        set name [expr {$bare && $count == 1 ? $prefix : "$prefix$k"}]
+        lappend result [list $name [lindex $nets $k-1] [lindex $nets $k]]
+    }
+    return $result
+}
+
+# Return the csa sizes dict for the choices.
+proc consize::size::csaSizes {choice} {
+    variable resistorUnit
+    set nfet sky130_fd_pr__nfet_01v8
+    set pfet sky130_fd_pr__pfet_01v8
     set devices [dict create]
-    dict set devices m1 [list model sky130_fd_pr__pfet_01v8 d f2 g IN s VDD b VDD wf $wf l $l m $m role input]
-    dict set devices m3 [list model sky130_fd_pr__nfet_01v8 d f2 g VBN s s3 b VSS wf 1e-6 l 2e-6 m $sinks role sink]
-    dict set devices m4 [list model sky130_fd_pr__nfet_01v8 d f2 g VBN s s4 b VSS wf 1e-6 l 2e-6 m $sinks role sink]
-    dict set devices r3 [list model sky130_fd_pr__res_xhigh_po_0p35 p s3 n VSS b VSS l 10.5e-6 m 1 role degeneration]
-    dict set devices r4 [list model sky130_fd_pr__res_xhigh_po_0p35 p s4 n VSS b VSS l 10.5e-6 m 1 role degeneration]
-    dict set devices m6 [list model sky130_fd_pr__nfet_01v8 d OUT g VCN s f2 b VSS wf 2e-6 l 0.5e-6 m 2 role cascode]
-    dict set devices m10 [list model sky130_fd_pr__pfet_01v8 d OUT g VCP s a8 b VDD wf 2e-6 l 0.5e-6 m 2 role load_cascode]
-    dict set devices m8 [list model sky130_fd_pr__pfet_01v8 d a8 g VBP s VDD b VDD wf 1e-6 l 2e-6 m 2 role load]
-    dict set devices mft [list model sky130_fd_pr__pfet_01v8 d ft g VFB s VDD b VDD wf 0.55e-6 l 4e-6 m 1 role feedback]
-    dict set devices mfa [list model sky130_fd_pr__pfet_01v8 d IN g VBL s ft b VDD wf 0.55e-6 l 1e-6 m 1 role feedback]
-    dict set devices mfb [list model sky130_fd_pr__pfet_01v8 d fd g OUT s ft b VDD wf 0.55e-6 l 1e-6 m 1 role feedback]
-    dict set devices mfd [list model sky130_fd_pr__nfet_01v8 d fd g fd s VSS b VSS wf 0.42e-6 l 4e-6 m 1 role feedback]
-    dict set devices mfc [list model sky130_fd_pr__nfet_01v8 d IN g fd s VSS b VSS wf 0.42e-6 l 4e-6 m 1 role feedback]
-    foreach {stem role count side top bottom} [list cf cf {*}$cf IN OUT ci cinj {*}$cinj INJ IN] {
-        set nets [list $top]
-        for {set k 1} {$k < $count} {incr k} {
-            lappend nets ${stem}[string index abcdefgh [expr {$k - 1}]]
+    set unit [dict get $choice input]
+    dict set devices m1 [list model $pfet d f2 g IN s VDD b VDD {*}$unit role input]
+    set sink [dict get $choice sink]
+    set k [dict get $sink k]
+    foreach {m s} {m3 s3 m4 s4} {
+        dict set devices $m [list model $nfet d f2 g VBN s $s b VSS \
+            wf [dict get $sink wf] l [dict get $sink l] m [dict get $sink m] role sink]
+    }
+    # each sink's resistor string: k units
+    foreach {r s} {r3 s3 r4 s4} {
+        foreach u [seriesUnits $r $k $s VSS ${s}_ 1 1] {
+            lassign $u name p n
+            dict set devices $name [list model sky130_fd_pr__res_xhigh_po_0p35 p $p n $n b VSS \
+                l $resistorUnit m 1 role degeneration]
         }
-        lappend nets $bottom
+    }
+    dict set devices m6 [list model $nfet d OUT g VCN s f2 b VSS {*}[dict get $choice cascode] role cascode]
+    dict set devices m10 [list model $pfet d OUT g VCP s a8 b VDD {*}[dict get $choice load_cascode] role load_cascode]
+    dict set devices m8 [list model $pfet d a8 g VBP s VDD b VDD {*}[dict get $choice load] role load]
+    foreach {name leg} [feedbackDevices $choice] {
+        dict set devices $name $leg
+    }
+    foreach {stem role top bottom} {cf cf IN OUT ci cinj INJ IN} {
+        lassign [dict get $choice $role] count side
         # the Cinj string runs from INJ down to IN, Cf from IN down to OUT
+        set inner [lmap k [lrange {a b c d e f g h} 0 [expr {$count - 2}]] { string cat $stem $k }]
+        set nets [list $top {*}$inner $bottom]
         for {set k 1} {$k <= $count} {incr k} {
             dict set devices $stem$k [list model sky130_fd_pr__cap_mim_m3_1 \
                 p [lindex $nets $k-1] n [lindex $nets $k] w $side l $side m 1 role $role]
@@ -64,37 +148,66 @@ proc consize::size::csaSizes {input sinks cf cinj} {
     dict create cell csa ports {IN OUT INJ VBL VBP VBN VCN VCP VFB VDD VSS} devices $devices
 }
 
-# Return the csa_bias sizes dict for sinks units per pixel sink group: the
-# VBN diode is one sink unit over as many resistor units, so that its
-# current density and source drop match the pixel's sinks.
-proc consize::size::biasSizes {sinks} {
+# Return the feedback stage of the choices: name {device} pairs. The tail
+# and the pair are the least pfet width, the mirror the least nfet width.
+proc consize::size::feedbackDevices {choice} {
+    set nfet sky130_fd_pr__nfet_01v8
+    set pfet sky130_fd_pr__pfet_01v8
+    variable pfetWidthMin
+    variable nfetWidthMin
+    set fb [dict get $choice feedback]
+    set tail [list wf $pfetWidthMin l [dict get $fb tail] m 1]
+    set pair [list wf $pfetWidthMin l [dict get $fb pair] m 1]
+    set mirror [list wf $nfetWidthMin l [dict get $fb mirror] m 1]
+    list \
+        mft [list model $pfet d ft g VFB s VDD b VDD {*}$tail role feedback] \
+        mfa [list model $pfet d IN g VBL s ft b VDD {*}$pair role feedback] \
+        mfb [list model $pfet d fd g OUT s ft b VDD {*}$pair role feedback] \
+        mfd [list model $nfet d fd g fd s VSS b VSS {*}$mirror role feedback] \
+        mfc [list model $nfet d IN g fd s VSS b VSS {*}$mirror role feedback]
+}
+
+# Return the csa_bias sizes dict for the choices. Every diode is one unit of
+# the pixel device it biases: the VBN diodes are sink units over as many
+# resistor units as a pixel sink group (so that current density and source
+# drop match), VBP's is the load's unit (two units, as the VCN feed), the
+# VCN diode a sink unit over its level string, VFB's the feedback tail.
+proc consize::size::biasSizes {choice} {
+    variable resistorUnit
+    variable loadDiodeUnits
+    variable filterUnit
+    set nfet sky130_fd_pr__nfet_01v8
+    set pfet sky130_fd_pr__pfet_01v8
+    set sink [dict get $choice sink]
+    set sinkUnit [list wf [dict get $sink wf] l [dict get $sink l]]
+    set loadUnit [list wf [dict get $choice load wf] l [dict get $choice load l]]
+    set drop [expr {[dict get $sink m] * [dict get $sink k]}]
     set devices [dict create]
-    set nfet {model sky130_fd_pr__nfet_01v8 wf 1e-6 l 2e-6}
-    set pfet {model sky130_fd_pr__pfet_01v8 wf 1e-6 l 2e-6}
-    set res {model sky130_fd_pr__res_xhigh_po_0p35 l 10.5e-6 m 1}
-    foreach {name drain stem role} {mnr VBN sr sink mnp VBP sp sink mncp VCP sq sink} {
-        dict set devices $name [dict merge $nfet [list d $drain g VBN s ${stem}1 b VSS m 1 role $role]]
-        set resName [dict get {sr rr sp rp sq rq} $stem]
-        for {set k 1} {$k <= $sinks} {incr k} {
-            set n [expr {$k == $sinks ? "VSS" : "$stem[expr {$k + 1}]"}]
-            dict set devices $resName$k [dict merge $res [list p $stem$k n $n b VSS role degeneration]]
+    set res [list model sky130_fd_pr__res_xhigh_po_0p35 l $resistorUnit m 1]
+    foreach {name drain stem rstem} {mnr VBN sr rr mnp VBP sp rp mncp VCP sq rq} {
+        dict set devices $name [list model $nfet {*}$sinkUnit d $drain g VBN s ${stem}1 b VSS m 1 role sink]
+        foreach u [seriesUnits $rstem $drop ${stem}1 VSS $stem 2] {
+            lassign $u r p n
+            dict set devices $r [dict merge $res [list p $p n $n b VSS role degeneration]]
         }
         if {$name eq "mnp"} {
-            dict set devices mpd [dict merge $pfet {d VBP g VBP s VDD b VDD m 2 role load}]
-            dict set devices mpcn [dict merge $pfet {d VCN g VBP s VDD b VDD m 2 role load}]
-            dict set devices mcn [dict merge $nfet {d VCN g VCN s cn1 b VSS m 1 role sink}]
-            for {set k 1} {$k <= 6} {incr k} {
-                set n [expr {$k == 6 ? "VSS" : "cn[expr {$k + 1}]"}]
-                dict set devices rc$k [dict merge $res [list p cn$k n $n b VSS role cascode_level]]
+            dict set devices mpd [list model $pfet {*}$loadUnit d VBP g VBP s VDD b VDD m $loadDiodeUnits role load]
+            dict set devices mpcn [list model $pfet {*}$loadUnit d VCN g VBP s VDD b VDD m $loadDiodeUnits role load]
+            dict set devices mcn [list model $nfet {*}$sinkUnit d VCN g VCN s cn1 b VSS m 1 role sink]
+            foreach u [seriesUnits rc [dict get $choice vcn k] cn1 VSS cn 2] {
+                lassign $u r p n
+                dict set devices $r [dict merge $res [list p $p n $n b VSS role cascode_level]]
             }
         }
     }
-    dict set devices mcp {model sky130_fd_pr__pfet_01v8 d VCP g VCP s VDD b VDD wf 1e-6 l 4e-6 m 1 role load_cascode}
-    dict set devices mfbd {model sky130_fd_pr__pfet_01v8 d VFB g VFB s VDD b VDD wf 0.55e-6 l 4e-6 m 1 role feedback}
+    dict set devices mcp [list model $pfet d VCP g VCP s VDD b VDD wf 1e-6 l [dict get $choice vcp l] m 1 role load_cascode]
+    set tail [lindex [feedbackDevices $choice] 1]
+    dict set devices mfbd [list model $pfet d VFB g VFB s VDD b VDD \
+        wf [dict get $tail wf] l [dict get $tail l] m 1 role feedback]
     foreach {name type gate} {cbp p VBP ccp p VCP cfb p VFB cbn n VBN ccn n VCN} {
         set rail [expr {$type eq "p" ? "VDD" : "VSS"}]
         dict set devices $name [list model sky130_fd_pr__${type}fet_01v8 d $rail g $gate s $rail b $rail \
-            wf 5e-6 l 5e-6 m 40 role filter]
+            {*}$filterUnit role filter]
     }
     dict create cell csa_bias ports {VBN VBP VCN VCP VFB VDD VSS} devices $devices
 }
@@ -116,28 +229,35 @@ proc consize::size::corners {design} {
     return $result
 }
 
-# Return the prediction of the candidate at the named corner (memoised).
-proc consize::size::predictAt {tables corners name csa bias design} {
+# Return the prediction of the choices at the named corner (memoised).
+proc consize::size::predictAt {tables corners name choice design} {
     variable memo
-    set key [list $name $csa $bias]
+    set csa [csaSizes $choice]
+    set bias [biasSizes $choice]
+    set key [list $tables [dict get $corners $name] $csa $bias $design]
     if {![info exists memo($key)]} {
         set memo($key) [consize::csa::predict $tables [dict get $corners $name] $csa $bias $design]
     }
     return $memo($key)
 }
 
+# Forget every memoised prediction.
+proc consize::size::forget {} {
+    variable memo
+    array unset memo
+    array set memo {}
+}
+
 # Return the largest number of units per sink group whose supply current,
 # at the reference current's upper tolerance, stays within the budget less
 # its margin; error when none does.
-proc consize::size::sinkUnits {design} {
+proc consize::size::sinkUnits {design choice} {
     set budget [expr {[dict get $design current_budget] * (1 - [dict get $design idd_margin])}]
     set iref [expr {[dict get $design reference_current] * (1 + [dict get $design reference_tolerance])}]
-    variable referenceInput
     set best 0
     for {set k 2} {$k <= 8} {incr k} {
-        set csa [csaSizes $referenceInput $k {4 4.15e-6} {3 2.3e-6}]
-        set bias [biasSizes $k]
-        set idd [consize::csa::supply $csa $bias $design $iref]
+        dict set choice sink m $k
+        set idd [consize::csa::supply [csaSizes $choice] [biasSizes $choice] $design $iref]
         if {$idd <= $budget} { set best $k }
     }
     if {$best == 0} {
@@ -149,18 +269,20 @@ proc consize::size::sinkUnits {design} {
 }
 
 # Return the unit side (m) and its capacitance of a string of count units
-# closest to target (F) at corner, from two simulated sides.
-proc consize::size::mimSide {tables corners design count target} {
+# closest to target (F) at corner tt, from two simulated sides.
+proc consize::size::mimSide {corners design choice count target} {
     variable sideMin
     variable sideMax
     variable sideStep
-    variable referenceInput
     # C of one string at two sides gives area and perimeter terms
     set c {}
     foreach side [list $sideMin $sideMax] {
-        set csa [csaSizes $referenceInput 4 [list $count [expr {$side * 1e-6}]] [list $count [expr {$side * 1e-6}]]]
-        set p [consize::csa::passives [dict get $corners tt] $csa [biasSizes 4] \
-            [consize::csa::currents $csa [biasSizes 4] $design [dict get $design reference_current]]]
+        set string [list $count [expr {$side * 1e-6}]]
+        set trial [dict replace $choice cf $string cinj $string]
+        set csa [csaSizes $trial]
+        set bias [biasSizes $trial]
+        set p [consize::csa::passives [dict get $corners tt] $csa $bias \
+            [consize::csa::currents $csa $bias $design [dict get $design reference_current]]]
         lappend c [expr {[dict get $p cf] * $count}]
     }
     lassign $c c1 c2
@@ -182,66 +304,60 @@ proc consize::size::mimSide {tables corners design count target} {
     lrange $best 0 1
 }
 
-# Return the worst (largest) of the figure over the named corners:
-# {corner value}.
-proc consize::size::worstOver {tables corners names csa bias design figure} {
-    set rows {}
-    foreach name $names {
-        lappend rows [predictAt $tables $corners $name $csa $bias $design]
-    }
-    consize::csa::worst $rows $figure max
-}
-
-# Return the best input device {wf l m} for the other choices: the least
-# ENC at its worst hot corner, with rise and headroom met with their
-# margins. Ties keep the first candidate in grid order.
-proc consize::size::inputDevice {tables corners design sinks cf cinj} {
-    variable inputLengths
-    variable inputWidths
-    variable inputCounts
-    variable encCorners
-    variable riseCorners
+# Return the figures of the choices over the search corners: a dict with
+# enc and rise (the greatest, with their corners), headroom (the least),
+# feasible (1 when every corner has an operating point, the closed-loop
+# pole is pole_ratio_min times slower than the folding node's, and ENC and
+# rise keep their margins), why (the row, corner and figure that fail) and
+# text.
+proc consize::size::evaluate {tables corners design choice} {
+    variable searchCorners
     set riseMax [expr {[dict get $design rise_limit] * 1e9 * (1 - [dict get $design rise_margin])}]
     set encMax [expr {[dict get $design enc_limit] * (1 - [dict get $design enc_margin])}]
-    variable searchCorners
-    set bias [biasSizes $sinks]
-    set candidates {}
-    foreach l $inputLengths {
-        foreach wf $inputWidths {
-            foreach m $inputCounts {
-                if {$m > [dict get $design input_units_max]} continue
-                set csa [csaSizes [list $wf $l $m] $sinks $cf $cinj]
-                if {[catch {
-                    lassign [worstOver $tables $corners $searchCorners $csa $bias $design rise_ns] riseCorner rise
-                    lassign [worstOver $tables $corners $searchCorners $csa $bias $design enc_e] encCorner enc
-                } msg]} {
-                    lappend candidates [list $wf $l $m infeasible $msg]
-                    continue
-                }
-                set ok [expr {$rise <= $riseMax && $enc <= $encMax}]
-                lappend candidates [list $wf $l $m [expr {$ok ? "feasible" : "infeasible"}] \
-                    [format "rise %.1f ns (%s), ENC %.1f e- (%s)" $rise $riseCorner $enc $encCorner] $enc]
+    set rows {}
+    foreach name $searchCorners {
+        if {[catch {predictAt $tables $corners $name $choice $design} p]} {
+            return [dict create feasible 0 text $p why "row headroom at $p"]
+        }
+        lappend rows $p
+    }
+    lassign [consize::csa::worst $rows enc_e max] encCorner enc
+    lassign [consize::csa::worst $rows rise_ns max] riseCorner rise
+    lassign [consize::csa::worst $rows headroom_min_v min] headroomCorner headroom
+    foreach p $rows {
+        dict set p pole_ratio [expr {[dict get $p tau_closed_s] / [dict get $p tau_fold_s]}]
+        lappend ratios $p
+    }
+    lassign [consize::csa::worst $ratios pole_ratio min] ratioCorner ratio
+    set why {}
+    if {$ratio < [dict get $design pole_ratio_min]} {
+        set why [format "row gain at %s: pole ratio %.3f < %g (the step overshoots)" \
+            $ratioCorner $ratio [dict get $design pole_ratio_min]]
+    } elseif {$enc > $encMax} {
+        set why [format "row enc at %s: predicted %.1f e- > %.1f e-" $encCorner $enc $encMax]
+    } elseif {$rise > $riseMax} {
+        set why [format "row rise at %s: predicted %.1f ns > %.1f ns" $riseCorner $rise $riseMax]
+    }
+    dict create enc $enc rise $rise headroom $headroom feasible [expr {$why eq ""}] why $why \
+        text [format "ENC %.1f e- (%s), rise %.1f ns (%s), headroom %.3f V (%s), pole ratio %.1f (%s)" \
+            $enc $encCorner $rise $riseCorner $headroom $headroomCorner $ratio $ratioCorner]
+}
+
+# Return the candidates of a step: the choices with every combination of
+# the step's grid values, in grid order (the last key varies fastest).
+proc consize::size::candidates {choice role grid design} {
+    set result [list $choice]
+    dict for {key values} $grid {
+        set next {}
+        foreach c $result {
+            foreach v $values {
+                if {$role eq "input" && $key eq "m" && $v > [dict get $design input_units_max]} continue
+                lappend next [dict set c $role $key $v]
             }
         }
+        set result $next
     }
-    set feasible {}
-    set evaluated {}
-    foreach c $candidates {
-        if {[llength $c] == 6} { lappend evaluated $c }
-        if {[lindex $c 3] eq "feasible"} { lappend feasible $c }
-    }
-    set best [pickLeast $feasible 5]
-    if {$best eq ""} {
-        set least [pickLeast $evaluated 5]
-        if {$least eq ""} {
-            error "refused: no input device has an operating point: [lindex $candidates 0 4]"
-        }
-        error [format "refused: rows rise and enc: no input device meets rise %.1f ns and ENC %.1f e-\
-with their margins; the least ENC is %s with %s" $riseMax $encMax \
-            "[lindex $least 2] x [expr {[lindex $least 0] * 1e6}] x [expr {[lindex $least 1] * 1e6}] um" \
-            [lindex $least 4]]
-    }
-    return [list [lrange $best 0 2] $candidates]
+    return $result
 }
 
 # Return the candidate (a list) with the least element at index; the first
@@ -256,12 +372,99 @@ proc consize::size::pickLeast {candidates index} {
     return $best
 }
 
+# Return the chosen one of scored candidates {choice figure text} of role:
+# of those whose figure is within the tolerance of the least, the least
+# area, or for a mirror the greatest (its mismatch, which the prediction
+# does not hold); the first of equals is kept; empty for none.
+proc consize::size::choose {scored role} {
+    variable tolerance
+    variable mirrors
+    set best [pickLeast $scored 1]
+    if {$best eq ""} { return {} }
+    set sign [expr {$role in $mirrors ? -1 : 1}]
+    set least [lindex $best 1]
+    set near {}
+    foreach c $scored {
+        if {[lindex $c 1] <= $least + $tolerance * abs($least)} {
+            lappend near [list {*}$c [expr {$sign * [area [lindex $c 0] $role]}]]
+        }
+    }
+    lrange [pickLeast $near 3] 0 2
+}
+
+# Return the figure that a step minimises from the figures of a candidate.
+proc consize::size::objective {figure figures} {
+    switch -- $figure {
+        enc { dict get $figures enc }
+        rise { dict get $figures rise }
+        headroom { expr {-[dict get $figures headroom]} }
+        default { error "unknown figure '$figure'" }
+    }
+}
+
+# Run one step of the search: of the feasible candidates for role, the one
+# chosen by their figure (see choose). Return {choice line}; error (refused)
+# when no candidate is feasible, with the row, corner and figure that the
+# first candidate in grid order fails.
+proc consize::size::step {tables corners design choice role figure} {
+    variable grids
+    set scored {}
+    set failed {}
+    foreach c [candidates $choice $role [dict get $grids $role] $design] {
+        set f [evaluate $tables $corners $design $c]
+        if {[dict get $f feasible]} {
+            lappend scored [list $c [objective $figure $f] [dict get $f text]]
+        } else {
+            lappend failed [list $c [dict get $f why]]
+        }
+    }
+    set best [choose $scored $role]
+    if {$best eq ""} {
+        lassign [lindex $failed 0] first why
+        error [format "refused: %s (no %s of %d candidates is feasible; the first, %s)" \
+            $why $role [llength $failed] [describe $first $role]]
+    }
+    lassign $best chosen value text
+    list $chosen [format "%-12s %-28s %s (of %d candidates, %d feasible)" $role \
+        [describe $chosen $role] $text [expr {[llength $scored] + [llength $failed]}] [llength $scored]]
+}
+
+# Return the area measure of the role's choice: W L m of its unit (um2),
+# the sum over the feedback stage's five devices, the resistor units of a
+# level string, the length of the VCP diode.
+proc consize::size::area {choice role} {
+    set c [dict get $choice $role]
+    switch -- $role {
+        feedback {
+            variable pfetWidthMin
+            variable nfetWidthMin
+            expr {1e12 * ($pfetWidthMin * ([dict get $c tail] + 2 * [dict get $c pair]) \
+                + 2 * $nfetWidthMin * [dict get $c mirror])}
+        }
+        vcn { dict get $c k }
+        vcp { expr {1e6 * [dict get $c l]} }
+        default { expr {1e12 * [dict get $c wf] * [dict get $c l] * [dict get $c m]} }
+    }
+}
+
+# Return a short text of the role's choice: units, widths and lengths in um.
+proc consize::size::describe {choice role} {
+    set parts {}
+    dict for {key value} [dict get $choice $role] {
+        if {$key in {m k}} {
+            lappend parts "$key $value"
+        } else {
+            lappend parts [format "%s %.3g" $key [expr {$value * 1e6}]]
+        }
+    }
+    join $parts {, }
+}
+
 # Return {count side} of the Cf string whose predicted gain at the two MIM
 # extremes is centred (geometric mean) between the gain limits.
-proc consize::size::feedbackCapacitor {tables corners design input sinks cinj} {
+proc consize::size::feedbackCapacitor {tables corners design choice} {
     variable cfCounts
     set centre [expr {sqrt([dict get $design gain_min_mv_per_fc] * [dict get $design gain_max_mv_per_fc])}]
-    set bias [biasSizes $sinks]
 
     # For each count of units, the side of the ideal gain; of the strings
     # that fit the row, the one with the least gain spread over the MIM
@@ -269,11 +472,11 @@ proc consize::size::feedbackCapacitor {tables corners design input sinks cinj} {
     set target [expr {1e-12 / $centre - [dict get $design feedback_parasitic]}]
     set best {}
     foreach count $cfCounts {
-        lassign [mimSide $tables $corners $design $count $target] side value
+        lassign [mimSide $corners $design $choice $count $target] side value
         if {$count * $side > [dict get $design mim_row_max]} continue
-        set csa [csaSizes $input $sinks [list $count $side] $cinj]
+        set trial [dict replace $choice cf [list $count $side]]
         set gains [lmap name {tt_hot tt_cold} {
-            dict get [predictAt $tables $corners $name $csa $bias $design] gain_mv_per_fc
+            dict get [predictAt $tables $corners $name $trial $design] gain_mv_per_fc
         }]
         set spread [expr {[lindex $gains 1] / [lindex $gains 0]}]
         if {$best eq "" || $spread < [lindex $best 2]} { set best [list $count $side $spread] }
@@ -283,53 +486,67 @@ proc consize::size::feedbackCapacitor {tables corners design input sinks cinj} {
 [expr {[dict get $design mim_row_max] * 1e6}] um"
     }
     lassign $best count side
-    set csa [csaSizes $input $sinks [list $count $side] $cinj]
+    set trial [dict replace $choice cf [list $count $side]]
     set gains [lmap name {tt_hot tt_cold} {
-        dict get [predictAt $tables $corners $name $csa $bias $design] gain_mv_per_fc
+        dict get [predictAt $tables $corners $name $trial $design] gain_mv_per_fc
     }]
     set mean [expr {sqrt([lindex $gains 0] * [lindex $gains 1])}]
     set target [expr {1.0 / (1.0 / ($target + [dict get $design feedback_parasitic]) * $centre / $mean) \
         - [dict get $design feedback_parasitic]}]
-    lassign [mimSide $tables $corners $design $count $target] side value
+    lassign [mimSide $corners $design $choice $count $target] side value
     list $count $side
 }
 
 # Size csa and csa_bias from the design file at path. Return a dict: csa,
-# bias (the sizes dicts), choices and checks (text lines for the report).
+# bias (the sizes dicts), choice, and checks and steps (text lines for the
+# report).
 proc consize::size::run {path tables} {
-    variable memo
-    array unset memo
-    array set memo {}
+    variable steps
+    variable start
     set design [consize::csa::readDesign $path]
     set corners [corners $design]
     set checks {}
+    set choice $start
 
-    set sinks [sinkUnits $design]
-    lappend checks "sink units per group: $sinks (supply within the budget less its margin)"
+    # the budget: the sink units per group
+    dict set choice sink m [sinkUnits $design $choice]
+    lappend checks "sink units per group: [dict get $choice sink m] (supply within the budget less its margin)"
 
-    # Cinj to its target, then the input device with a first Cf, then Cf
+    # Cinj to its target, a first Cf, then each device in turn, then Cf
     set cinj {}
     foreach count [set consize::size::cinjCounts] {
-        lassign [mimSide $tables $corners $design $count [dict get $design injection_capacitance]] side value
+        lassign [mimSide $corners $design $choice $count [dict get $design injection_capacitance]] side value
         set error [expr {abs($value - [dict get $design injection_capacitance])}]
         if {$cinj eq "" || $error < [lindex $cinj 2]} { set cinj [list $count $side $error] }
     }
-    set cinj [lrange $cinj 0 1]
-    lappend checks [format "Cinj: %d units of %.2f um in series" {*}[list [lindex $cinj 0] [expr {[lindex $cinj 1] * 1e6}]]]
-    variable referenceInput
-    set cf [feedbackCapacitor $tables $corners $design $referenceInput $sinks $cinj]
-    lassign [inputDevice $tables $corners $design $sinks $cf $cinj] input candidates
-    set cf [feedbackCapacitor $tables $corners $design $input $sinks $cinj]
-    lappend checks [format "input device: %d units of %.2f x %.2f um" [lindex $input 2] \
-        [expr {[lindex $input 0] * 1e6}] [expr {[lindex $input 1] * 1e6}]]
-    lappend checks [format "Cf: %d units of %.2f um in series" [lindex $cf 0] [expr {[lindex $cf 1] * 1e6}]]
+    dict set choice cinj [lrange $cinj 0 1]
+    lappend checks [format "Cinj: %d units of %.2f um in series" [lindex $cinj 0] [expr {[lindex $cinj 1] * 1e6}]]
+    dict set choice cf [feedbackCapacitor $tables $corners $design $choice]
+    # passes over the steps until one changes nothing (a fixed point)
+    variable passesMax
+    set lines {}
+    for {set pass 1} {1} {incr pass} {
+        set before $choice
+        foreach {role figure} $steps {
+            lassign [step $tables $corners $design $choice $role $figure] choice line
+            lappend lines "pass $pass: $line"
+        }
+        if {$choice eq $before} break
+        if {$pass == $passesMax} {
+            error "refused: the search does not settle in $passesMax passes"
+        }
+    }
+    dict set choice cf [feedbackCapacitor $tables $corners $design $choice]
+    lappend checks [format "Cf: %d units of %.2f um in series" {*}[list [lindex [dict get $choice cf] 0] \
+        [expr {[lindex [dict get $choice cf] 1] * 1e6}]]]
 
-    set csa [csaSizes $input $sinks $cf $cinj]
-    set bias [biasSizes $sinks]
+    set csa [csaSizes $choice]
+    set bias [biasSizes $choice]
     consize::sizes::check $csa "sized csa"
     consize::sizes::check $bias "sized csa_bias"
 
-    # every row at its own worst corners, each also at the low supply
+    # every row at its own worst corners, each also at the low supply;
+    # headroom at every corner
     set riseMax [expr {[dict get $design rise_limit] * 1e9 * (1 - [dict get $design rise_margin])}]
     set encMax [expr {[dict get $design enc_limit] * (1 - [dict get $design enc_margin])}]
     set gainLow [expr {[dict get $design gain_min_mv_per_fc] * (1 + [dict get $design gain_margin])}]
@@ -340,20 +557,25 @@ proc consize::size::run {path tables} {
             rise [concat $consize::size::riseCorners [lmap n $consize::size::riseCorners {string cat $n _low}]] rise_ns "<= $riseMax" \
             gain {tt_hot ff_hot fs_hot ss_cold sf_cold} gain_mv_per_fc ">= $gainLow" \
             gain {tt_cold ff_cold fs_cold ss_hot sf_hot} gain_mv_per_fc "<= $gainHigh" \
-            headroom {ss_cold sf_cold ss_cold_low sf_cold_low} headroom_min_v ">= [dict get $design saturation_margin]" \
+            headroom [dict keys $corners] headroom_min_v ">= [dict get $design saturation_margin]" \
+            gain [dict keys $corners] pole_ratio ">= [dict get $design pole_ratio_min]" \
             idd {tt} idd_max_ua "<= $iddMax"] {
         foreach name $names {
-            if {[catch {predictAt $tables $corners $name $csa $bias $design} p]} {
+            if {[catch {predictAt $tables $corners $name $choice $design} p]} {
                 error "refused: row $row at $name: $p"
             }
-            set value [dict get $p $figure]
+            if {$figure eq "pole_ratio"} {
+                set value [expr {[dict get $p tau_closed_s] / [dict get $p tau_fold_s]}]
+            } else {
+                set value [dict get $p $figure]
+            }
             if {![expr "$value $test"]} {
                 error [format "refused: row %s at %s: predicted %s = %.4g, needs %s" $row $name $figure $value $test]
             }
             lappend checks [format "%s at %s: %s = %.4g (%s)" $row $name $figure $value $test]
         }
     }
-    dict create csa $csa bias $bias checks $checks candidates $candidates
+    dict create csa $csa bias $bias choice $choice checks $checks steps $lines
 }
 
 # Return the text of a sizes file for sizes, generated from source.
