@@ -71,7 +71,11 @@ per-device ENC: 31 runs, 32 s wall on two cores of this machine (commit d74713a)
 
 ## 6. Sizing
 
-`consize size design/csa.tcl` runs in `make` after the tables. It predicts 54 input-device
-candidates at two corners and the chosen cell at 33 corners, with one small ngspice run per
-corner and supply for the passives: 42 s on one core of this machine (commit 1e95228).
-tests/size.test cuts the search grid to one candidate and takes about a minute.
+`consize size design/csa.tcl` runs in `make` after the tables. It runs ten steps a pass, 214
+candidates, each predicted at seven corners, until a pass changes nothing (two passes for the
+committed cell), then checks the chosen cell at 33 corners and supplies; every prediction is
+kept, so a candidate met again costs nothing. With one small ngspice run per corner and
+resistor string for the passives, the run of commit f2a7bba took 7 min 23 s on one core of
+this machine (the first cut, which chose only the input device and Cf, took 42 s).
+tests/size.test starts the search from the committed cell with one candidate a step and takes
+about 70 s.

@@ -14,12 +14,12 @@ devices of the csa; every MOS device is a unit of nf = 1 repeated m times.
 
 | device | kind | unit W x L (um) | m | role |
 |---|---|---|---|---|
-| m1 | pfet_01v8 | 2 x 0.35 | 12 | input device, IN to f2 |
-| m3, m4 | nfet_01v8 | 1 x 2 | 4 each | folding sinks, each group over one resistor unit |
+| m1 | pfet_01v8 | 2 x 0.35 | 8 | input device, IN to f2 |
+| m3, m4 | nfet_01v8 | 2 x 1 | 4 each | folding sinks, each group over one resistor unit |
 | r3, r4 | res_xhigh_po_0p35 | L 10.5 | 1 each | sink degeneration, about 77 kOhm at tt |
-| m6 | nfet_01v8 | 2 x 0.5 | 2 | cascode, f2 to OUT, gate VCN |
-| m8 | pfet_01v8 | 1 x 2 | 2 | load, gate VBP |
-| m10 | pfet_01v8 | 2 x 0.5 | 2 | load cascode, gate VCP |
+| m6 | nfet_01v8 | 1 x 0.5 | 3 | cascode, f2 to OUT, gate VCN |
+| m8 | pfet_01v8 | 2 x 4 | 2 | load, gate VBP |
+| m10 | pfet_01v8 | 1 x 0.25 | 1 | load cascode, gate VCP |
 | mft | pfet_01v8 | 0.55 x 4 | 1 | feedback tail, gate VFB (0.5 nA) |
 | mfa, mfb | pfet_01v8 | 0.55 x 1 | 1 each | feedback pair, gates VBL and OUT |
 | mfd, mfc | nfet_01v8 | 0.42 x 4 | 1 each | feedback mirror, mfc's drain on IN |
@@ -32,7 +32,7 @@ resistor units, so each pixel sink group (four units over one resistor unit) car
 and the two groups 8 IREF. The VBP diode is two load units fed IREF, so the load, and with it
 the cascode branch, carries IREF whatever the sinks carry, and the input device takes the
 remaining 7 IREF (7.7 uA). VCN comes from a sink-unit diode over six resistor units, VCP from a
-load-unit diode fed IREF, and VFB from a diode from which the periphery draws 0.5 nA. Each line
+1 x 2 um PMOS diode fed IREF, and VFB from a diode from which the periphery draws 0.5 nA. Each line
 has a filter capacitor of 40 MOS units of 5 x 5 um.
 
 The currents by ratio give the pixel 8 IREF = 8.8 uA, and the column bias cell draws about
@@ -40,7 +40,7 @@ The currents by ratio give the pixel 8 IREF = 8.8 uA, and the column bias cell d
 
 ## 2. Figures after extraction
 
-All figures in this section come from `signoff run signoff/csa.toml` on commit 954ed99 (the
+All figures in this section come from `signoff run signoff/csa.toml` on commit f2a7bba (the
 cell that `consize size` writes, and the layout that commit builds with `make`), run on this
 machine. Every bench runs IREF at 0.95, 1.00 and 1.05 of 1.10 uA, and every value printed is
 judged. The corner rows are the project's `gain_corners`, `rise_corners`, `enc_corners` and
@@ -49,17 +49,17 @@ the locked rows, over 40 mismatch samples at tt.
 
 | row | limit | worst over 15 corners | over 40 samples at tt | least margin |
 |---|---|---|---|---|
-| gain | 80 to 120 mV/fC | 83.6 (tt_hot) to 113.9 (fs_cold) | 97.1 to 98.1 | 4.5% (low side) |
-| rise | at most 40 ns | 30.2 (ss_hot) | at most 23.7 | 25% |
-| enc | at most 120 e- | 76.4 (ss_hot) | at most 68.7 | 36% |
-| idd | at most 10 uA | 9.25 (ff_hot) | at most 9.59 | 4.1% |
+| gain | 80 to 120 mV/fC | 84.0 (ff_hot) to 112.8 (fs_cold) | 96.9 to 97.4 | 5.0% (low side) |
+| rise | at most 40 ns | 27.3 (ss_hot) | at most 21.1 | 32% |
+| enc | at most 120 e- | 77.6 (ss_hot) | at most 69.4 | 35% |
+| idd | at most 10 uA | 9.23 (ff_hot) | at most 9.47 | 5.3% |
 | width | at most 40 um | 37.0 | | 7.5% |
-| height | at most 40 um | 33.68 | | 16% |
+| height | at most 40 um | 34.68 | | 13% |
 
-The gain follows the MIM corner: about 83 to 85 mV/fC at the high-capacitance corners, 97 at the
-typical ones and 112 to 114 at the low ones. The rise time is slowest where the feedback
+The gain follows the MIM corner: 84.0 to 84.3 mV/fC at the high-capacitance corners, about 97 at
+the typical ones and 112.2 to 112.8 at the low ones. The rise time is slowest where the feedback
 capacitance is low and the input device hot (ss_hot). The stretch row baseline_spread misses at
-12.2 mV sigma (target 5 mV). The rows inl, va_gain and va_rise have no bench yet and stand on
+13.1 mV sigma (target 5 mV). The rows inl, va_gain and va_rise have no bench yet and stand on
 signoff/pending.
 
 The open-loop IN to OUT transfer of the schematic at tt is checked by tests/polarity.test; on
@@ -70,20 +70,20 @@ degrees.
 
 The ENC of each device comes from the noise bench's own `.noise` run at IREF = 1.10 uA, summed
 per device with the CR-RC weighting of the bench (`bin/consize breakdown --corner tt`, schematic
-netlists, commit 954ed99). The table gives the largest contributors in e- rms; the units of one
-device add in quadrature. The total at tt is 61.4 e- on the schematic. doc/prediction.md sets
+netlists, commit f2a7bba). The table gives the largest contributors in e- rms; the units of one
+device add in quadrature. The total at tt is 62.1 e- on the schematic. doc/prediction.md sets
 each contribution beside the prediction of the device tables.
 
 | device | tt, schematic |
 |---|---|
-| m1 (input) | 45.8 |
-| mfc (feedback mirror output) | 23.2 |
-| m8 (load) | 16.3 |
-| r3, r4 bodies, each (stand-ins rnb3, rnb4) | 14.4 |
-| m3, m4 (sinks), each | 9.4 |
+| m1 (input) | 47.0 |
+| mfc (feedback mirror output) | 23.3 |
+| m8 (load) | 16.0 |
+| r3, r4 bodies, each (stand-ins rnb3, rnb4) | 15.2 |
 | mfa (feedback pair, IN side) | 9.1 |
-| mft, mfd, mfb | 7.8, 7.1, 6.9 |
-| m6 (cascode) | 3.6 |
+| m3, m4 (sinks), each | 7.9 |
+| mft, mfd, mfb | 7.7, 7.1, 6.9 |
+| m6 (cascode) | 3.7 |
 | every bias-cell device, resistor and clamp diode | below 4 together |
 
 The feedback stage (mfa to mfc) now gives about 28 e- in quadrature, nearly as much as the
@@ -96,15 +96,18 @@ about 3 e- in quadrature at ff_hot.
 
 ## 4. Layout
 
-The csa cell measures 37.0 x 33.7 um (signoff's bounding box). From the bottom: the two sink
-resistors, the sink rows with the cascode and the feedback mirror, the load and feedback row and
-the row of input units (twelve) with a dummy at each end, all PMOS in one n-well with n+ taps on
+The csa cell measures 37.0 x 34.7 um (signoff's bounding box, commit f2a7bba). From the bottom:
+the two sink resistors, the two sink rows (ABBA above BAAB, common-centroid) with the cascode and
+the feedback mirror, the load and feedback row and the row of input units (eight) with a dummy
+at each end, all PMOS in one n-well with n+ taps on
 three sides; Cf and Cinj stand above the input row, over no other wiring, so that their inner
 plates see the least capacitance. Metal2 tracks in channels between the rows join the
 terminals, metal3 spines on the right join the channels, and a p+ ring on VSS closes round the
 whole cell and every IN connection. IN runs on the outermost spine between two VSS spines, with
 VSS metal4 over it below the MIM drops, and its metal2 tracks lie beside VSS tracks under VSS
-metal3. The extracted IN to OUT coupling is 0.5 fF. csa_bias measures 102.1 x 110.9 um, most
+metal3. The extracted IN to OUT coupling is 0.50 fF and the rest of IN's wiring 28.8 fF, which
+the design inputs carry (0.5 and 29 fF). The layout script takes every device count from the
+sizes file. csa_bias measures 102.1 x 110.9 um, most
 of it the four filter capacitors.
 
 ## 5. Why the pair was replaced
@@ -157,50 +160,99 @@ meant to be. tests/measure.test checks the stand-in against 4kT/R.
 ## 7. Sizing
 
 `consize size design/csa.tcl` (lib/consize/size.tcl) writes both sizes files from the design
-inputs and the device tables. It keeps the topology of section 1 and the sizes of the devices
-that set no row on their own (the sink, load and cascode units, the feedback stage, the bias
-replicas and filters), and chooses:
+inputs and the device tables. It keeps the topology of section 1 and chooses every device of it.
+Each unit's current is fixed by the mirror ratios, so the tables are looked up by ID/W: the unit
+width chooses the current density, and the length with it gm/ID, VDSAT and the capacitances.
+The bias cell's devices are units of the pixel devices they bias (section 1), so they follow.
 
-- the sink units per group, the largest count whose supply current at IREF + 5% stays within
-  the budget less its margin (four at 10 uA);
-- Cinj, the count of units and the side closest to 4.0 fF at tt;
-- the input device, over L of 0.35, 0.5 and 0.75 um, Wf of 2 and 4 um and 6 to 20 units: the
-  least ENC at ss_hot and sf_hot among the candidates whose predicted rise there stays within
-  30 ns (40 ns less the 25% margin, which covers the prediction's 15 to 19% shortfall against
-  the extracted bench in doc/prediction.md) and ENC within 102 e-;
-- Cf, the count of units (3 to 5, in a row of at most 20 um) with the least gain spread over the
-  MIM corners, and the side that centres the predicted gain at tt_hot and tt_cold on 98 mV/fC,
-  the geometric mean of the limits, with the 0.5 fF IN to OUT coupling of the layout added.
+1. The sink units per group: the largest count whose supply current at IREF + 5% stays within
+   the budget less its margin (four at 10 uA).
+2. Cinj: the count of units and the side closest to 4.0 fF at tt.
+3. A first Cf (as in step 5) for the start point, the hand-set cut's topology.
+4. The devices, one step each, in passes until a pass changes nothing:
+
+| step | grid | figure |
+|---|---|---|
+| VCN level | 3 to 9 resistor units under the VCN diode (a sink unit) | least headroom, maximised |
+| VCP level | VCP diode of 1 um width, L 1, 1.5, 2, 4 um | least headroom, maximised |
+| sink | L 1, 2, 4 um; W 0.42, 1, 2 um; 1 or 2 resistor units under each group | ENC |
+| load | L 1, 2, 4 um; W 0.55, 1, 2 um; 1 to 4 units against the two of the VBP diode (cascode branch 0.5 to 2 IREF) | ENC |
+| input | L 0.35, 0.5, 0.75 um; W 2, 4 um; 6 to 20 units | ENC |
+| cascode | L 0.25, 0.5, 1 um; W 1, 2, 4 um; 1 to 4 units | rise |
+| load cascode | as the cascode | rise |
+| feedback | tail L 2, 4 um; pair L 0.5, 1, 2 um; mirror L 2, 4 um; the least widths | ENC |
+| VCN and VCP levels | again, after the devices have moved them | least headroom, maximised |
+
+   Every candidate is predicted at seven corners: the five hot ones, and ss_cold and sf_cold at
+   1.71 V. It is feasible when every pixel device stays 50 mV into saturation at all seven,
+   the rise stays within 30 ns (40 ns less the 25% margin, which covers the prediction's
+   shortfall against the extracted bench in doc/prediction.md), the ENC within 102 e-, and the
+   closed-loop time constant is at least four times the folding node's (`pole_ratio_min`).
+   Figures within 1% of the least count as equal, since the prediction's own error is several
+   times larger. Of those, the least gate area wins for the input device, the cascodes and the
+   levels (capacitance), and the greatest for the mirrors (sinks, load, feedback), whose
+   mismatch the prediction does not hold.
+5. Cf: the count of units (3 to 5, in a row of at most 20 um) with the least gain spread over
+   the MIM corners, and the side that centres the predicted gain at tt_hot and tt_cold on
+   98 mV/fC (the geometric mean of the limits), with the 0.5 fF IN to OUT coupling of the layout
+   added.
 
 The design inputs carry the wiring capacitance at IN of the extracted layout (29 fF besides the
-IN to OUT coupling), so that C_T, the ENC and the gain deficit count it. Without it the first
-run of the tool chose ten input units; with it, twelve.
+IN to OUT coupling), so that C_T, the ENC and the gain deficit count it.
 
-It then checks every row at its own worst corners, each also at 1.71 V: ENC at the five hot
-corners, rise at ss_hot and sf_hot, gain at the ten cold and hot corners, headroom at ss_cold and
-sf_cold, and the supply current at IREF + 5%. A request that misses is refused with the row,
-corner and predicted figure, and nothing is written. The choice at commit 954ed99 is twelve
-units of 2 x 0.35 um for the input device (the hand-set cut had 15 of 4 x 0.5 um, earlier 20 of
-3 x 0.5 um) and Cf of four units of 4.21 um (4.15 um before). The search runs 54 candidates in
-about 45 s on one core.
+Finally, every row is checked at its own worst corners, each also at 1.71 V: ENC at the five hot
+corners, rise at ss_hot and sf_hot, gain at the ten cold and hot corners, headroom and the pole
+ratio at all 30, and the supply current at IREF + 5%. A request that misses is refused with the
+row, corner and predicted figure, and nothing is written.
 
-The margins of both cuts after extraction are given below, row by row at the worst corner of
-each. The hand-set figures come from the sign-off run on commit d74713a, those of the tool's
-cut from the run on commit 954ed99.
+The run of commit f2a7bba (in `make`, 7 min 23 s on one core of this machine) settled in two
+passes: the second changed nothing. Its choices:
 
-| row | limit | hand-set cut | margin | tool's cut | margin |
-|---|---|---|---|---|---|
-| gain, low | 80 mV/fC | 84.4 (tt_hot) | 5.5% | 83.6 (tt_hot) | 4.5% |
-| gain, high | 120 mV/fC | 115.4 (fs_cold) | 3.8% | 113.9 (fs_cold) | 5.1% |
-| rise | 40 ns | 36.5 (ss_hot) | 9% | 30.2 (ss_hot) | 25% |
-| enc | 120 e- | 88.2 (sf_hot) | 27% | 76.4 (ss_hot) | 36% |
-| idd, samples | 10 uA | 9.71 | 2.9% | 9.59 | 4.1% |
-| width | 40 um | 37.0 | 7.5% | 37.0 | 7.5% |
-| height | 40 um | 35.62 | 11% | 33.68 | 16% |
+| device | chosen | predicted at the step |
+|---|---|---|
+| sinks | 4 units of 2 x 1 um a group, one resistor unit under each group | ENC 81.1 e- (sf_hot) |
+| load | 2 units of 2 x 4 um (cascode branch IREF) | ENC 81.1 e- |
+| input | 8 units of 2 x 0.35 um | ENC 81.7 e- |
+| cascode | 3 units of 1 x 0.5 um | rise 23.3 ns (ss_hot) |
+| load cascode | 1 unit of 1 x 0.25 um | rise 22.4 ns |
+| feedback | tail 0.55 x 4, pair 0.55 x 1, mirror 0.42 x 4 um (unchanged) | ENC 81.8 e- |
+| VCN, VCP | six resistor units; a 1 x 2 um diode | least headroom 52 mV (ss_hot) |
+| Cf, Cinj | 4 units of 4.21 um; 3 units of 2.3 um | |
+
+The bound on the pole ratio came from the first full run, which had none. It chose a cascode of
+one 4 x 0.25 um unit, sinks of 2 x 4 um and a load at half of IREF. Its folding-node pole fell
+to 4.4 ns, against a closed-loop time constant of 7 ns. After extraction (signoff run on that
+cell, not committed) the step overshot: at tt_cold, OUT peaked 2% above its value at 100 ns.
+The gain then reached 118.5 mV/fC at fs_cold, 1.2% inside the limit, where the prediction said
+114.2. With the bound, the least ratio of the chosen cell is 4.59 (ss_cold), and the gain after
+extraction is at most 112.8 mV/fC.
+
+The margins after extraction, row by row at the worst corner of each, of three cuts. The
+hand-set cut is from the sign-off run on commit d74713a. The first tool's cut, which chose only
+the input device and Cf, is from the run on commit 954ed99. The tool's cell is from the run on
+commit f2a7bba.
+
+| row | limit | hand-set cut | margin | input and Cf chosen | margin | every device chosen | margin |
+|---|---|---|---|---|---|---|---|
+| gain, low | 80 mV/fC | 84.4 (tt_hot) | 5.5% | 83.6 (tt_hot) | 4.5% | 84.0 (ff_hot) | 5.0% |
+| gain, high | 120 mV/fC | 115.4 (fs_cold) | 3.8% | 113.9 (fs_cold) | 5.1% | 112.8 (fs_cold) | 6.0% |
+| rise | 40 ns | 36.5 (ss_hot) | 9% | 30.2 (ss_hot) | 25% | 27.3 (ss_hot) | 32% |
+| enc | 120 e- | 88.2 (sf_hot) | 27% | 76.4 (ss_hot) | 36% | 77.6 (ss_hot) | 35% |
+| idd, samples | 10 uA | 9.71 | 2.9% | 9.59 | 4.1% | 9.47 | 5.3% |
+| width | 40 um | 37.0 | 7.5% | 37.0 | 7.5% | 37.0 | 7.5% |
+| height | 40 um | 35.62 | 11% | 33.68 | 16% | 34.68 | 13% |
+
+No row that the hand-set cut meets is lost. The ENC is 1.2 e- above the first tool's cut. That
+cut had twelve input units, where the 1% rule now takes the smallest count within 1% of the
+least ENC.
 
 ## 8. Open points
 
-- The baseline sigma (12.2 mV over 40 samples) misses the 5 mV stretch row.
+- The baseline sigma (13.1 mV over 40 samples) misses the 5 mV stretch row.
 - The inl, fe55, psrr and va benches are not built.
 - The ENC leaves out the bias cell's resistor bodies (about 3 e-).
-- idd has 2.9% of margin over the samples at IREF + 5%; the sinks' ratio sets it.
+- idd has 5.3% of margin over the samples at IREF + 5%; the sinks' ratio sets it.
+- The sizing does not choose the bias filters (40 units of 5 x 5 um a line): the prediction
+  holds no noise of the bias lines, so no figure would choose them.
+- The mirrors take the greatest area among equal figures because the prediction holds no
+  mismatch; a mismatch term would let the search trade it against capacitance.
