@@ -43,7 +43,8 @@ gives the runs behind each figure.
      - A feedback current of 5 to 10 nA breaks ENC, gain and INL.
      - high
      - The Krummenacher-type feedback runs at 0.5 nA (IFB), its pair of 0.55 x 1 um units.
-     - enc rows; the INL row waits for its bench (pending csa:spec:inl)
+     - enc rows; inl and recovery_linearity rows (INL at most 0.041%, recovery
+       non-linearity at most 4.2% over the 15 corners)
    * - R4
      - The planned charge bench cannot fit the CI time.
      - medium
@@ -75,8 +76,11 @@ gives the runs behind each figure.
    * - R8
      - The INL bench would not measure 0.5 to 20 ke- at the MIM corners.
      - medium
-     - Not built: the inl and fe55 benches come with their own step.
-     - pending csa:spec:inl
+     - benches/csa/inl.sp calibrates Cinj at each corner with an ideal 1619 e- charge against
+       a 100 mV INJ step, then steps INJ down by that corner's calibration for 0.5 to 20 ke-.
+       At the low-capacitance MIM corners 20 ke- needs 0.92 V, so INJ reaches -0.02 V (the
+       bench's source is ideal).
+     - inl row at all 15 corners; tests/inl.test
    * - R9
      - A look-up by gm/ID is ill-conditioned on the pfet plateau.
      - medium

@@ -40,7 +40,7 @@ release can be cut.
 
 The cells csa and csa_bias pass DRC, LVS, extraction, the LEF and rebuilt-view checks and the
 five planted faults, and every binding row of `signoff/csa.limits.toml` that has a bench is met
-after extraction at all 15 corners and over 40 mismatch samples. The rows `inl`, `va_gain` and
+after extraction at all 15 corners and over 40 mismatch samples. The rows `va_gain` and
 `va_rise` have no bench yet, so the verdict is `SIGNOFF OPEN`. `doc/design-study.md` gives the
 figures and the runs that made them.
 
@@ -54,7 +54,8 @@ figures and the runs that made them.
                        device), size.tcl (sizing), layout.tcl (Magic)
     cells/<cell>/      every view of a cell: sizes.tcl, <cell>.spice, layout.tcl
     lef/               committed LEF views, compared with the rebuilt ones by signoff
-    benches/csa/       ngspice decks: op, pulse, noise
+    benches/csa/       ngspice decks: op, pulse, noise, inl (with inl_post.tcl, its line fits),
+                       fe55
     signoff/           csa.toml, the locked csa.limits.toml and sf.limits.toml, pending
     tests/             tcltest suites (*.test, run by tests/run.tcl), cases/, faults/ (planted
                        faults, applied to a copy by signoff); tests/misses.txt would list known

@@ -2,21 +2,27 @@
 
 ## 1. Cost of one run of each bench
 
-Each bench deck runs its three IREF values in one ngspice run. The CPU seconds below are those
-of one run on the extracted netlists of csa and csa_bias at tt, rerun from a copy of
-signoff's run folder with signoff's `.spiceinit` lines and one thread (`ngspice -b run.sp` under
-`taskset`, commit 2b20bfd, this machine).
+The op, pulse and noise decks run their three IREF values in one ngspice run. The CPU seconds
+below are those of one run on the extracted netlists of csa and csa_bias at tt, rerun from a
+copy of signoff's run folder with signoff's `.spiceinit` lines and one thread (`ngspice -b
+run.sp` under `taskset`, commit 2b20bfd, this machine).
 
 | bench | analyses per run | CPU s per run |
 |---|---|---|
 | op | 3 operating points | 1.5 |
 | pulse | 6 transients of 420 ns (two charges at three IREF values) | 4.3 |
 | noise | 3 transients of 1020 ns and 3 .noise sweeps | 5.0 |
+| inl | 10 transients of 420 ns and 6 of 7.3 to 18.8 us, nominal IREF | 26.0 |
+| fe55 | 2 transients of 420 ns and one AC point, nominal IREF | 5.5 |
+
+The inl and fe55 figures were measured on commit 3b39204 from copies of signoff's run folders,
+with a `.spiceinit` that sets one thread and none of signoff's other lines.
 
 ## 2. Counts
 
-A whole `signoff run signoff/csa.toml` runs each bench at the 15 corners (the corner rows) and
-over 40 mismatch samples at tt (the locked rows), 55 runs a bench. Each spec fault re-runs its
+A whole `signoff run signoff/csa.toml` runs op, pulse and noise at the 15 corners (the corner
+rows) and over 40 mismatch samples at tt (the locked rows), 55 runs a bench, and inl and fe55 at
+the 15 corners only, since their rows name no samples. Each spec fault re-runs its
 row over the 40 samples: cf_doubled and input_current_quartered_rise the pulse bench,
 input_current_quartered_enc the noise bench. The two layout faults rebuild the GDS and run LVS.
 The table estimates the CPU time from section 1.
@@ -24,9 +30,10 @@ The table estimates the CPU time from section 1.
 | item | runs | CPU min |
 |---|---|---|
 | op, pulse, noise at 15 corners and 40 samples | 3 x 55 | 9.9 |
+| inl and fe55 at 15 corners | 2 x 15 | 7.9 |
 | spec faults | 40 pulse + 40 noise + 40 pulse | 9.1 |
 | DRC, LVS, extraction, LEF, two layout faults | | about 1 |
-| **estimate** | | **about 20** |
+| **estimate** | | **about 28** |
 
 ## 3. Measured
 
@@ -37,9 +44,10 @@ The table estimates the CPU time from section 1.
 | `.ci/run` on a clean clone of commit 9903caa (device tables added), the same way | 2 | 15 min 34 s | 27.6 min |
 | `.ci/run` on a clean clone of commit 1f2818b (VSB to 0.9 V, prediction), the same way | 2 | 17 min 14 s | 30.7 min |
 | `.ci/run` on a clean clone of commit bf4b418 (sizing added), the same way | 2 | 19 min 19 s | 33.2 min |
+| `.ci/run` on a clean clone of commit e94c901 (every device sized), the same way | 2 | 26 min 43 s | not recorded |
 
 Each 2-core run stands for CI on a 2-core machine. The last one holds apt-get, `make` (the 30
-tables, the sizing, the netlists and layouts), 188 tests, the sign-off (spec runs and five faults)
+tables, the sizing, the netlists and layouts), 196 tests, the sign-off (spec runs and five faults)
 and the prediction's comparison. It stays well below the 50 minutes at which simulation cost
 would have to be cut.
 

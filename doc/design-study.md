@@ -42,8 +42,8 @@ The currents by ratio give the pixel 8 IREF = 8.8 uA, and the column bias cell d
 
 All figures in this section come from `signoff run signoff/csa.toml` on commit f2a7bba (the
 cell that `consize size` writes, and the layout that commit builds with `make`), run on this
-machine. Every bench runs IREF at 0.95, 1.00 and 1.05 of 1.10 uA, and every value printed is
-judged. The corner rows are the project's `gain_corners`, `rise_corners`, `enc_corners` and
+machine. The op, pulse and noise benches run IREF at 0.95, 1.00 and 1.05 of 1.10 uA, and
+every value printed is judged. The corner rows are the project's `gain_corners`, `rise_corners`, `enc_corners` and
 `idd_corners`, which repeat the locked limits without samples (section 6.1); the sample rows are
 the locked rows, over 40 mismatch samples at tt.
 
@@ -59,7 +59,7 @@ the locked rows, over 40 mismatch samples at tt.
 The gain follows the MIM corner: 84.0 to 84.3 mV/fC at the high-capacitance corners, about 97 at
 the typical ones and 112.2 to 112.8 at the low ones. The rise time is slowest where the feedback
 capacitance is low and the input device hot (ss_hot). The stretch row baseline_spread misses at
-13.1 mV sigma (target 5 mV). The rows inl, va_gain and va_rise have no bench yet and stand on
+13.1 mV sigma (target 5 mV). The rows va_gain and va_rise have no bench yet and stand on
 signoff/pending.
 
 The open-loop IN to OUT transfer of the schematic at tt is checked by tests/polarity.test; on
@@ -246,10 +246,48 @@ No row that the hand-set cut meets is lost. The ENC is 1.2 e- above the first to
 cut had twelve input units, where the 1% rule now takes the smallest count within 1% of the
 least ENC.
 
-## 8. Open points
+## 8. Charge injection: INL, recovery and calibration
+
+The inl bench (benches/csa/inl.sp) first calibrates the injection capacitor at its corner, as a
+user would with a 55Fe source. An ideal 1619 e- charge (a 1 ns current pulse into IN) and a
+100 mV INJ step each give an amplitude, and Cinj = 1619 e / V, where V is the INJ step that
+gives the charge's amplitude. INJ then steps down from its 0.9 V level by that corner's
+calibration for 0.5, 1, 2, 4, 8, 12, 16 and 20 ke-, each step its own 420 ns transient from the
+operating point with a 2 ns largest step and only OUT saved. For 2 to 20 ke- a second run of 6 us
+plus the charge over 0.25 nA gives the time that OUT spends more than 10 mV above its baseline.
+benches/csa/inl_post.tcl fits both series with a least-squares line in charge. The INL is the
+largest deviation of the amplitudes from their line over the amplitude at 20 ke-, and the
+recovery non-linearity the largest deviation of the times over the longest time. The fe55 bench
+(benches/csa/fe55.sp) repeats the calibration and sets it against the current into INJ at
+1 MHz over 2 pi f V. Both benches run at the nominal reference current only.
+
+The figures below come from `signoff run signoff/csa.toml` on commit 3b39204 (extracted
+netlists, 15 corners).
+
+| row | limit | worst over 15 corners | best |
+|---|---|---|---|
+| inl | 1% of full scale | 0.041% (ff_hot) | 0.032% (sf) |
+| recovery_linearity (stretch) | 5% | 4.19% (fs_hot) | 1.47% (ff_cold) |
+| fe55_calibration (stretch) | 3% | 21.8% (cold corners) | 16.5% (ff_hot) |
+
+At tt the 1619 e- charge gives 25.2 mV and the calibration 4.19 fF, and 20 ke- gives 311.9 mV.
+The recovery takes 3.25 us at 2 ke- and 10.3 us at 20 ke-. Small charges decay exponentially
+through the conductance of the feedback pair, while large ones discharge at nearly constant
+current, so the times bend away from a straight line at the small-charge end.
+
+The fe55 row misses at every corner. The current into INJ gives 5.17 fF at tt, and at every
+corner it exceeds the calibration by 0.97 to 0.99 fF. The extracted layout has 0.20 fF from INJ
+to VSS and 0.84 and 0.72 fF from the string's two inner plates to VSS. The AC current counts the
+charge that these capacitances take, while the calibration counts only what reaches IN. The
+error is therefore largest where the MIM capacitance is lowest. At the low-capacitance MIM
+corners a 20 ke- step needs 0.92 V, so INJ reaches -0.02 V (the bench's source is ideal).
+
+## 9. Open points
 
 - The baseline sigma (13.1 mV over 40 samples) misses the 5 mV stretch row.
-- The inl, fe55, psrr and va benches are not built.
+- The psrr and va benches are not built.
+- The fe55 stretch row misses by about 1 fF of capacitance from INJ and the inner plates of the
+  Cinj string to VSS (section 8).
 - The ENC leaves out the bias cell's resistor bodies (about 3 e-).
 - idd has 5.3% of margin over the samples at IREF + 5%; the sinks' ratio sets it.
 - The sizing does not choose the bias filters (40 units of 5 x 5 um a line): the prediction
