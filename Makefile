@@ -20,7 +20,7 @@ TABLE_DEVICES := nfet_01v8 pfet_01v8
 TABLE_CORNERS := $(foreach p,tt ss ff sf fs,$(foreach t,m30 27 85,$(p)_$(t)))
 TABLES        := $(foreach d,$(TABLE_DEVICES),$(foreach c,$(TABLE_CORNERS),build/tables/$(d)/$(c).csv))
 
-.PHONY: all sizes netlists rebuilt layouts lef tables table-files test signoff clean
+.PHONY: all sizes netlists rebuilt layouts lef tables table-files test signoff clean crossings mc500
 
 # The chain in order: tables, sizes from the design inputs, netlists, layouts.
 all:
@@ -87,3 +87,26 @@ signoff: all
 
 clean:
 	rm -rf build
+
+# crossings: the pulse bench once at the crossing corners of signoff/crossings.toml, outside
+# CI, JOBS cases at a time; doc/crossings.md from the runs
+CROSSINGS := $(shell sed -n 's/^name = "\(.*\)"$$/\1/p' signoff/crossings.toml | tail -n +2)
+
+crossings: layouts rebuilt
+	@mkdir -p build/crossings
+	@printf '%s\n' $(CROSSINGS) | xargs -P $(JOBS) -I{} sh -c \
+		'signoff sim signoff/crossings.toml pulse --corner {} --samples 0 --out build/crossings/{} \
+		>build/crossings/{}.txt 2>&1 || echo "crossing {} failed to run"'
+	$(TCLSH) benches/csa/crossings_report.tcl build/crossings $$(git rev-parse --short HEAD) >doc/crossings.md
+
+# mc500: op, pulse and noise over 500 fixed-seed mismatch samples at tt, outside CI;
+# doc/mc500.md from the runs
+MC500_BENCHES := op pulse noise
+
+mc500: layouts rebuilt
+	@mkdir -p build/mc500
+	for b in $(MC500_BENCHES); do \
+		signoff sim signoff/csa.toml $$b --corner tt --samples 500 --out build/mc500/$$b \
+			>build/mc500/$$b.txt 2>&1 || exit 1; \
+	done
+	$(TCLSH) benches/csa/mc500_report.tcl build/mc500 $$(git rev-parse --short HEAD) >doc/mc500.md

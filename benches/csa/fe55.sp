@@ -54,21 +54,39 @@ alterparam vstep = 0
 reset
 tran 0.1n 420n 0 2n
 meas tran base_v find v(OUT) at=19n
+set op_ok = 1
+if abs(base_v - 0.8) > 0.2
+  set op_ok = 0
+  echo transient away from the working point: this run prints no figures
+end
 meas tran peak_v max v(OUT) from=20n to=420n
 let fe55_amplitude_mv = (peak_v - base_v)*1e3
-print fe55_amplitude_mv
+set op_calibration = $op_ok
+if $op_ok = 1
+  print fe55_amplitude_mv
+end
 set fe55_amplitude = "$&fe55_amplitude_mv"
 alterparam qe = 0
 alterparam vstep = 0.1
 reset
 tran 0.1n 420n 0 2n
 meas tran base_v find v(OUT) at=19n
+set op_ok = 1
+if abs(base_v - 0.8) > 0.2
+  set op_ok = 0
+  echo transient away from the working point: this run prints no figures
+end
 meas tran peak_v max v(OUT) from=20n to=420n
 let step_mv = (peak_v - base_v)*1e3
-print step_mv
+if $op_ok = 1
+  print step_mv
+end
 * measure: calibration
 let cinj_cal_f = 1619*1.602176634e-19*step_mv/($fe55_amplitude*0.1)
 * end measure
+if $op_ok = 0
+  set op_calibration = 0
+end
 print cinj_cal_f
 set cinj_cal = "$&cinj_cal_f"
 
@@ -81,8 +99,10 @@ let cinj_ac_f = abs(imag(vinj#branch))/(2*pi*1e6)
 let cinj_err_signed_pct = 100*($cinj_cal - cinj_ac_f)/cinj_ac_f
 let cinj_err_pct = abs(cinj_err_signed_pct)
 * end measure
-print cinj_ac_f
-print cinj_err_signed_pct
-print cinj_err_pct
+if $op_calibration = 1
+  print cinj_ac_f
+  print cinj_err_signed_pct
+  print cinj_err_pct
+end
 .endc
 .end

@@ -55,23 +55,41 @@ alterparam vstep = 0
 reset
 tran 0.1n 420n 0 2n
 meas tran base_v find v(OUT) at=19n
+set op_ok = 1
+if abs(base_v - 0.8) > 0.2
+  set op_ok = 0
+  echo transient away from the working point: this run prints no figures
+end
 meas tran peak_v max v(OUT) from=20n to=420n
 let cal_charge_mv = (peak_v - base_v)*1e3
-print cal_charge_mv
+set op_calibration = $op_ok
+if $op_ok = 1
+  print cal_charge_mv
+end
 set cal_charge = "$&cal_charge_mv"
 alterparam qe = 0
 alterparam vstep = 0.1
 reset
 tran 0.1n 420n 0 2n
 meas tran base_v find v(OUT) at=19n
+set op_ok = 1
+if abs(base_v - 0.8) > 0.2
+  set op_ok = 0
+  echo transient away from the working point: this run prints no figures
+end
 meas tran peak_v max v(OUT) from=20n to=420n
 let cal_step_mv = (peak_v - base_v)*1e3
-print cal_step_mv
+if $op_ok = 1
+  print cal_step_mv
+end
 * measure: calibration
 let cinj_f = 1619*1.602176634e-19*cal_step_mv/($cal_charge*0.1)
 * end measure
-print cinj_f
-set cinj = "$&cinj_f"
+* Without a good calibration cinj stays unset, and the first step fails the run.
+if $op_ok = 1 and $op_calibration = 1
+  print cinj_f
+  set cinj = "$&cinj_f"
+end
 
 * amplitudes: INJ steps for 0.5 to 20 ke- by this corner's calibration
 foreach q 500 1000 2000 4000 8000 12000 16000 20000
@@ -80,9 +98,16 @@ foreach q 500 1000 2000 4000 8000 12000 16000 20000
   reset
   tran 0.1n 420n 0 2n
   meas tran base_v find v(OUT) at=19n
+  set op_ok = 1
+  if abs(base_v - 0.8) > 0.2
+    set op_ok = 0
+    echo transient away from the working point: this run prints no figures
+  end
   meas tran peak_v max v(OUT) from=20n to=420n
   let amp_mv_q$q = (peak_v - base_v)*1e3
-  print amp_mv_q$q
+  if $op_ok = 1
+    print amp_mv_q$q
+  end
 end
 
 * recovery: time over a 10 mV threshold for 2 to 20 ke-
@@ -96,12 +121,19 @@ foreach q 2000 4000 8000 12000 16000 20000
   reset
   tran 1n $&end_s 0 20n
   meas tran base_v find v(OUT) at=19n
+  set op_ok = 1
+  if abs(base_v - 0.8) > 0.2
+    set op_ok = 0
+    echo transient away from the working point: this run prints no figures
+  end
 * measure: recovery
   meas tran up_s when v(OUT)=base_v+0.01 rise=1
   meas tran down_s when v(OUT)=base_v+0.01 fall=1
   let recovery_ns_q$q = (down_s - up_s)*1e9
 * end measure
-  print recovery_ns_q$q
+  if $op_ok = 1
+    print recovery_ns_q$q
+  end
 end
 .endc
 .end

@@ -45,9 +45,11 @@ foreach k 0.95 1.0 1.05
   reset
 
   * operating point, from the nodesets
+  * The baseline window is 0.2 V: the 500-sample run found good operating points with
+  * OUT 50 mV off VBL, while the false roots this check is for sit volts away.
   op
   set op_ok = 1
-  if abs(v(OUT)-v(VBL)) > 0.05 or v(IN) < 0.5 or v(IN) > 1.3
+  if abs(v(OUT)-v(VBL)) > 0.2 or v(IN) < 0.5 or v(IN) > 1.3
     set op_ok = 0
     echo operating point not found: this run prints no figures
   end

@@ -16,6 +16,9 @@ Two commands set up and check a fresh machine with the tools of section 4:
 
 `bash .ci/run` is what CI runs: it installs tcllib (apt-get), runs `make`, `make test`,
 `signoff run signoff/csa.toml` and `consize predict --compare`, and prints `signoff/pending`.
+Two studies run outside CI, each writing its report: `make crossings` runs the pulse bench at the
+24 crossing corners of `signoff/crossings.toml` and writes `doc/crossings.md`, and `make mc500`
+runs the op, pulse and noise benches over 500 mismatch samples at tt and writes `doc/mc500.md`.
 `make tables` builds only the device tables (`build/tables/`, JOBS runs at a time, the core count by default; format and
 accuracy in `doc/device-tables.md`). `make lef` copies the built LEF views into `lef/`
 (committed), and `make clean` removes `build/`.
@@ -55,8 +58,9 @@ figures and the runs that made them.
     cells/<cell>/      every view of a cell: sizes.tcl, <cell>.spice, layout.tcl
     lef/               committed LEF views, compared with the rebuilt ones by signoff
     benches/csa/       ngspice decks: op, pulse, noise, inl (with inl_post.tcl, its line fits),
-                       fe55
-    signoff/           csa.toml, the locked csa.limits.toml and sf.limits.toml, pending
+                       fe55, psrr; the reports of the two studies
+    signoff/           csa.toml, crossings.toml (the crossing corners), the locked
+                       csa.limits.toml and sf.limits.toml, pending
     tests/             tcltest suites (*.test, run by tests/run.tcl), cases/, faults/ (planted
                        faults, applied to a copy by signoff); tests/misses.txt would list known
                        failing tests with their reasons (there are none)
