@@ -156,9 +156,14 @@ gives the runs behind each figure.
    * - baseline
      - The output baseline sigma over 40 samples misses the 5 mV stretch row.
      - low (stretch)
-     - Not fixed: 13.1 mV after extraction. The baseline is set by the feedback pair
-       (0.55 x 1 um units); larger units come with the 500-sample run.
-     - stretch row baseline_spread
+     - Not fixed: 13.1 mV after extraction, 13.1 mV over 500 samples. The baseline follows
+       the offset of the feedback stage. On the schematic (40 samples at tt) a pair of
+       2 x 1 um units gives 7.6 mV and one of 0.55 x 4 um 8.5 mV, against 12.5 mV for the
+       cell's 0.55 x 1 um; doubling the mirror changes nothing. A longer pair raises the tail
+       node until the tail leaves saturation at ss_cold and sf_cold at 1.71 V, and the
+       2 x 1 um pair costs 1.5% of predicted ENC, more than the sizing's 1% tolerance. The
+       prediction holds no mismatch, so the sizing cannot trade the two.
+     - stretch row baseline_spread; doc/design-study.md section 10
 
 4. Findings of the layout and sign-off work
 -------------------------------------------
@@ -227,3 +232,19 @@ gives the runs behind each figure.
        final check at all 30 corners. The chosen cell's least ratio is 4.59 (ss_cold), and
        its gain after extraction is at most 112.8 mV/fC.
      - tests/size.test (size-pole-ratio-boundary); gain_corners
+   * - L8
+     - The 500-sample run found two samples whose operating point was good but whose output
+       baseline sat 50.4 mV above VBL. The op, pulse and noise benches took any baseline more
+       than 50 mV off VBL for a false root and printed no figures.
+     - medium
+     - The window is 0.2 V in every bench. The false roots it is there for sit volts away.
+     - doc/mc500.md (every sample gives its figures)
+   * - L9
+     - The supply rejection at 1 MHz misses the 40 dB stretch row: -26.3 to -28.8 dB over the
+       15 corners after extraction (commit 61fe00a). The input device's source
+       is on VDD while the detector capacitance returns to VSS, so a supply step acts as a
+       gate step of the input device and reaches OUT multiplied by about C_T / Cf.
+     - low (stretch)
+     - Not fixed: a separate, filtered source supply for the input device, or an NMOS input
+       whose source is on the detector's own reference, would be the cure.
+     - stretch row psrr

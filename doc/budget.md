@@ -14,15 +14,17 @@ run.sp` under `taskset`, commit 2b20bfd, this machine).
 | noise | 3 transients of 1020 ns and 3 .noise sweeps | 5.0 |
 | inl | 10 transients of 420 ns and 6 of 7.3 to 18.8 us, nominal IREF | 26.0 |
 | fe55 | 2 transients of 420 ns and one AC point, nominal IREF | 5.5 |
+| psrr | one operating point and one AC point, nominal IREF | 2.4 |
 
-The inl and fe55 figures were measured on commit 3b39204 from copies of signoff's run folders,
-with a `.spiceinit` that sets one thread and none of signoff's other lines.
+The inl and fe55 figures were measured on commit 3b39204, the psrr figure on commit 61fe00a,
+from copies of signoff's run folders, with a `.spiceinit` that sets one thread and none of
+signoff's other lines.
 
 ## 2. Counts
 
 A whole `signoff run signoff/csa.toml` runs op, pulse and noise at the 15 corners (the corner
-rows) and over 40 mismatch samples at tt (the locked rows), 55 runs a bench, and inl and fe55 at
-the 15 corners only, since their rows name no samples. Each spec fault re-runs its
+rows) and over 40 mismatch samples at tt (the locked rows), 55 runs a bench, and inl, fe55 and
+psrr at the 15 corners only, since their rows name no samples. Each spec fault re-runs its
 row over the 40 samples: cf_doubled and input_current_quartered_rise the pulse bench,
 input_current_quartered_enc the noise bench. The two layout faults rebuild the GDS and run LVS.
 The table estimates the CPU time from section 1.
@@ -30,10 +32,10 @@ The table estimates the CPU time from section 1.
 | item | runs | CPU min |
 |---|---|---|
 | op, pulse, noise at 15 corners and 40 samples | 3 x 55 | 9.9 |
-| inl and fe55 at 15 corners | 2 x 15 | 7.9 |
+| inl, fe55 and psrr at 15 corners | 3 x 15 | 8.5 |
 | spec faults | 40 pulse + 40 noise + 40 pulse | 9.1 |
 | DRC, LVS, extraction, LEF, two layout faults | | about 1 |
-| **estimate** | | **about 28** |
+| **estimate** | | **about 29** |
 
 ## 3. Measured
 
@@ -45,9 +47,10 @@ The table estimates the CPU time from section 1.
 | `.ci/run` on a clean clone of commit 1f2818b (VSB to 0.9 V, prediction), the same way | 2 | 17 min 14 s | 30.7 min |
 | `.ci/run` on a clean clone of commit bf4b418 (sizing added), the same way | 2 | 19 min 19 s | 33.2 min |
 | `.ci/run` on a clean clone of commit e94c901 (every device sized), the same way | 2 | 26 min 43 s | not recorded |
+| `.ci/run` on a clean clone of commit 82dfc85 (inl and fe55 benches), the same way | 2 | 31 min 54 s | not recorded |
 
 Each 2-core run stands for CI on a 2-core machine. The last one holds apt-get, `make` (the 30
-tables, the sizing, the netlists and layouts), 196 tests, the sign-off (spec runs and five faults)
+tables, the sizing, the netlists and layouts), 217 tests, the sign-off (spec runs and five faults)
 and the prediction's comparison. It stays well below the 50 minutes at which simulation cost
 would have to be cut.
 
@@ -87,3 +90,9 @@ resistor string for the passives, the run of commit f2a7bba took 7 min 23 s on o
 this machine (the first cut, which chose only the input device and Cf, took 42 s).
 tests/size.test starts the search from the committed cell with one candidate a step and takes
 about 70 s.
+
+## 7. Studies outside CI
+
+`make mc500` and `make crossings` run outside CI. On commit 61fe00a, beside a CI run on two
+other cores of this machine, the 500-sample run of op took 3 min 0 s on four cores, those of
+pulse and noise about 7 and 8 min on six, and the 24 crossing cases about 1.5 min on six.

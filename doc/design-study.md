@@ -282,10 +282,63 @@ charge that these capacitances take, while the calibration counts only what reac
 error is therefore largest where the MIM capacitance is lowest. At the low-capacitance MIM
 corners a 20 ke- step needs 0.92 V, so INJ reaches -0.02 V (the bench's source is ideal).
 
-## 9. Open points
+## 9. Supply rejection
+
+The psrr bench (benches/csa/psrr.sp) puts 1 V of AC on the pixel's VDD and on the column bias
+cell's together and reads OUT at 1 MHz. The stretch row asks for 40 dB. On commit 61fe00a the
+extracted cell gives -28.8 dB (ff_cold) to -26.3 dB (tt_hot) over the 15 corners (`signoff run
+signoff/csa.toml`): OUT moves 21 to 27 times as much as the supply. The input
+device's source is on VDD while the detector capacitance returns to VSS, so a supply step acts as
+a step on the input device's gate and reaches OUT multiplied by about C_T / Cf (230 fF over 10 fF,
+27 dB). A separate, filtered source supply for the input device would be the cure; the cell does
+not have one.
+
+## 10. Crossings and the 500-sample run
+
+`make crossings` ran the pulse bench once at the 24 crossing corners of signoff/crossings.toml:
+the other resistor and MIM pairing at -30 and 85 C, both pairings at 27 C, and ff and fs at 85 C
+and 1.71 V with both pairings (doc/crossings.md, commit 61fe00a). Every case meets the gain and
+rise rows. The gain follows the MIM corner alone (84.0 to 84.6 mV/fC at high capacitance, 112.2 to
+112.8 at low), and the rise time the MIM corner and the temperature (at most 27.5 ns, fs at 85 C,
+1.71 V, low capacitance). The transistor corner moves the rise time by at most 0.3 ns and the
+gain by at most 0.4 mV/fC, because every current follows IREF and the input device runs near
+weak inversion.
+
+`make mc500` ran the op, pulse and noise benches over 500 mismatch samples at tt
+(doc/mc500.md, commit 61fe00a). No value of gain, rise, enc or idd falls outside its limit. The
+supply current is the closest: mean 8.77 uA, sigma 0.40 uA, 9.86 uA at the worst sample, so the
+limit lies 3.0 sigma above the mean. The run found two samples whose baseline sat 50 mV above
+VBL with a good operating point; the benches' working-point window was widened from 50 mV to
+0.2 V for them (design review L8).
+
+## 11. Baseline spread
+
+The output baseline over 500 samples has a sigma of 13.1 mV against the 5 mV stretch row. The
+baseline settles where the feedback stage's two currents into IN balance, so it follows the
+offset of the feedback pair and mirror. The op bench over 40 samples at tt on the schematic
+(`signoff sim signoff/csa.toml op --corner tt --samples 40 --schematic`, the cell of commit
+61fe00a with the feedback devices changed in a copy) gave:
+
+| feedback pair | feedback mirror | baseline sigma |
+|---|---|---|
+| 0.55 x 1 um (the cell) | 0.42 x 4 um | 12.5 mV |
+| 0.55 x 4 um | 0.42 x 4 um | 8.5 mV |
+| 2 units of 0.55 x 4 um | 0.42 x 4 um | 8.1 mV |
+| 2 units of 0.55 x 4 um | 2 units of 0.42 x 4 um | 8.2 mV |
+| 2 x 1 um | 0.42 x 4 um | 7.6 mV |
+
+A larger pair brings the sigma down to about 8 mV, and a larger mirror adds nothing, so some
+other source of about 7 mV remains. None of these reaches 5 mV. The longer pairs raise the tail
+node until the tail leaves saturation at ss_cold and sf_cold at 1.71 V (as `consize predict`
+finds), so the sizing refuses them. The 2 x 1 um pair is feasible but costs 1.5% of predicted ENC, more than the
+sizing's 1% tolerance, and the prediction holds no mismatch to weigh against it. The cell keeps
+its 0.55 x 1 um pair.
+
+## 12. Open points
 
 - The baseline sigma (13.1 mV over 40 samples) misses the 5 mV stretch row.
-- The psrr and va benches are not built.
+- The va bench is not built.
+- The psrr stretch row misses (section 9).
 - The fe55 stretch row misses by about 1 fF of capacitance from INJ and the inner plates of the
   Cinj string to VSS (section 8).
 - The ENC leaves out the bias cell's resistor bodies (about 3 e-).
