@@ -32,8 +32,6 @@ namespace eval consize::size {
         vcp          {l {1e-6 1.5e-6 2e-6 4e-6}}
     }
 
-    # corners of every candidate: the hot ones (ENC, rise) and the slow cold
-    # ones at the low supply (headroom)
     # figures within this fraction of the least count as equal (the
     # prediction's own error is several times larger); the least area wins
     variable tolerance 0.01
@@ -45,6 +43,8 @@ namespace eval consize::size {
     # passes over the steps at most, the last of which must change nothing
     variable passesMax 3
 
+    # corners of every candidate: the hot ones (ENC, rise) and the slow cold
+    # ones at the low supply (headroom)
     variable searchCorners {tt_hot ff_hot fs_hot ss_hot sf_hot ss_cold_low sf_cold_low}
 
     # corners of each row's worst case in the final check
