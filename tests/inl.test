@@ -22,7 +22,7 @@ proc errorOf {script} {
 # least-squares line and worst deviation
 # ---------------------------------------------------------------------------
 
-# By hand: xs 1 2 3, ys 1 2 4: slope 1.5, intercept -2/3; deviations +1/6, -1/3, +1/6.
+# Worked values: xs 1 2 3, ys 1 2 4: slope 1.5, intercept -2/3; deviations +1/6, -1/3, +1/6.
 test inl-1.1 {fit: slope and intercept against a hand calculation} -body {
     lassign [consize::inl::fit {1 2 3} {1 2 4}] slope intercept
     list [format %.6f $slope] [format %.6f $intercept]
@@ -33,7 +33,7 @@ test inl-1.2 {worst deviation negative: -1/3 at x = 2, and INL 100 (1/3) / 4} -b
     list $x [format %.6f $d] [format %.4f [consize::inl::inlPct {1 2 3} {1 2 4}]]
 } -result {2 -0.333333 8.3333}
 
-# By hand: ys 1 3 4: slope 1.5, intercept -1/3; deviations -1/6, +1/3, -1/6.
+# Worked values: ys 1 3 4: slope 1.5, intercept -1/3; deviations -1/6, +1/3, -1/6.
 test inl-1.3 {worst deviation positive: +1/3 at x = 2, and INL 100 (1/3) / 4} -body {
     lassign [consize::inl::worstDeviation {1 2 3} {1 3 4}] x d
     list $x [format %.6f $d] [format %.4f [consize::inl::inlPct {1 2 3} {1 3 4}]]
@@ -89,7 +89,7 @@ test inl-1.9 {a charge given twice fails} -body {
 # recovery
 # ---------------------------------------------------------------------------
 
-# By hand: charges 2, 4, 6 ke-, times 3000, 4600, 6000 ns: slope 0.75 ns/e-, intercept
+# Worked values: charges 2, 4, 6 ke-, times 3000, 4600, 6000 ns: slope 0.75 ns/e-, intercept
 # 1533.3 ns; deviations -33.3, +66.7, -33.3 ns; 66.7 / 6000 = 1.111%.
 test inl-2.1 {recovery non-linearity against a hand calculation} -body {
     format %.4f [consize::inl::recoveryPct {2000 4000 6000} {3000 4600 6000}]
@@ -121,7 +121,7 @@ test inl-2.4 {recovery block: OUT that never falls back makes the measure fail} 
 # calibration, C = N e / V
 # ---------------------------------------------------------------------------
 
-# By hand: 1619 e- give 25 mV, a 0.1 V step 40 mV, so 1619 e- is a 62.5 mV step:
+# Worked values: 1619 e- give 25 mV, a 0.1 V step 40 mV, so 1619 e- is a 62.5 mV step:
 # C = 1619 * 1.602176634e-19 / 0.0625 = 2.593924e-16 / 0.0625 = 4.150278e-15 F.
 test inl-3.1 {the inl bench's calibration block without its step amplitude fails} -body {
     set control [concat {{set cal_charge = 25.0}} [measureBlock $inlBench calibration] {{print cinj_f}}]

@@ -66,7 +66,7 @@ proc line {text row} {
     error "no line for $row"
 }
 
-# By hand: gains 85, 121, 100 -> mean 102, sigma sqrt(654/2) = 18.08, worst 121 (sample 2, 1 above
+# Worked values: gains 85, 121, 100 -> mean 102, sigma sqrt(654/2) = 18.08, worst 121 (sample 2, 1 above
 # 120); rise 20, 30, 40.1 -> mean 30.03, sigma 10.05, worst 40.1 (sample 3).
 test reports-1.1 {mc500: mean, sigma, worst sample and count outside against a hand calculation} -body {
     set folder [mcFolder a {85 121 100} {20 30 40.1} {60 70 80} {9 9.5 9.9} {0.80 0.81 0.79}]
@@ -81,7 +81,7 @@ test reports-1.2 {mc500: the worst gain is the one nearest its limit, in both or
         [lindex [split [line [lindex [report mc500_report.tcl $b abc] 1] gain] |] 6]
 } -result {{ 79.9 (1) } { 79.9 (3) }}
 
-# By hand: baselines 0.80, 0.81, 0.79 -> sigma 10 mV.
+# Worked values: baselines 0.80, 0.81, 0.79 -> sigma 10 mV.
 test reports-1.3 {mc500: baseline sigma against a hand calculation} -body {
     set folder [mcFolder c {100 100 100} {20 20 20} {60 60 60} {9 9 9} {0.80 0.81 0.79}]
     string match "| baseline | 3 | 0.8000 V | 10.00 mV |*" [line [lindex [report mc500_report.tcl $folder abc] 1] baseline]
@@ -133,7 +133,7 @@ test reports-2.3 {crossings: without arguments the report exits non-zero} -body 
     lindex [report crossings_report.tcl] 0
 } -result 1
 
-# OUT = 0.01 of the supply: PSRR 40 dB by hand.
+# OUT = 0.01 of the supply: PSRR = 20 log10(100) = 40 dB.
 test reports-3.1 {psrr block: an ideal 1/100 divider of the supply gives 40 dB} -body {
     set deck "* psrr test deck\nvdd vdd 0 dc 1.8 ac 1\nr1 vdd OUT 99k\nr2 OUT 0 1k\n"
     set out [measureRun psrr_divider $deck [concat {{ac lin 1 1e6 1e6}} \

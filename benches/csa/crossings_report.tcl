@@ -2,27 +2,10 @@
 # crossings_report.tcl    doc/crossings.md from the crossing runs
 # ---------------------------------------------------------------------------
 
+set root [file dirname [file dirname [file dirname [file normalize [info script]]]]]
+set ::auto_path [linsert $::auto_path 0 [file join $root lib]]
+package require consize
 package require csv
-
-# Return the corners of a configuration: a list of dicts (name process vdd
-# temp res), in file order.
-proc corners {path} {
-    set f [open $path r]
-    set text [read $f]
-    close $f
-    set result {}
-    foreach block [lrange [split [string map {"\[\[corner\]\]" \x01} $text] \x01] 1 end] {
-        set c {}
-        foreach key {name process vdd temp res} {
-            if {![regexp -line "^$key\\s*=\\s*\"?(\[^\"\\s\]+)\"?" $block -> v]} {
-                error "$path: a corner has no $key"
-            }
-            dict set c $key $v
-        }
-        lappend result $c
-    }
-    return $result
-}
 
 # Return the values of row at corner in values.csv at path.
 proc values {path row corner} {
@@ -53,7 +36,7 @@ with IREF at 0.95, 1.00 and 1.05 of 1.10 uA and charges of 4 and 10 ke- (gain) a
 lappend out "| case | transistors | temperature (C) | VDD (V) | resistors and MIM | gain (mV/fC) | rise (ns) | verdict |"
 lappend out "|---|---|---|---|---|---|---|---|"
 set failed 0
-foreach c [corners signoff/crossings.toml] {
+foreach c [consize::corners::read signoff/crossings.toml] {
     set name [dict get $c name]
     set path [file join $folder $name spec values.csv]
     set gains {}; set rises {}

@@ -883,7 +883,8 @@ proc consize::csa::predict {tables corner csa bias design} {
     dict create corner [dict get $corner name] process [dict get $corner process] \
         temp_c [dict get $corner temp] vdd_v [dict get $corner vdd] gm_in_s $gm1 \
         ct_f $ct cf_f $cf cinj_f $cinj c_out_f $cOut c_fold_f $cFold \
-        tau_closed_s $tauClosed tau_fold_s $tauFold rise_ns [expr {$rise * 1e9}] \
+        tau_closed_s $tauClosed tau_fold_s $tauFold pole_ratio [expr {$tauClosed / $tauFold}] \
+        rise_ns [expr {$rise * 1e9}] \
         enc_e $enc enc_first_order_e $first gain_mv_per_fc $gain \
         gain_ideal_mv_per_fc [expr {1e-12 / $cf}] open_loop_gain $a0 points $points \
         idd_ua [expr {$idd * 1e6}] idd_max_ua [expr {$iddMax * 1e6}] \

@@ -21,8 +21,10 @@ namespace eval consize::size {
     # sink k and vcn k are resistor units, load m the load's units against
     # the two of the VBP diode (the cascode branch current), input m at most
     # the design's input_units_max
+    # One resistor unit under each sink group: the layout's one row of two
+    # 10.5 um units would not fit the 40 um cell width with four.
     variable grids {
-        sink         {l {1e-6 2e-6 4e-6} wf {0.42e-6 1e-6 2e-6} k {1 2}}
+        sink         {l {1e-6 2e-6 4e-6} wf {0.42e-6 1e-6 2e-6} k {1}}
         load         {l {1e-6 2e-6 4e-6} wf {0.55e-6 1e-6 2e-6} m {1 2 3 4}}
         input        {l {0.35e-6 0.5e-6 0.75e-6} wf {2e-6 4e-6} m {6 8 10 12 14 15 16 18 20}}
         cascode      {l {0.25e-6 0.5e-6 1e-6} wf {1e-6 2e-6 4e-6} m {1 2 3 4}}
@@ -304,6 +306,18 @@ proc consize::size::mimSide {corners design choice count target} {
     lrange $best 0 1
 }
 
+# Return the bounds that the sizing keeps on each row, its margin taken
+# off the limit: a dict riseMax (ns), encMax (e-), gainLow, gainHigh
+# (mV/fC), iddMax (uA).
+proc consize::size::bounds {design} {
+    dict create \
+        riseMax [expr {[dict get $design rise_limit] * 1e9 * (1 - [dict get $design rise_margin])}] \
+        encMax [expr {[dict get $design enc_limit] * (1 - [dict get $design enc_margin])}] \
+        gainLow [expr {[dict get $design gain_min_mv_per_fc] * (1 + [dict get $design gain_margin])}] \
+        gainHigh [expr {[dict get $design gain_max_mv_per_fc] * (1 - [dict get $design gain_margin])}] \
+        iddMax [expr {[dict get $design current_budget] * 1e6 * (1 - [dict get $design idd_margin])}]
+}
+
 # Return the figures of the choices over the search corners: a dict with
 # enc and rise (the greatest, with their corners), headroom (the least),
 # feasible (1 when every corner has an operating point, the closed-loop
@@ -312,8 +326,8 @@ proc consize::size::mimSide {corners design choice count target} {
 # text.
 proc consize::size::evaluate {tables corners design choice} {
     variable searchCorners
-    set riseMax [expr {[dict get $design rise_limit] * 1e9 * (1 - [dict get $design rise_margin])}]
-    set encMax [expr {[dict get $design enc_limit] * (1 - [dict get $design enc_margin])}]
+    set bound [bounds $design]
+    dict with bound {}
     set rows {}
     foreach name $searchCorners {
         if {[catch {predictAt $tables $corners $name $choice $design} p]} {
@@ -324,11 +338,7 @@ proc consize::size::evaluate {tables corners design choice} {
     lassign [consize::csa::worst $rows enc_e max] encCorner enc
     lassign [consize::csa::worst $rows rise_ns max] riseCorner rise
     lassign [consize::csa::worst $rows headroom_min_v min] headroomCorner headroom
-    foreach p $rows {
-        dict set p pole_ratio [expr {[dict get $p tau_closed_s] / [dict get $p tau_fold_s]}]
-        lappend ratios $p
-    }
-    lassign [consize::csa::worst $ratios pole_ratio min] ratioCorner ratio
+    lassign [consize::csa::worst $rows pole_ratio min] ratioCorner ratio
     set why {}
     if {$ratio < [dict get $design pole_ratio_min]} {
         set why [format "row gain at %s: pole ratio %.3f < %g (the step overshoots)" \
@@ -547,11 +557,8 @@ proc consize::size::run {path tables} {
 
     # every row at its own worst corners, each also at the low supply;
     # headroom at every corner
-    set riseMax [expr {[dict get $design rise_limit] * 1e9 * (1 - [dict get $design rise_margin])}]
-    set encMax [expr {[dict get $design enc_limit] * (1 - [dict get $design enc_margin])}]
-    set gainLow [expr {[dict get $design gain_min_mv_per_fc] * (1 + [dict get $design gain_margin])}]
-    set gainHigh [expr {[dict get $design gain_max_mv_per_fc] * (1 - [dict get $design gain_margin])}]
-    set iddMax [expr {[dict get $design current_budget] * 1e6 * (1 - [dict get $design idd_margin])}]
+    set bound [bounds $design]
+    dict with bound {}
     foreach {row names figure test} [list \
             enc [concat $consize::size::encCorners [lmap n $consize::size::encCorners {string cat $n _low}]] enc_e "<= $encMax" \
             rise [concat $consize::size::riseCorners [lmap n $consize::size::riseCorners {string cat $n _low}]] rise_ns "<= $riseMax" \
@@ -564,11 +571,7 @@ proc consize::size::run {path tables} {
             if {[catch {predictAt $tables $corners $name $choice $design} p]} {
                 error "refused: row $row at $name: $p"
             }
-            if {$figure eq "pole_ratio"} {
-                set value [expr {[dict get $p tau_closed_s] / [dict get $p tau_fold_s]}]
-            } else {
-                set value [dict get $p $figure]
-            }
+            set value [dict get $p $figure]
             if {![expr "$value $test"]} {
                 error [format "refused: row %s at %s: predicted %s = %.4g, needs %s" $row $name $figure $value $test]
             }

@@ -82,9 +82,10 @@ per-device ENC: 31 runs, 32 s wall on two cores of this machine (commit d74713a)
 
 ## 6. Sizing
 
-`consize size design/csa.tcl` runs in `make` after the tables. It runs ten steps a pass, 214
-candidates, each predicted at seven corners, until a pass changes nothing (two passes for the
-committed cell), then checks the chosen cell at 33 corners and supplies; every prediction is
+`consize size design/csa.tcl` runs in `make` after the tables. It runs ten steps a pass, 205
+candidates (214 at commit f2a7bba, before the sink grid lost its two-unit resistor strings),
+each predicted at seven corners, until a pass changes nothing (two passes for the committed
+cell), then checks the chosen cell at 30 corners and supplies; every prediction is
 kept, so a candidate met again costs nothing. With one small ngspice run per corner and
 resistor string for the passives, the run of commit f2a7bba took 7 min 23 s on one core of
 this machine (the first cut, which chose only the input device and Cf, took 42 s).

@@ -175,7 +175,7 @@ The bias cell's devices are units of the pixel devices they bias (section 1), so
 |---|---|---|
 | VCN level | 3 to 9 resistor units under the VCN diode (a sink unit) | least headroom, maximised |
 | VCP level | VCP diode of 1 um width, L 1, 1.5, 2, 4 um | least headroom, maximised |
-| sink | L 1, 2, 4 um; W 0.42, 1, 2 um; 1 or 2 resistor units under each group | ENC |
+| sink | L 1, 2, 4 um; W 0.42, 1, 2 um; one resistor unit under each group (a row of four 10.5 um units would not fit the 40 um cell width) | ENC |
 | load | L 1, 2, 4 um; W 0.55, 1, 2 um; 1 to 4 units against the two of the VBP diode (cascode branch 0.5 to 2 IREF) | ENC |
 | input | L 0.35, 0.5, 0.75 um; W 2, 4 um; 6 to 20 units | ENC |
 | cascode | L 0.25, 0.5, 1 um; W 1, 2, 4 um; 1 to 4 units | rise |
