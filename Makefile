@@ -28,10 +28,11 @@ all:
 	@$(MAKE) --no-print-directory sizes
 	@$(MAKE) --no-print-directory netlists rebuilt layouts
 
-# sizes: cells/csa/sizes.tcl and cells/csa_bias/sizes.tcl from design/csa.tcl; a file is
-# rewritten only when its text changes, so that its netlist is not rebuilt for nothing
+# sizes: cells/csa/sizes.tcl and cells/csa_bias/sizes.tcl from design/csa.tcl, predicted
+# in JOBS worker processes; a file is rewritten only when its text changes, so that its
+# netlist is not rebuilt for nothing
 sizes: tables
-	$(TCLSH) bin/consize size design/csa.tcl
+	JOBS=$(JOBS) $(TCLSH) bin/consize size design/csa.tcl
 
 netlists: $(NETLISTS)
 

@@ -114,6 +114,109 @@ test lookup-gm-id-threshold {segments just steeper and just flatter than the thr
         $accepted $refused
 } -result {1 1 1 1}
 
+# points against the whole curve
+# Return the point of query found on the whole curve along vgs.
+proc curvePoint {table query} {
+    set curve [consize::lookup::curve $table [dict get $query l] [dict get $query wf] \
+        [dict get $query vds] [dict get $query vsb]]
+    if {[dict exists $query vgs]} {
+        set vgs [dict get $query vgs]
+    } elseif {[dict exists $query id_w]} {
+        set vgs [consize::lookup::vgsAtDensity $table $curve [dict get $query id_w]]
+    } else {
+        set idW [consize::lookup::densityAtGmId $table $curve [dict get $query gm_id]]
+        set vgs [consize::lookup::vgsAtDensity $table $curve $idW]
+    }
+    set point [consize::lookup::atVgs $table $curve $vgs]
+    dict set point vds [dict get $query vds]
+    dict set point vsb [dict get $query vsb]
+}
+
+# Return "same" when the two points have the same columns in the same order
+# and the same bits in each, else the columns that differ.
+proc bitsDiffer {a b} {
+    if {[dict keys $a] ne [dict keys $b]} {
+        return "columns [dict keys $a] against [dict keys $b]"
+    }
+    set differ {}
+    dict for {c v} $a {
+        if {[binary format d $v] ne [binary format d [dict get $b $c]]} { lappend differ $c }
+    }
+    expr {$differ eq "" ? "same" : $differ}
+}
+
+# Return the current density of the whole curve at vgs index k (end for
+# the last).
+proc curveDensity {table query k} {
+    set curve [consize::lookup::curve $table [dict get $query l] [dict get $query wf] \
+        [dict get $query vds] [dict get $query vsb]]
+    lindex [dict get $curve id_w] $k
+}
+
+# a second table with two widths, so that a query reaches past the first
+set widthsSaved $synthetic::widths
+set synthetic::widths {1e-06 2e-06}
+writeTable [file join [temporaryDirectory] two_widths] [synthetic::csv]
+set synthetic::widths $widthsSaved
+set wide [consize::lookup::load [file join [temporaryDirectory] two_widths] nfet_01v8 tt_27]
+
+test lookup-point-bits-vgs {by vgs, off the vds and vsb grid and at both ends of vgs, a point has the bits of the whole curve's} -body {
+    set result {}
+    foreach {t query} [list \
+            $table {l 1e-06 wf 1e-06 vds 0.45 vsb 0.17 vgs 0.5125} \
+            $table {l 2e-06 wf 1e-06 vds 0.37 vsb 0.29 vgs 0} \
+            $table {l 1e-06 wf 1e-06 vds 0.6 vsb 0.3 vgs 1.0} \
+            $table {l 1e-06 wf 1e-06 vds 0.3 vsb 0 vgs 0.55} \
+            $wide {l 2e-06 wf 2e-06 vds 0.41 vsb 0.11 vgs 0.7333}] {
+        lappend result [bitsDiffer [consize::lookup::point $t $query] [curvePoint $t $query]]
+    }
+    set result
+} -result {same same same same same}
+
+test lookup-point-bits-density {by id_w, off the vds and vsb grid and at both ends of vgs, a point has the bits of the whole curve's} -body {
+    set result {}
+    set at {l 1e-06 wf 1e-06 vds 0.45 vsb 0.17}
+    set wideAt {l 2e-06 wf 2e-06 vds 0.53 vsb 0.07}
+    foreach {t query} [list \
+            $table [dict replace $at id_w 0.37] \
+            $table [dict replace $at id_w [curveDensity $table $at 0]] \
+            $table [dict replace $at id_w [curveDensity $table $at end]] \
+            $table {l 2e-06 wf 1e-06 vds 0.3 vsb 0.3 id_w 2.5} \
+            $wide [dict replace $wideAt id_w 0.011] \
+            $wide [dict replace $wideAt id_w [curveDensity $wide $wideAt end]]] {
+        lappend result [bitsDiffer [consize::lookup::point $t $query] [curvePoint $t $query]]
+    }
+    set result
+} -result {same same same same same same}
+
+test lookup-point-bits-gm-id {by gm/ID off the vds and vsb grid, a point has the bits of the whole curve's} -body {
+    set query {l 1e-06 wf 1e-06 vds 0.45 vsb 0.17 gm_id 8.5}
+    bitsDiffer [consize::lookup::point $table $query] [curvePoint $table $query]
+} -result same
+
+test lookup-point-remembered {a point asked again is the remembered one; an error asked again is the same error} -body {
+    set query {l 1e-06 wf 1e-06 vds 0.52 vsb 0.21 id_w 0.83}
+    set first [consize::lookup::point $table $query]
+    set again [consize::lookup::point $table $query]
+    set bad [dict replace $base id_w 1e3]
+    list [bitsDiffer $first $again] [expr {[errorOf {consize::lookup::point $table $bad}] eq \
+        [errorOf {consize::lookup::point $table $bad}]}]
+} -result {same 1}
+
+test lookup-point-memory-full {past the greatest count the remembered points are dropped, and points stay right} -body {
+    set saved $consize::lookup::pointsMax
+    set consize::lookup::pointsMax 3
+    array unset consize::lookup::points
+    set result {}
+    foreach vgs {0.31 0.32 0.33 0.34} {
+        set query [dict replace $base vds 0.44 vgs $vgs]
+        lappend result [bitsDiffer [consize::lookup::point $table $query] [curvePoint $table $query]] \
+            [array size consize::lookup::points]
+    }
+    set consize::lookup::pointsMax $saved
+    set result
+} -result {same 1 same 2 same 3 same 1}
+
 # outside the grid
 test lookup-outside-vds {a vds beyond the grid is an error} -body {
     errorOf {consize::lookup::point $table [dict replace $base vds 0.7 vgs 0.5]}

@@ -70,6 +70,22 @@ test predict-enc-parallel-hand {white parallel ENC against e^2 si tau / 8} -body
             [consize::csa::encParallelWhite $si 100e-9] 0.002]
 } -result {16.98 1}
 
+test predict-integral-remembered {an integral asked again has the same bits, also past the greatest count} -body {
+    set f {apply {{x e} {expr {pow($x, 2 - $e) / pow(1 + $x * $x, 2)}}}}
+    set saved $consize::csa::integralsMax
+    set consize::csa::integralsMax 2
+    array unset consize::csa::integrals
+    set first [consize::csa::integrateLog $f 0.9]
+    set result [list [expr {[binary format d $first] eq [binary format d [consize::csa::integrateLog $f 0.9]]}]]
+    consize::csa::integrateLog $f 0.8
+    lappend result [array size consize::csa::integrals]
+    consize::csa::integrateLog $f 0.7
+    lappend result [array size consize::csa::integrals] \
+        [expr {[binary format d $first] eq [binary format d [consize::csa::integrateLog $f 0.9]]}]
+    set consize::csa::integralsMax $saved
+    set result
+} -result {1 2 1 1}
+
 test predict-feedback-transfer-limits {feedback transfers at low and high frequency} -body {
     set args {7e-9 3e-15 7e-9 8e-15}
     list [format %.3f [consize::csa::feedbackTransfer pair {*}$args 1.0]] \

@@ -183,6 +183,51 @@ test size-garbled-design {a garbled design value fails and names its key} -body 
     errorOf {consize::size::run $path $tables}
 } -match glob -result {*key 'mim_row_max' must be a positive number, not 'twenty'}
 
+# Run the cut grid with JOBS set to jobs, from an empty memory; return the
+# texts of both sizes files and the report lines.
+proc runWithJobs {jobs} {
+    set saved [array get ::env JOBS]
+    set ::env(JOBS) $jobs
+    consize::size::forget
+    set code [catch {consize::size::run [file join $::root design csa.tcl] $::tables} r]
+    unset ::env(JOBS)
+    array set ::env $saved
+    if {$code} { error $r }
+    list [consize::size::text [dict get $r csa] x] [consize::size::text [dict get $r bias] x] \
+        [dict get $r steps] [dict get $r checks]
+}
+
+test size-workers-same {one process and two workers give the same sizes and report} -body {
+    set one [runWithJobs 1]
+    set workers [llength $consize::size::pool]
+    set two [runWithJobs 2]
+    list $workers [llength $consize::size::pool] [expr {$one eq $two}]
+} -cleanup {
+    consize::size::stopPool
+} -result {0 2 1}
+
+test size-jobs-limit {JOBS 0 or not a number is an error, JOBS 1 is accepted} -body {
+    set saved [array get ::env JOBS]
+    set result {}
+    foreach jobs {0 two 1} {
+        set ::env(JOBS) $jobs
+        lappend result [errorOf {consize::size::workerCount}]
+    }
+    unset ::env(JOBS)
+    array set ::env $saved
+    set result
+} -result {{JOBS '0' is not a positive whole number} {JOBS 'two' is not a positive whole number} {no error}}
+
+test size-worker-ends {a worker that ends without its answer fails the run} -body {
+    set saved $consize::size::workerScript
+    set consize::size::workerScript [makeFile {exit 0} ends.tcl]
+    set message [errorOf {runWithJobs 2}]
+    set consize::size::workerScript $saved
+    list [string match "prediction worker * ended *" $message] [llength $consize::size::pool]
+} -cleanup {
+    consize::size::stopPool
+} -result {1 0}
+
 test size-text-banner {the sizes file says it is generated and carries its banner} -body {
     set lines [split [consize::size::text [consize::size::biasSizes $consize::size::start] design/csa.tcl] \n]
     list [lindex $lines 0] [string match "# sizes.tcl*csa_bias*" [lindex $lines 2]]

@@ -44,6 +44,12 @@ namespace eval consize::csa {
     variable passivesMemo
     array set passivesMemo {}
 
+    # noise integrals already made, by integrand and argument, and their
+    # greatest count
+    variable integrals
+    array set integrals {}
+    variable integralsMax 50000
+
     # bias ports driven from outside the cells: the reference current into
     # VBN and the feedback current out of VFB
     variable externalCurrents {VBN reference_current VFB feedback_current}
@@ -652,8 +658,14 @@ proc consize::csa::encSeriesFlicker {kv ct ef tau} {
 }
 
 # Return the integral of f(x, arg) over x from 1e-9 to 1e5, trapezoids on
-# a logarithmic grid of 2000 points.
+# a logarithmic grid of 2000 points (remembered by f and arg).
 proc consize::csa::integrateLog {f arg} {
+    variable integrals
+    variable integralsMax
+    set key [list $f $arg]
+    if {[info exists integrals($key)]} {
+        return $integrals($key)
+    }
     set total 0.0
     set n 2000
     set lo [expr {log(1e-9)}]
@@ -667,7 +679,10 @@ proc consize::csa::integrateLog {f arg} {
         }
         set previous $g
     }
-    return $total
+    if {[array size integrals] >= $integralsMax} {
+        array unset integrals
+    }
+    set integrals($key) $total
 }
 
 # Return the ENC of white parallel noise density si (A^2/Hz) reaching the

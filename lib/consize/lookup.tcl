@@ -26,6 +26,11 @@ namespace eval consize::lookup {
     # loaded tables, by path
     variable loaded
     array set loaded {}
+
+    # remembered points, by table and query, and their greatest count
+    variable points
+    array set points {}
+    variable pointsMax 50000
 }
 
 # Return the value of text, a number with an optional SPICE suffix.
@@ -247,11 +252,9 @@ proc consize::lookup::bracket {table axis value} {
     return [list $k [expr {min(1.0, max(0.0, $weight))}]]
 }
 
-# Return the curve along vgs of the table at l, wf (grid values) and vds, vsb
-# (interpolated between grid values): a dict column -> list over the vgs axis.
-proc consize::lookup::curve {table l wf vds vsb} {
-    variable numericColumns
-    variable logColumns
+# Return the neighbours of (vds, vsb) in the table at l, wf (grid values):
+# {start weight} pairs, start the row of the neighbour's first vgs.
+proc consize::lookup::neighbours {table l wf vds vsb} {
     set axes [dict get $table axes]
     set strides [dict get $table strides]
     foreach {axis value} [list l $l wf $wf] {
@@ -264,42 +267,78 @@ the models are binned, so the tables are not interpolated across $axis"
     }
     lassign [bracket $table vds $vds] index(vds) tds
     lassign [bracket $table vsb $vsb] index(vsb) tsb
-    set nv [llength [dict get $axes vgs]]
     set base [expr {$index(l) * [dict get $strides l] + $index(wf) * [dict get $strides wf]}]
-
-    # the four corners of the (vds, vsb) cell and their weights
-    set corners {}
+    set result {}
     foreach {dsStep dsWeight} [list 0 [expr {1 - $tds}] 1 $tds] {
         foreach {sbStep sbWeight} [list 0 [expr {1 - $tsb}] 1 $tsb] {
             set weight [expr {$dsWeight * $sbWeight}]
             if {$weight == 0} continue
             set ids [expr {min($index(vds) + $dsStep, [llength [dict get $axes vds]] - 1)}]
             set isb [expr {min($index(vsb) + $sbStep, [llength [dict get $axes vsb]] - 1)}]
-            lappend corners [expr {$base + $isb * [dict get $strides vsb] + $ids * [dict get $strides vds]}] $weight
+            lappend result [expr {$base + $isb * [dict get $strides vsb] + $ids * [dict get $strides vds]}] $weight
         }
     }
-    set curve [dict create vgs [dict get $axes vgs]]
+    return $result
+}
+
+# Return column at the vgs indices, interpolated over the neighbours (in
+# log for a log column where every neighbour is positive).
+proc consize::lookup::blend {table column neighbours indices} {
+    variable logColumns
+    set values [dict get $table columns $column]
+    set result {}
+    foreach i $indices {
+        set sum 0.0
+        set useLog [expr {$column in $logColumns}]
+        if {$useLog} {
+            foreach {start weight} $neighbours {
+                if {[lindex $values [expr {$start + $i}]] <= 0} { set useLog 0 }
+            }
+        }
+        foreach {start weight} $neighbours {
+            set v [lindex $values [expr {$start + $i}]]
+            set sum [expr {$sum + $weight * ($useLog ? log($v) : $v)}]
+        }
+        lappend result [expr {$useLog ? exp($sum) : $sum}]
+    }
+    return $result
+}
+
+# Return the indices of the vgs axis.
+proc consize::lookup::vgsIndices {table} {
+    set result {}
+    for {set i 0} {$i < [llength [dict get $table axes vgs]]} {incr i} { lappend result $i }
+    return $result
+}
+
+# Return the curve along vgs of the table at l, wf (grid values) and vds, vsb
+# (interpolated between grid values): a dict column -> list over the vgs axis.
+proc consize::lookup::curve {table l wf vds vsb} {
+    variable numericColumns
+    set neighbours [neighbours $table $l $wf $vds $vsb]
+    set indices [vgsIndices $table]
+    set curve [dict create vgs [dict get $table axes vgs]]
     foreach c $numericColumns {
         if {$c in {vgs gm_id id_w ft}} continue
-        set column [dict get $table columns $c]
-        set values {}
-        for {set i 0} {$i < $nv} {incr i} {
-            set sum 0.0
-            set useLog [expr {$c in $logColumns}]
-            if {$useLog} {
-                foreach {start weight} $corners {
-                    if {[lindex $column [expr {$start + $i}]] <= 0} { set useLog 0 }
-                }
-            }
-            foreach {start weight} $corners {
-                set v [lindex $column [expr {$start + $i}]]
-                set sum [expr {$sum + $weight * ($useLog ? log($v) : $v)}]
-            }
-            lappend values [expr {$useLog ? exp($sum) : $sum}]
-        }
-        dict set curve $c $values
+        dict set curve $c [blend $table $c $neighbours $indices]
     }
     derive curve
+    return $curve
+}
+
+# Return the part of the curve that finds the vgs of a query: vgs, id_w
+# and, with gmId 1, gm_id.
+proc consize::lookup::densityCurve {table neighbours gmId} {
+    set indices [vgsIndices $table]
+    set id [blend $table id $neighbours $indices]
+    # wf is the same at every vgs of a neighbour (structure checks the grid),
+    # so it is interpolated once.
+    set wf [lindex [blend $table wf $neighbours {0}] 0]
+    set curve [dict create vgs [dict get $table axes vgs] id_w [lmap v $id {expr {$v / $wf}}]]
+    if {$gmId} {
+        set gm [blend $table gm $neighbours $indices]
+        dict set curve gm_id [lmap g $gm v $id {expr {$g / $v}}]
+    }
     return $curve
 }
 
@@ -324,10 +363,16 @@ proc consize::lookup::derive {varName} {
 # Return the point of a curve at vgs (within the vgs axis): a dict of every
 # numeric column.
 proc consize::lookup::atVgs {table curve vgs} {
+    lassign [bracket $table vgs $vgs] k t
+    between $table $curve $k $t $vgs
+}
+
+# Return the point at vgs between the curve's rows k and k + 1 (weight t of
+# row k + 1): a dict of every numeric column.
+proc consize::lookup::between {table curve k t vgs} {
     variable numericColumns
     variable logColumns
     variable boltzmann
-    lassign [bracket $table vgs $vgs] k t
     set fourKT [expr {4 * $boltzmann * ([dict get $table temp] + 273.15)}]
     set point [dict create vgs $vgs]
     foreach c $numericColumns {
@@ -436,8 +481,28 @@ id_w $at A/m"
 }
 
 # Return the point of table for query, a dict: l, wf, vds, vsb and exactly
-# one of vgs, id_w, gm_id (SI units).
+# one of vgs, id_w, gm_id (SI units). The points (and errors) of loaded
+# tables are remembered by path, stamp and query.
 proc consize::lookup::point {table query} {
+    variable points
+    variable pointsMax
+    if {![dict exists $table stamp]} {
+        return [pointOf $table $query]
+    }
+    set key [list [dict get $table path] [dict get $table stamp] $query]
+    if {![info exists points($key)]} {
+        if {[array size points] >= $pointsMax} {
+            array unset points
+        }
+        set points($key) [list [catch {pointOf $table $query} result] $result]
+    }
+    lassign $points($key) code result
+    return -code $code $result
+}
+
+# Return the point of table for query (see point), computed.
+proc consize::lookup::pointOf {table query} {
+    variable numericColumns
     foreach key {l wf vds vsb} {
         if {![dict exists $query $key]} {
             error "query has no $key"
@@ -459,17 +524,31 @@ proc consize::lookup::point {table query} {
             error "query $key '$v' is not a number"
         }
     }
-    set curve [curve $table [dict get $query l] [dict get $query wf] \
+    set neighbours [neighbours $table [dict get $query l] [dict get $query wf] \
         [dict get $query vds] [dict get $query vsb]]
     switch -- $by {
         vgs   { set vgs [dict get $query vgs] }
-        id_w  { set vgs [vgsAtDensity $table $curve [dict get $query id_w]] }
+        id_w  {
+            set curve [densityCurve $table $neighbours 0]
+            set vgs [vgsAtDensity $table $curve [dict get $query id_w]]
+        }
         gm_id {
+            set curve [densityCurve $table $neighbours 1]
             set idW [densityAtGmId $table $curve [dict get $query gm_id]]
             set vgs [vgsAtDensity $table $curve $idW]
         }
     }
-    set point [atVgs $table $curve $vgs]
+
+    # the curve's two rows about vgs
+    lassign [bracket $table vgs $vgs] k t
+    set rows [list $k]
+    if {$k + 1 < [llength [dict get $table axes vgs]]} { lappend rows [expr {$k + 1}] }
+    set pair {}
+    foreach c $numericColumns {
+        if {$c in {vgs gm_id id_w ft}} continue
+        dict set pair $c [blend $table $c $neighbours $rows]
+    }
+    set point [between $table $pair 0 $t $vgs]
     dict set point vds [dict get $query vds]
     dict set point vsb [dict get $query vsb]
     return $point

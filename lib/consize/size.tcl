@@ -3,9 +3,16 @@
 # ---------------------------------------------------------------------------
 
 namespace eval consize::size {
-    # memoised predictions: {tables corner csa bias design} -> prediction
+    # memoised predictions: {tables corner csa bias design} -> {code result}
     variable memo
     array set memo {}
+
+    # prediction workers: their channels, the settings they were started
+    # with, and the worker of each table (process_temp)
+    variable workerScript [file join [file dirname [file normalize [info script]]] worker.tcl]
+    variable pool {}
+    variable poolSettings {}
+    variable affinity {}
 
     # the steps of the search in order: the device (or bias level) each
     # chooses and the figure it minimises (headroom: the least headroom,
@@ -231,16 +238,147 @@ proc consize::size::corners {design} {
     return $result
 }
 
-# Return the prediction of the choices at the named corner (memoised).
+# Return the prediction of the choices at the named corner (memoised, as
+# is its error).
 proc consize::size::predictAt {tables corners name choice design} {
     variable memo
     set csa [csaSizes $choice]
     set bias [biasSizes $choice]
     set key [list $tables [dict get $corners $name] $csa $bias $design]
     if {![info exists memo($key)]} {
-        set memo($key) [consize::csa::predict $tables [dict get $corners $name] $csa $bias $design]
+        set memo($key) [list [catch {consize::csa::predict {*}$key} result] $result]
     }
-    return $memo($key)
+    lassign $memo($key) code result
+    return -code $code $result
+}
+
+# ---------------------------------------------------------------------------
+# prediction workers
+# ---------------------------------------------------------------------------
+
+# Return the number of prediction workers: JOBS from the environment, else
+# the processors this process may run on (nproc), else 1.
+proc consize::size::workerCount {} {
+    if {[info exists ::env(JOBS)]} {
+        set jobs $::env(JOBS)
+        if {![string is integer -strict $jobs] || $jobs < 1} {
+            error "JOBS '$jobs' is not a positive whole number"
+        }
+        return $jobs
+    }
+    if {[catch {exec nproc} count] || ![string is integer -strict $count] || $count < 1} {
+        return 1
+    }
+    return $count
+}
+
+# Start count workers, unless they run already with the same settings
+# (count, folder, ngspice and its run folder); none for a count of 1.
+proc consize::size::startPool {count} {
+    variable workerScript
+    variable pool
+    variable poolSettings
+    set settings [list $count [pwd] $consize::spice::runRoot $consize::spice::ngspice]
+    if {$settings eq $poolSettings} return
+    stopPool
+    if {$count < 2} return
+    for {set k 0} {$k < $count} {incr k} {
+        set chan [open |[list [info nameofexecutable] $workerScript \
+            $consize::spice::runRoot $consize::spice::ngspice] r+]
+        fconfigure $chan -encoding utf-8 -translation lf -buffering full
+        lappend pool $chan
+    }
+    set poolSettings $settings
+}
+
+# Stop the workers.
+proc consize::size::stopPool {} {
+    variable pool
+    variable poolSettings
+    variable affinity
+    foreach chan $pool {
+        catch {close $chan}
+    }
+    set pool {}
+    set poolSettings {}
+    set affinity {}
+}
+
+# Write message to chan, its length first.
+proc consize::size::send {chan message} {
+    puts $chan [string length $message]
+    puts -nonewline $chan $message
+    flush $chan
+}
+
+# Return the next message on chan; error at the channel's end or on a
+# garbled length.
+proc consize::size::receive {chan} {
+    if {[gets $chan length] < 0 || ![string is integer -strict $length] || $length < 0} {
+        error "no message"
+    }
+    set message [read $chan $length]
+    if {[string length $message] != $length} {
+        error "a message of $length characters ends after [string length $message]"
+    }
+    return $message
+}
+
+# Serve requests on in, answering on out, until in ends: each request a
+# list of predictAt keys, each answer the list of their {code result}.
+proc consize::size::serve {in out} {
+    fconfigure $in -encoding utf-8 -translation lf
+    fconfigure $out -encoding utf-8 -translation lf -buffering full
+    while {![catch {receive $in} request]} {
+        set answer {}
+        foreach key $request {
+            lappend answer [list [catch {consize::csa::predict {*}$key} result] $result]
+        }
+        send $out $answer
+    }
+}
+
+# Predict the choices at the named corners in the workers, when they run,
+# and remember the predictions as predictAt does. Every table's corners go
+# to one worker, so that its look-ups are remembered in one place; each
+# answer is kept under its own request's key.
+proc consize::size::prefetch {tables corners names choices design} {
+    variable memo
+    variable pool
+    variable affinity
+    if {[llength $pool] == 0} return
+    set requests {}
+    set seen {}
+    foreach choice $choices {
+        set csa [csaSizes $choice]
+        set bias [biasSizes $choice]
+        foreach name $names {
+            set corner [dict get $corners $name]
+            set key [list $tables $corner $csa $bias $design]
+            if {[info exists memo($key)] || [dict exists $seen $key]} continue
+            dict set seen $key 1
+            set table [dict get $corner process]_[dict get $corner temp]
+            if {![dict exists $affinity $table]} {
+                dict set affinity $table [expr {[dict size $affinity] % [llength $pool]}]
+            }
+            dict lappend requests [dict get $affinity $table] $key
+        }
+    }
+    dict for {worker keys} $requests {
+        if {[catch {send [lindex $pool $worker] $keys} why]} {
+            stopPool
+            error "prediction worker [expr {$worker + 1}] ended before its request: $why"
+        }
+    }
+    dict for {worker keys} $requests {
+        if {[catch {receive [lindex $pool $worker]} answer] || [llength $answer] != [llength $keys]} {
+            stopPool
+            error "prediction worker [expr {$worker + 1}] ended without its answer"
+        }
+        foreach key $keys result $answer {
+            set memo($key) $result
+        }
+    }
 }
 
 # Forget every memoised prediction.
@@ -418,9 +556,12 @@ proc consize::size::objective {figure figures} {
 # first candidate in grid order fails.
 proc consize::size::step {tables corners design choice role figure} {
     variable grids
+    variable searchCorners
     set scored {}
     set failed {}
-    foreach c [candidates $choice $role [dict get $grids $role] $design] {
+    set all [candidates $choice $role [dict get $grids $role] $design]
+    prefetch $tables $corners $searchCorners $all $design
+    foreach c $all {
         set f [evaluate $tables $corners $design $c]
         if {[dict get $f feasible]} {
             lappend scored [list $c [objective $figure $f] [dict get $f text]]
@@ -480,11 +621,15 @@ proc consize::size::feedbackCapacitor {tables corners design choice} {
     # that fit the row, the one with the least gain spread over the MIM
     # corners (the perimeter's share falls as the units grow).
     set target [expr {1e-12 / $centre - [dict get $design feedback_parasitic]}]
-    set best {}
+    set trials {}
     foreach count $cfCounts {
         lassign [mimSide $corners $design $choice $count $target] side value
         if {$count * $side > [dict get $design mim_row_max]} continue
-        set trial [dict replace $choice cf [list $count $side]]
+        lappend trials $count $side [dict replace $choice cf [list $count $side]]
+    }
+    prefetch $tables $corners {tt_hot tt_cold} [lmap {count side trial} $trials {set trial}] $design
+    set best {}
+    foreach {count side trial} $trials {
         set gains [lmap name {tt_hot tt_cold} {
             dict get [predictAt $tables $corners $name $trial $design] gain_mv_per_fc
         }]
@@ -513,10 +658,12 @@ proc consize::size::feedbackCapacitor {tables corners design choice} {
 proc consize::size::run {path tables} {
     variable steps
     variable start
+    variable searchCorners
     set design [consize::csa::readDesign $path]
     set corners [corners $design]
     set checks {}
     set choice $start
+    startPool [expr {min([workerCount], [llength $searchCorners])}]
 
     # the budget: the sink units per group
     dict set choice sink m [sinkUnits $design $choice]
@@ -559,6 +706,7 @@ proc consize::size::run {path tables} {
     # headroom at every corner
     set bound [bounds $design]
     dict with bound {}
+    prefetch $tables $corners [dict keys $corners] [list $choice] $design
     foreach {row names figure test} [list \
             enc [concat $consize::size::encCorners [lmap n $consize::size::encCorners {string cat $n _low}]] enc_e "<= $encMax" \
             rise [concat $consize::size::riseCorners [lmap n $consize::size::riseCorners {string cat $n _low}]] rise_ns "<= $riseMax" \

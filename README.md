@@ -28,8 +28,9 @@ accuracy in `doc/device-tables.md`). `make lef` copies the built LEF views into 
 corner from the tables and `design/csa.tcl`), `breakdown` (the ENC of every device of the noise
 bench) and `size` (both sizes files from `design/csa.tcl`: every device of csa and csa_bias
 chosen from the tables, each row checked at its own worst corners; `doc/design-study.md`
-section 7) are built; `sf` and `datasheet` are not yet (they exit 2). CI fails when the sizes
-that `make` writes differ from the committed ones. After the sign-off, CI
+section 7) are built; `sf` and `datasheet` are not yet (they exit 2). `size` predicts in JOBS
+worker processes (the core count by default, none for JOBS=1), and its sizes do not depend on
+that count. CI fails when the sizes that `make` writes differ from the committed ones. After the sign-off, CI
 runs `consize predict design/csa.tcl cells/csa/sizes.tcl --compare`, which writes
 `doc/prediction.md` and fails when a prediction row that has been met misses.
 

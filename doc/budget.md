@@ -86,11 +86,33 @@ per-device ENC: 31 runs, 32 s wall on two cores of this machine (commit d74713a)
 candidates (214 at commit f2a7bba, before the sink grid lost its two-unit resistor strings),
 each predicted at seven corners, until a pass changes nothing (two passes for the committed
 cell), then checks the chosen cell at 30 corners and supplies; every prediction is
-kept, so a candidate met again costs nothing. With one small ngspice run per corner and
-resistor string for the passives, the run of commit f2a7bba took 7 min 23 s on one core of
-this machine (the first cut, which chose only the input device and Cf, took 42 s).
-tests/size.test starts the search from the committed cell with one candidate a step and takes
-about 70 s.
+kept, so a candidate met again costs nothing.
+
+Most of the run is table look-ups and noise integrals. A look-up by current density
+interpolates the current along the VGS axis to find the VGS, then every other column at the
+two rows about that VGS only. Each table's points are kept by query, because of the 198,212
+look-ups of a run only 23,459 are distinct, and the noise integrals are kept in the same way.
+The predictions of each step's candidates are spread over JOBS worker processes (`make` passes
+its JOBS, the core count by default), with all the corners of one table in one worker. The
+sizes do not depend on the count of workers.
+
+The table below gives the run before and after these changes, measured one after the other in
+one session on cores 6 and 7 of this machine, with the 30 tables of `build/tables` (`taskset -c
+6,7 /usr/bin/time tclsh bin/consize size design/csa.tcl`, where nproc gives two workers). The
+CPU time counts the workers. Every run left the committed sizes files as they were (`sizes
+unchanged`, `git diff --exit-code -- cells/`), with the same step and check lines.
+
+| run | wall | CPU (user + system) |
+|---|---|---|
+| base commit e203494, one process | 9 min 53 s | 593 s |
+| e203494 with the look-up and worker changes, two workers | 1 min 40 s | 134 s |
+| the same with `JOBS=1`, one process | 1 min 54 s | 114 s |
+
+Other jobs shared the machine (load average 1 to 5). Two repeats of the last two runs at a
+load average of 4 to 5 took 97 s and 88 s with two workers, and 130 s and 141 s with one
+process. tests/size.test starts the search from the committed cell with one candidate a step.
+At that load it took 104 s on commit e203494 and 67 s with the changes, which also add three
+cases (`taskset -c 6,7 tclsh tests/run.tcl tests/size.test`).
 
 ## 7. Studies outside CI
 
