@@ -153,15 +153,19 @@ proc consize::spice::readRaw {path} {
     set f [open $path rb]
     set data [read $f]
     close $f
+
+    # The headers are searched in a text copy: string commands on the binary
+    # object itself would convert all of it back and forth at every plot.
+    set text [encoding convertfrom iso8859-1 $data]
     set plots {}
     set at 0
     set size [string length $data]
     while {$at < $size} {
-        set mark [string first "Binary:\n" $data $at]
+        set mark [string first "Binary:\n" $text $at]
         if {$mark < 0} {
             error "$path: plot at byte $at has no Binary: section"
         }
-        set header [split [string range $data $at [expr {$mark - 1}]] \n]
+        set header [split [string range $text $at [expr {$mark - 1}]] \n]
         set fields [dict create]
         set names {}
         set inVariables 0
@@ -218,7 +222,7 @@ proc consize::spice::readRaw {path} {
         }
         lappend plots [dict create name [dict get $fields Plotname] points $points vectors $vectors]
         set at [expr {$start + $bytes}]
-        while {$at < $size && [string index $data $at] eq "\n"} { incr at }
+        while {$at < $size && [string index $text $at] eq "\n"} { incr at }
     }
     if {[llength $plots] == 0} {
         error "$path: no plot"
