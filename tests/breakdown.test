@@ -243,11 +243,13 @@ test breakdown-raw-garbled {a raw file without a binary section is an error} -bo
 } -match glob -result {*/breakdown_garbled.raw: plot at byte 0 has no Binary: section}
 
 # bench changes
-test breakdown-change-bench {the bench runs the nominal IREF and writes its noise1 plot} -body {
+test breakdown-change-bench {the bench runs the nominal IREF and writes its noise1 plot; its meas lines stay} -body {
     set text [consize::breakdown::change [benchText]]
     list [regexp -all -line {^foreach k 1\.0$} $text] [regexp -all {foreach k 0\.95} $text] \
-        [regexp -all -line {^  noise v\(OUT\) iq dec 40 100 1e9 1\n  setplot previous\n  set filetype=binary\n  write noise.raw$} $text]
-} -result {1 0 1}
+        [regexp -all -line {^  noise v\(OUT\) iq dec 40 100 1e9 1\n  setplot previous\n  set filetype=binary\n  write noise.raw$} $text] \
+        [expr {[regexp -all -line {^\s*meas .*$} $text] == [regexp -all -line {^\s*meas .*$} [benchText]]}] \
+        [regexp -all -line {^\s*meas .*>} $text]
+} -result {1 0 1 1 0}
 
 test breakdown-change-no-loop {a bench without the IREF loop line is an error} -body {
     set text [string map {"foreach k 0.95 1.0 1.05\n" ""} [benchText]]

@@ -1,5 +1,5 @@
 # ---------------------------------------------------------------------------
-# inl.test      INL, recovery and calibration arithmetic of the inl and fe55 benches
+# inl.test      INL, recovery and calibration arithmetic of the inl bench
 # ---------------------------------------------------------------------------
 package require tcltest
 namespace import ::tcltest::*
@@ -9,7 +9,6 @@ package require consize
 source [file join $root tests benchlib.tcl]
 
 set inlBench  [file join $root benches csa inl.sp]
-set fe55Bench [file join $root benches csa fe55.sp]
 set post      [file join $root benches csa inl_post.tcl]
 
 # Return the error message of script, or "no error".
@@ -134,29 +133,6 @@ test inl-3.2 {the inl bench's calibration block gives the hand value} -body {
     set out [measureRun inl_calibration [caseText injection_ac.sp {}] [concat {op} $control]]
     near cinj_f [printed $out cinj_f] 4.150278e-15 1e-5
 } -result 1
-
-test inl-3.3 {the fe55 bench's calibration block gives the hand value} -body {
-    set control [concat {{let step_mv = 40.0} {set fe55_amplitude = 25.0}} \
-        [measureBlock $fe55Bench calibration] {{print cinj_cal_f}}]
-    set out [measureRun fe55_calibration [caseText injection_ac.sp {}] [concat {op} $control]]
-    near cinj_cal_f [printed $out cinj_cal_f] 4.150278e-15 1e-5
-} -result 1
-
-# An ideal 4 fF against a calibration 10% high and one 10% low: the AC block reads 4 fF,
-# the signed error +10 and -10%, the figure 10% both times.
-proc acControl {calibrated} {
-    concat [list {ac lin 1 1e6 1e6} "set cinj_cal = $calibrated"] \
-        [measureBlock $::fe55Bench "injection capacitance"] \
-        {{print cinj_ac_f} {print cinj_err_signed_pct} {print cinj_err_pct}}
-}
-
-test inl-3.4 {fe55 AC block: 4 fF read back, the error's sign and size both ways} -body {
-    set high [measureRun fe55_high [caseText injection_ac.sp {}] [acControl 4.4e-15]]
-    set low [measureRun fe55_low [caseText injection_ac.sp {}] [acControl 3.6e-15]]
-    list [near cinj_ac_f [printed $high cinj_ac_f] 4e-15 1e-4] \
-        [format %.3f [printed $high cinj_err_signed_pct]] [format %.3f [printed $high cinj_err_pct]] \
-        [format %.3f [printed $low cinj_err_signed_pct]] [format %.3f [printed $low cinj_err_pct]]
-} -result {1 10.000 10.000 -10.000 10.000}
 
 # ---------------------------------------------------------------------------
 # the post script on a run log

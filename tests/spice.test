@@ -80,6 +80,39 @@ test spice-check-chatter {ngspice's own lines with = pass} -body {
     consize::spice::check here {{Doing analysis at TEMP = 27.000000 and TNOM = 27.000000} {x_V = 0.5}}
 } -result {x_V 0.5}
 
+# meas lines with trailing fields
+test spice-run-meas-fields {meas results with at=, from= to=, targ= trig= and with= give their values} -body {
+    set values [dict get [consize::spice::run meas [caseText spice_meas.sp]] values]
+    dict map {name value} $values { format %.6g $value }
+} -result {peak_v 1 low_v 0 swing_v 1 mean_v 0.5 area_vs 1e-07 edge_s 8e-08 peak_at_s 1e-07\
+half_v 0.5 quarter_s 2.5e-08}
+
+test spice-check-meas-at {the value is the number after the first =, the fields are left out} -body {
+    consize::spice::check here {
+        {peak_v              =  8.123456e-01 at=  2.345000e-07}
+        {area_vs             =  5.86731e-08 from=  2.00000e-08 to=  1.50000e-07}
+        {edge_s              =  2.360728e-08 targ=  3.843905e-08 trig=  1.483177e-08}
+    }
+} -result {peak_v 0.8123456 area_vs 5.86731e-8 edge_s 2.360728e-8}
+
+test spice-check-meas-garbled {a meas line with a garbled field is an error} -body {
+    lmap line {
+        {peak_v = 8.123456e-01 at 2.345000e-07}
+        {peak_v = 8.123456e-01 at= nan}
+        {peak_v = 8.123456e-01 at=}
+        {peak_v = 8.123456e-01 near= 2.345000e-07}
+        {peak_v = 8.123456e-01 at= 2.345000e-07 s}
+        {peak_v = 8.12x6e-01 at= 2.345000e-07}
+    } {
+        errorOf {consize::spice::check here [list $line]}
+    }
+} -result {{ngspice run here: log line 1 does not parse as name = number: peak_v = 8.123456e-01 at 2.345000e-07}\
+{ngspice run here: log line 1 does not parse as name = number: peak_v = 8.123456e-01 at= nan}\
+{ngspice run here: log line 1 does not parse as name = number: peak_v = 8.123456e-01 at=}\
+{ngspice run here: log line 1 does not parse as name = number: peak_v = 8.123456e-01 near= 2.345000e-07}\
+{ngspice run here: log line 1 does not parse as name = number: peak_v = 8.123456e-01 at= 2.345000e-07 s}\
+{ngspice run here: log line 1 does not parse as a number: peak_v = 8.12x6e-01 at= 2.345000e-07}}
+
 # raw files
 set rawDeck {* raw test
 v1 a 0 dc 1

@@ -45,8 +45,17 @@ iq      IN       0    pwl(0 0 20n 0 20.1n {qe*1.602176634e-19/1n} 21n {qe*1.6021
 .param vstep = 0
 vinj    INJ      0    pwl(0 0.9 20n 0.9 21n {0.9-vstep}) ac 1
 
+* AC holds for the AC run: 1 uF from IN and from OUT each to a source of AC 0, so the
+* operating point stays as it is. OUT is held as well: the string couples into the inner plates
+* of Cf, and a free OUT returns that charge through Cf, where the loop's output would absorb it.
+.param hold_f = 0
+chold_in   IN        hold_in   {hold_f}
+vhold_in   hold_in   0         0 ac 0
+chold_out  OUT       hold_out  {hold_f}
+vhold_out  hold_out  0         0 ac 0
+
 .control
-save OUT vinj#branch
+save OUT vinj#branch vhold_in#branch
 
 * calibration: an ideal 1619 e- charge, then a 100 mV INJ step
 alterparam qe = 1619
@@ -90,17 +99,22 @@ end
 print cinj_cal_f
 set cinj_cal = "$&cinj_cal_f"
 
-* the same capacitor by AC: the current into INJ over 2 pi f V at 1 MHz
+* the same capacitor by AC: the current into a held IN over 2 pi f V at 1 MHz
 alterparam vstep = 0
+* measure: injection capacitance
+alterparam hold_f = 1u
 reset
 ac lin 1 1e6 1e6
-* measure: injection capacitance
-let cinj_ac_f = abs(imag(vinj#branch))/(2*pi*1e6)
+let cinj_ac_f = abs(imag(vhold_in#branch))/(2*pi*1e6)
 let cinj_err_signed_pct = 100*($cinj_cal - cinj_ac_f)/cinj_ac_f
 let cinj_err_pct = abs(cinj_err_signed_pct)
+* The current into INJ also charges the parasitics of INJ and of the inner plates to VSS.
+* That charge never reaches IN, so the calibration is not judged against it.
+let cinj_inj_side_f = abs(imag(vinj#branch))/(2*pi*1e6)
 * end measure
 if $op_calibration = 1
   print cinj_ac_f
+  print cinj_inj_side_f
   print cinj_err_signed_pct
   print cinj_err_pct
 end

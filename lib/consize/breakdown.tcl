@@ -19,17 +19,13 @@ namespace eval consize::breakdown {
     variable sumTolerance 1e-3
 
     # Bench changes, each old text found exactly once: the nominal IREF only, and
-    # the noise1 plot written to noise.raw. The peak measure's line is sent to a
-    # file because its trailing at= field is refused by consize::spice::check.
+    # the noise1 plot written to noise.raw.
     variable changes {
         "foreach k 0.95 1.0 1.05\n"
         "foreach k 1.0\n"
 
         "  noise v(OUT) iq dec 40 100 1e9 1\n  setplot previous\n"
         "  noise v(OUT) iq dec 40 100 1e9 1\n  setplot previous\n  set filetype=binary\n  write noise.raw\n"
-
-        "  meas tran sh_peak_v max v(crd) from=20n to=1020n\n"
-        "  meas tran sh_peak_v max v(crd) from=20n to=1020n > sh_peak.log\n"
     }
 
     # Noise vector names of the noise1 plot: kind, then a pattern giving the

@@ -34,6 +34,10 @@ namespace eval consize::spice {
         {[Cc]ould not find}
     }
 
+    # fields that meas prints after the value: at= (max, min), from= to= (pp, avg,
+    # integ, rms), targ= trig= (trig-targ), with= (max_at)
+    variable measFields {at from to targ trig with}
+
     variable counter 0
 }
 
@@ -124,9 +128,12 @@ proc consize::spice::check {folder log} {
                 error "ngspice run $folder failed at log line $number: [string trim $line]"
             }
         }
-        if {[regexp {^\s*([A-Za-z_][A-Za-z0-9_.\[\]@:()-]*)\s+=\s+(\S+)\s*$} $line -> key text]} {
+        if {[regexp {^\s*([A-Za-z_][A-Za-z0-9_.\[\]@:()-]*)\s+=\s+(\S+)(.*)$} $line -> key text rest]} {
             if {![isNumber $text]} {
                 error "ngspice run $folder: log line $number does not parse as a number: [string trim $line]"
+            }
+            if {![isMeasTail $rest]} {
+                error "ngspice run $folder: log line $number does not parse as name = number: [string trim $line]"
             }
             dict set values $key [expr {double($text)}]
         } elseif {[regexp {^\s*[A-Za-z_][A-Za-z0-9_.]*\s*=} $line]} {
@@ -134,6 +141,18 @@ proc consize::spice::check {folder log} {
         }
     }
     return $values
+}
+
+# Return 1 when rest, what follows the value on a result line, is empty or
+# meas fields (at= 2.345e-07), each of a known name and with a number.
+proc consize::spice::isMeasTail {rest} {
+    variable measFields
+    set rest [string trim $rest]
+    while {$rest ne ""} {
+        if {![regexp {^([a-z]+)=\s*(\S+)\s*(.*)$} $rest -> field text rest]} { return 0 }
+        if {$field ni $measFields || ![isNumber $text]} { return 0 }
+    }
+    return 1
 }
 
 # Return 1 when text is a finite number.

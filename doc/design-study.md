@@ -258,8 +258,9 @@ plus the charge over 0.25 nA gives the time that OUT spends more than 10 mV abov
 benches/csa/inl_post.tcl fits both series with a least-squares line in charge. The INL is the
 largest deviation of the amplitudes from their line over the amplitude at 20 ke-, and the
 recovery non-linearity the largest deviation of the times over the longest time. The fe55 bench
-(benches/csa/fe55.sp) repeats the calibration and sets it against the current into INJ at
-1 MHz over 2 pi f V. Both benches run at the nominal reference current only.
+(benches/csa/fe55.sp) repeats the calibration and sets it against the AC current that the
+string delivers into IN at 1 MHz, over 2 pi f V (cinj_ac_f). Both benches run at the nominal
+reference current only.
 
 The figures below come from `signoff run signoff/csa.toml` on commit 3b39204 (extracted
 netlists, 15 corners).
@@ -268,19 +269,37 @@ netlists, 15 corners).
 |---|---|---|---|
 | inl | 1% of full scale | 0.041% (ff_hot) | 0.032% (sf) |
 | recovery_linearity (stretch) | 5% | 4.19% (fs_hot) | 1.47% (ff_cold) |
-| fe55_calibration (stretch) | 3% | 21.8% (cold corners) | 16.5% (ff_hot) |
 
 At tt the 1619 e- charge gives 25.2 mV and the calibration 4.19 fF, and 20 ke- gives 311.9 mV.
 The recovery takes 3.25 us at 2 ke- and 10.3 us at 20 ke-. Small charges decay exponentially
 through the conductance of the feedback pair, while large ones discharge at nearly constant
 current, so the times bend away from a straight line at the small-charge end.
 
-The fe55 row misses at every corner. The current into INJ gives 5.17 fF at tt, and at every
-corner it exceeds the calibration by 0.97 to 0.99 fF. The extracted layout has 0.20 fF from INJ
-to VSS and 0.84 and 0.72 fF from the string's two inner plates to VSS. The AC current counts the
-charge that these capacitances take, while the calibration counts only what reaches IN. The
-error is therefore largest where the MIM capacitance is lowest. At the low-capacitance MIM
-corners a 20 ke- step needs 0.92 V, so INJ reaches -0.02 V (the bench's source is ideal).
+In the AC run of the fe55 bench, IN and OUT are each held by 1 uF to a source of AC 0, which
+leaves the operating point as it is, and INJ carries AC 1. Every current into IN then comes from
+the INJ side, which is the charge that the virtual-ground input receives, so the calibration and
+cinj_ac_f measure the same capacitance. The current into INJ (cinj_inj_side_f) is printed as well
+but not judged: it also charges 0.20 fF from INJ to VSS and 0.84 and 0.72 fF from the string's
+two inner plates to VSS, and that charge never reaches IN. Judged against it, the row missed by
+16.5 to 21.8% at every corner (commit 3b39204). The table below gives the fe55 figures from
+`signoff sim signoff/csa.toml fe55 --corner NAME`, run once for each of the 15 corners, on the
+extracted netlists (capacitance only) and with `--schematic`, on base commit e203494 with the
+bench of this section.
+
+| netlist | fe55_calibration (stretch, 3%), worst | best | cinj_ac_f | cinj_inj_side_f |
+|---|---|---|---|---|
+| extracted | 0.055% (ff_hot) | 0.0008% (ss_cold) | 3.480 to 5.000 fF | 4.438 to 5.981 fF |
+| schematic | 0.026% (ss_cold) | 0.0003% (fs_hot) | 3.291 to 4.815 fF | equal to cinj_ac_f |
+
+At tt the extracted cell calibrates at 4.190 fF against 4.189 fF into IN and 5.160 fF into INJ.
+The charge into IN is 0.19 fF above the schematic's 4.002 fF. The extraction adds 0.71, 0.86 and
+1.15 fF of wiring capacitance across the three units, which more than makes up for what the inner
+plates lose to VSS. OUT is held as well, because the string couples 0.14 fF (cia to cfa) and
+0.08 fF (cib to cfb) into the inner plates of Cf, and a free OUT returns that charge through Cf
+into IN. With IN held alone, cinj_ac_f read 4.196 fF at tt, and the error was 0.15% at tt, 0.16%
+at ss_hot and 0.23% at ff_cold on the extracted netlists, while on the schematic the two set-ups
+agree within 0.0001% at these three corners. At the low-capacitance MIM corners a 20 ke- step
+needs 0.92 V, so INJ reaches -0.02 V (the bench's source is ideal).
 
 ## 9. Supply rejection
 
@@ -339,8 +358,6 @@ its 0.55 x 1 um pair.
 - The baseline sigma (13.1 mV over 40 samples) misses the 5 mV stretch row.
 - The va bench is not built.
 - The psrr stretch row misses (section 9).
-- The fe55 stretch row misses by about 1 fF of capacitance from INJ and the inner plates of the
-  Cinj string to VSS (section 8).
 - The ENC leaves out the bias cell's resistor bodies (about 3 e-).
 - idd has 5.3% of margin over the samples at IREF + 5%; the sinks' ratio sets it.
 - The sizing does not choose the bias filters (40 units of 5 x 5 um a line): the prediction
