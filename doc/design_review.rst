@@ -248,3 +248,28 @@ gives the runs behind each figure.
      - Not fixed: a separate, filtered source supply for the input device, or an NMOS input
        whose source is on the detector's own reference, would be the cure.
      - stretch row psrr
+   * - L10
+     - On the R+C extracted netlists the pulse bench lost its working point at tt: ngspice
+       reported a singular matrix at a piece of the inner Cf plate
+       (xcsa.cfa__m3_0_4770t0), source stepping failed, and OUT sat at 1.8 V with IN at
+       0.31 V, so no figure was printed. The inner MIM plates have no DC path but rshunt
+       (1e15 Ohm), and their pieces are joined by 0.024 and 0.64 Ohm of metal, a conductance
+       ratio of about 1e16.
+     - high
+     - signoff/csa.toml sets rshunt = 1e12 (1 pS a node). On the C-only netlists at tt it moves
+       ENC by 0.1% (67.12 to 67.05 e-), the gain by 0.002% and the rise time not at all. On
+       the R+C netlists every run at every corner and sample gives its figures.
+     - every spec row of ``signoff run signoff/csa.toml`` (R+C, SIGNOFF OPEN with va_gain
+       and va_rise open); doc/design-study.md sections 6.5 and 12
+   * - L11
+     - With the taps of csa_bias contacted all along, the R+C network of that cell held
+       28,011 resistors, and one pulse run at tt cost 96 s of CPU against 3.7 s on the
+       C-only netlists (26 times).
+     - medium
+     - The tap strips and rings of csa_bias are contacted every 10 um on one grid: 3955
+       resistors, and a pulse run costs 3.0 times the C-only run (noise 4.3, inl 4.0 times).
+       The goal of about twice is not met: no drawing tried that passes Magic's DRC went
+       below 17,700 fill-ins (section 12.2 of the design study), and with every supply
+       piece of csa_bias merged the pulse run still costs 1.8 times. The whole sign-off takes 99.2 CPU minutes on four
+       cores against 25.3 on the C-only netlists.
+     - doc/budget.md sections 1 to 3; doc/design-study.md section 12.2

@@ -17,6 +17,10 @@ namespace eval consize::layout {
     variable TAP_ROWS   4       ;# capacitor rows between tap strips
     variable TAP_BELOW  3.30    ;# gate line to the tap strip above it
     variable TAP_ABOVE  2.90    ;# tap strip to the gate line above it
+    # Tap strips and rings are contacted every 10 um, on one grid. With contacts all along
+    # them the R+C extraction joined the contacts of every strip and ring through the well,
+    # and a pulse run cost 26 times its cost on the C-only extraction.
+    variable TAP_PITCH  10.0
 }
 
 # Nets along a series chain of resistors: both outer ends and every joint, in order.
@@ -86,16 +90,17 @@ proc consize::layout::res_array {sizes chains x ybot} {
     return [list terms $terms box $box]
 }
 
-# A tap strip on centre line y from x1 to x2: diffusion dtype, contacts ctype, li and metal1.
+# A tap strip on centre line y from x1 to x2: diffusion dtype, contacts ctype every TAP_PITCH,
+# li and metal1.
 proc consize::layout::tap_strip {x1 x2 y dtype ctype} {
-    variable TAP_W; variable MCON; variable RING_INSET
+    variable TAP_W; variable MCON; variable RING_INSET; variable TAP_PITCH
     set h [expr {$TAP_W / 2.0}]
     set hm [expr {$MCON/2.0 + 0.03}]
     rect $dtype $x1 [expr {$y-$h}] $x2 [expr {$y+$h}]
     rect li $x1 [expr {$y-$h}] $x2 [expr {$y+$h}]
     rect m1 $x1 [expr {$y-$hm}] $x2 [expr {$y+$hm}]
-    rect $ctype [expr {$x1+$RING_INSET}] [expr {$y-$h}] [expr {$x2-$RING_INSET}] [expr {$y+$h}]
-    rect mcon [expr {$x1+$RING_INSET}] [expr {$y-$h}] [expr {$x2-$RING_INSET}] [expr {$y+$h}]
+    tap_contacts $ctype [expr {$x1+$RING_INSET}] [expr {$y-$h}] [expr {$x2-$RING_INSET}] \
+        [expr {$y+$h}] $TAP_PITCH
 }
 
 # Rows of MOS filter capacitor units, CAP_COLS a row, one device a row, bottom up; row left
@@ -306,7 +311,7 @@ main {
     strap $tails p0; strap $tails p1
     if {$y + 0.6 > [bottom $pcaps]} { error "layout: load mirrors run into the PMOS capacitors" }
     set nw_top [on_grid [expr {[top $pcaps] + 0.5}]]
-    nwell_ring $nw_left $nw_bottom $nw_right $nw_top
+    nwell_ring $nw_left $nw_bottom $nw_right $nw_top {b t l r} $consize::layout::TAP_PITCH
     to_ring p0 VDD $nw_left
 
     # spines between the capacitor blocks
@@ -322,7 +327,7 @@ main {
     set ring_bottom [expr {min(-1.0, $nw_bottom - 0.8)}]
     set ring_right [on_grid [expr {$nw_right + 0.8}]]
     set ring_top [on_grid [expr {max([top $ncaps], $nw_top) + 0.8}]]
-    ptap_ring $ring_left $ring_bottom $ring_right $ring_top
+    ptap_ring $ring_left $ring_bottom $ring_right $ring_top $consize::layout::TAP_PITCH
     to_ring c0 VSS $ring_left
     draw_tracks
 

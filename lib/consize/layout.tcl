@@ -724,10 +724,39 @@ proc consize::layout::shield_spine {net y1 y2} {
 
 # ---------------------------------------------------------------- rings
 
+# Tap contacts (ctype, with mcon over them) in the box x1 y1 x2 y2, one contact wide: one
+# continuous strip, or for pitch > 0 single contacts centred on the multiples of pitch along
+# it, so that every strip and ring drawn with one pitch has its contacts in the same columns.
+proc consize::layout::tap_contacts {ctype x1 y1 x2 y2 {pitch 0}} {
+    variable MCON
+    if {$pitch == 0} {
+        rect $ctype $x1 $y1 $x2 $y2
+        rect mcon $x1 $y1 $x2 $y2
+        return
+    }
+    set along_x [expr {$x2 - $x1 > $y2 - $y1}]
+    lassign [expr {$along_x ? [list $x1 $x2] : [list $y1 $y2]}] lo hi
+    set h [expr {$MCON / 2.0}]
+    set n 0
+    set first [expr {int(ceil(($lo + $h) / $pitch - 1e-9))}]
+    for {set k $first} {$k * $pitch + $h <= $hi + 1e-9} {incr k} {
+        set u [grid [expr {$k * $pitch}]]
+        if {$along_x} {
+            set box [list [expr {$u - $h}] $y1 [expr {$u + $h}] $y2]
+        } else {
+            set box [list $x1 [expr {$u - $h}] $x2 [expr {$u + $h}]]
+        }
+        rect $ctype {*}$box
+        rect mcon {*}$box
+        incr n
+    }
+    if {$n == 0} { error "layout: no tap contact fits between $lo and $hi at a pitch of $pitch um" }
+}
+
 # A tap ring on centre lines x1 y1 x2 y2: diffusion dtype, contacts ctype, li and metal1
 # (mcon) all round, or on the sides named in which (b t l r) only. The contacts stop short
-# of the corners, as in the kit's guard rings.
-proc consize::layout::tap_ring {x1 y1 x2 y2 dtype ctype {which {b t l r}}} {
+# of the corners, as in the kit's guard rings; pitch > 0 spaces them (see tap_contacts).
+proc consize::layout::tap_ring {x1 y1 x2 y2 dtype ctype {which {b t l r}} {pitch 0}} {
     variable TAP_W; variable MCON; variable RING_INSET
     set h [expr {$TAP_W / 2.0}]
     set hm [expr {$MCON/2.0 + 0.03}]
@@ -743,23 +772,24 @@ proc consize::layout::tap_ring {x1 y1 x2 y2 dtype ctype {which {b t l r}}} {
     foreach s $sides {
         lassign $s a b c d
         set ia [expr {$a == $c ? 0 : $RING_INSET}]; set ib [expr {$b == $d ? 0 : $RING_INSET}]
-        rect $ctype [expr {$a-$h+$ia}] [expr {$b-$h+$ib}] [expr {$c+$h-$ia}] [expr {$d+$h-$ib}]
-        rect mcon [expr {$a-$h+$ia}] [expr {$b-$h+$ib}] [expr {$c+$h-$ia}] [expr {$d+$h-$ib}]
+        tap_contacts $ctype [expr {$a-$h+$ia}] [expr {$b-$h+$ib}] [expr {$c+$h-$ia}] \
+            [expr {$d+$h-$ib}] $pitch
     }
 }
 
-# Closed p+ tap guard ring (on the substrate net, VSS) on centre lines x1 y1 x2 y2.
-proc consize::layout::ptap_ring {x1 y1 x2 y2} {
-    tap_ring $x1 $y1 $x2 $y2 psd psc
+# Closed p+ tap guard ring (on the substrate net, VSS) on centre lines x1 y1 x2 y2; pitch as
+# tap_ring's.
+proc consize::layout::ptap_ring {x1 y1 x2 y2 {pitch 0}} {
+    tap_ring $x1 $y1 $x2 $y2 psd psc {b t l r} $pitch
 }
 
 # N-well over x1 y1 x2 y2 (centre lines of its n+ tap ring), with the ring or the sides
-# named in which.
-proc consize::layout::nwell_ring {x1 y1 x2 y2 {which {b t l r}}} {
+# named in which; pitch as tap_ring's.
+proc consize::layout::nwell_ring {x1 y1 x2 y2 {which {b t l r}} {pitch 0}} {
     variable TAP_W; variable NW_ENC_TAP
     set g [expr {$TAP_W/2.0 + $NW_ENC_TAP}]
     rect nwell [expr {$x1-$g}] [expr {$y1-$g}] [expr {$x2+$g}] [expr {$y2+$g}]
-    tap_ring $x1 $y1 $x2 $y2 nsd nsc $which
+    tap_ring $x1 $y1 $x2 $y2 nsd nsc $which $pitch
 }
 
 # ---------------------------------------------------------------- MIM strings

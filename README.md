@@ -43,7 +43,8 @@ release can be cut.
 
 The cells csa and csa_bias pass DRC, LVS, extraction, the LEF and rebuilt-view checks and the
 five planted faults, and every binding row of `signoff/csa.limits.toml` that has a bench is met
-after extraction at all 15 corners and over 40 mismatch samples. The rows `va_gain` and
+on the R+C extracted netlists (Magic's wire resistance and capacitance, `parasitics = "rc"`
+for both cells) at all 15 corners and over 40 mismatch samples. The rows `va_gain` and
 `va_rise` have no bench yet, so the verdict is `SIGNOFF OPEN`. `doc/design-study.md` gives the
 figures and the runs that made them.
 

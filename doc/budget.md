@@ -20,22 +20,46 @@ The inl and fe55 figures were measured on commit 3b39204, the psrr figure on com
 from copies of signoff's run folders, with a `.spiceinit` that sets one thread and none of
 signoff's other lines.
 
+The sign-off now runs on the R+C extracted netlists. The table below sets one run of each bench
+at tt on those netlists beside the same run on the C-only ones. Each run folder was copied
+from `signoff run signoff/csa.toml -j 4` (R+C) and `signoff run build/csa-c.toml -j 4 --out
+build/signoff/csa-c` (C only, the same configuration without the rc keys), both on commit
+e203494 plus the uncommitted rc change, and rerun with signoff's `.spiceinit` (one thread) as
+`taskset -c N ngspice -b run.sp` on this machine. The figures are user plus system CPU seconds.
+
+| bench | CPU s, C only | CPU s, R+C | ratio |
+|---|---|---|---|
+| op | 1.22 | 1.88 | 1.5 |
+| pulse | 4.07 | 12.27 | 3.0 |
+| noise | 4.67 | 20.02 | 4.3 |
+| inl | 14.09 | 56.37 | 4.0 |
+| fe55 | 2.22 | 5.96 | 2.7 |
+| psrr | 1.03 | 1.25 | 1.2 |
+
+The transient and noise benches pay most for the wire resistance of csa_bias's 200 filter
+units (doc/design-study.md section 12.2).
+
 ## 2. Counts
 
 A whole `signoff run signoff/csa.toml` runs op, pulse and noise at the 15 corners (the corner
 rows) and over 40 mismatch samples at tt (the locked rows), 55 runs a bench, and inl, fe55 and
 psrr at the 15 corners only, since their rows name no samples. Each spec fault re-runs its
-row over the 40 samples: cf_doubled and input_current_quartered_rise the pulse bench,
-input_current_quartered_enc the noise bench. The two layout faults rebuild the GDS and run LVS.
-The table estimates the CPU time from section 1.
+corner row at the 15 corners: cf_doubled (gain_corners) and input_current_quartered_rise
+(rise_corners) the pulse bench, input_current_quartered_enc (enc_corners) the noise bench. On
+the locked rows they took 40 samples each. The two layout faults rebuild the GDS and run LVS.
+The table estimates the CPU time from the R+C and C-only columns of section 1.
 
-| item | runs | CPU min |
-|---|---|---|
-| op, pulse, noise at 15 corners and 40 samples | 3 x 55 | 9.9 |
-| inl, fe55 and psrr at 15 corners | 3 x 15 | 8.5 |
-| spec faults | 40 pulse + 40 noise + 40 pulse | 9.1 |
-| DRC, LVS, extraction, LEF, two layout faults | | about 1 |
-| **estimate** | | **about 29** |
+| item | runs | CPU min, C only | CPU min, R+C |
+|---|---|---|---|
+| op, pulse, noise at 15 corners and 40 samples | 3 x 55 | 9.1 | 31.3 |
+| inl, fe55 and psrr at 15 corners | 3 x 15 | 4.3 | 15.9 |
+| spec faults | 15 pulse + 15 noise + 15 pulse | 3.2 | 11.1 |
+| DRC, LVS, extraction, LEF, two layout faults | | about 1 | about 1 |
+| **estimate** | | **about 18** | **about 59** |
+
+The measured runs of section 3 took 25.3 and 99.2 CPU minutes. The estimate counts every run
+at its cost at tt, and the runs of section 1 were made one at a time, where the sign-off ran
+four at once beside other work on this machine.
 
 ## 3. Measured
 
@@ -48,11 +72,14 @@ The table estimates the CPU time from section 1.
 | `.ci/run` on a clean clone of commit bf4b418 (sizing added), the same way | 2 | 19 min 19 s | 33.2 min |
 | `.ci/run` on a clean clone of commit e94c901 (every device sized), the same way | 2 | 26 min 43 s | not recorded |
 | `.ci/run` on a clean clone of commit 82dfc85 (inl and fe55 benches), the same way | 2 | 31 min 54 s | not recorded |
+| `signoff run signoff/csa.toml -j 4` (R+C), commit e203494 plus the uncommitted rc change | 4 | 28 min 12 s | 99.2 min |
+| `signoff run build/csa-c.toml -j 4 --out build/signoff/csa-c` (C only), the same tree | 4 | 6 min 53 s | 25.3 min |
 
 Each 2-core run stands for CI on a 2-core machine. The last one holds apt-get, `make` (the 30
 tables, the sizing, the netlists and layouts), 217 tests, the sign-off (spec runs and five faults)
 and the prediction's comparison. It stays well below the 50 minutes at which simulation cost
-would have to be cut.
+would have to be cut. The last two rows are the sign-off alone: on the R+C netlists it takes
+3.9 times the CPU of the C-only run. No 2-core CI run has been measured on them.
 
 ## 4. Device tables
 

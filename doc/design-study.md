@@ -40,12 +40,13 @@ The currents by ratio give the pixel 8 IREF = 8.8 uA, and the column bias cell d
 
 ## 2. Figures after extraction
 
-All figures in this section come from `signoff run signoff/csa.toml` on commit f2a7bba (the
-cell that `consize size` writes, and the layout that commit builds with `make`), run on this
-machine. The op, pulse and noise benches run IREF at 0.95, 1.00 and 1.05 of 1.10 uA, and
-every value printed is judged. The corner rows are the project's `gain_corners`, `rise_corners`, `enc_corners` and
-`idd_corners`, which repeat the locked limits without samples (section 6.1); the sample rows are
-the locked rows, over 40 mismatch samples at tt.
+All figures in this section come from `signoff run signoff/csa.toml` on commit f2a7bba (the cell
+that `consize size` writes, and the layout that commit builds with `make`), run on this machine,
+on signoff's capacitance-only extraction. Section 12 sets them beside the R+C extraction, on
+which the rows now bind. The op, pulse and noise benches run IREF at 0.95, 1.00 and 1.05 of 1.10
+uA, and every value printed is judged. The corner rows are the project's `gain_corners`,
+`rise_corners`, `enc_corners` and `idd_corners`, which repeat the locked limits without samples
+(section 6.1); the sample rows are the locked rows, over 40 mismatch samples at tt.
 
 | row | limit | worst over 15 corners | over 40 samples at tt | least margin |
 |---|---|---|---|---|
@@ -108,7 +109,8 @@ VSS metal4 over it below the MIM drops, and its metal2 tracks lie beside VSS tra
 metal3. The extracted IN to OUT coupling is 0.50 fF and the rest of IN's wiring 28.8 fF, which
 the design inputs carry (0.5 and 29 fF). The layout script takes every device count from the
 sizes file. csa_bias measures 102.1 x 110.9 um, most
-of it the four filter capacitors.
+of it the four filter capacitors. Its tap strips and its two tap rings are contacted every
+10 um on one grid, where the csa's rings are contacted all along (section 12.2).
 
 ## 5. Why the pair was replaced
 
@@ -156,6 +158,32 @@ value beside a noiseless negative one at each sink source, so that only the nois
 4kT/R is added. The value is read from a replica res_xhigh_po unit that the bench feeds 4.4 uA
 at the same corner; signoff notes it as a kit device that is in no layout, which is what it is
 meant to be. tests/measure.test checks the stand-in against 4kT/R.
+
+### 6.5 Shunt conductance
+
+Every simulation runs with `rshunt=1e12`, 1 pS from each node to ground. On the R+C netlists
+each inner plate of the Cf and Cinj strings (cfa, cfb, cfc, cia, cib) is split into pieces
+joined by metal resistors of 0.024 and 0.64 Ohm, and has no DC path but the shunts. At the
+former `rshunt=1e15` the conductance ratio of about 1e16 is beyond double precision: the pulse
+bench at tt on the R+C netlists reported a singular matrix at xcsa.cfa__m3_0_4770t0, source
+stepping failed, and every transient started with OUT at 1.8 V and IN at 0.31 V, so the run
+printed no figures (`signoff sim signoff/csa.toml pulse --corner tt --samples 0`). At 1e12 the
+operating point is found at every corner and sample. The shunt draws 0.9 pA at IN against the
+0.5 nA feedback current.
+
+The op, pulse and noise benches at tt on the C-only netlists (`signoff sim` with a copy of
+signoff/csa.toml without the rc keys, once with each value, commit e203494 plus the
+uncommitted rc change) gave:
+
+| figure (three IREF values) | rshunt 1e15 | rshunt 1e12 |
+|---|---|---|
+| gain, mV/fC | 97.089 to 97.240 | 97.091 to 97.241 |
+| rise, ns | 18.804 to 20.538 | 18.804 to 20.538 |
+| ENC, e- rms | 65.01 to 67.12 | 64.94 to 67.05 |
+| idd, uA | 8.3168 to 9.2067 | 8.3170 to 9.2068 |
+| baseline at 1.10 uA, V | 0.80690 | 0.80716 |
+
+The largest change is 0.1% of ENC, well inside the margins of section 12.
 
 ## 7. Sizing
 
@@ -334,7 +362,83 @@ finds), so the sizing refuses them. The 2 x 1 um pair is feasible but costs 1.5%
 sizing's 1% tolerance, and the prediction holds no mismatch to weigh against it. The cell keeps
 its 0.55 x 1 um pair.
 
-## 12. Open points
+## 12. R+C extraction
+
+The locked specification binds every row on the R+C extracted netlists. signoff/csa.toml sets
+`parasitics = "rc"` for csa and csa_bias, so signoff extracts the wire resistance with Magic's
+`extresist` besides the capacitance. Both runs below are on commit e203494 plus the
+uncommitted rc change (the rc keys, `rshunt=1e12`, the spec faults on the corner rows and the
+tap contacts of csa_bias), on this machine:
+
+- R+C: `signoff run signoff/csa.toml -j 4` (SIGNOFF OPEN, only va_gain and va_rise open).
+- C only: `signoff run build/csa-c.toml -j 4 --out build/signoff/csa-c`, where build/csa-c.toml
+  is signoff/csa.toml without its two `[[cell]]` entries.
+
+### 12.1 Figures
+
+The corner columns are the project's corner rows (15 corners, three IREF values); the sample
+columns are the locked rows (40 samples at tt).
+
+| row | limit | C only | R+C |
+|---|---|---|---|
+| gain, 15 corners | 80 to 120 mV/fC | 83.98 (ff_hot) to 112.87 (ff_cold) | 83.96 (ff_hot) to 112.89 (fs_cold) |
+| gain, 40 samples | 80 to 120 mV/fC | 96.88 to 97.40 | 96.86 to 97.38 |
+| rise, 15 corners | at most 40 ns | 27.31 (ss_hot) | 27.40 (ss_hot) |
+| rise, 40 samples | at most 40 ns | 21.14 | 21.23 |
+| ENC, 15 corners | at most 120 e- | 77.58 (ss_hot) | 78.45 (ss_hot) |
+| ENC, 40 samples | at most 120 e- | 69.28 | 70.23 |
+| idd, 15 corners | at most 10 uA | 9.231 (ff_hot) | 9.230 (ff_hot) |
+| idd, 40 samples | at most 10 uA | 9.474 | 9.472 |
+| inl | at most 1% | 0.041 (ff_hot) | 0.080 (ss_cold) |
+| recovery_linearity (stretch) | at most 5% | 4.19 (fs_hot) | 4.20 (fs_hot) |
+| fe55_calibration (stretch) | at most 3% | 16.5 to 21.8 | 16.6 to 21.9 |
+| psrr (stretch) | at least 40 dB | -28.75 to -26.34 | -28.77 to -26.35 |
+| baseline_spread (stretch) | at most 5 mV | 13.10 mV | 13.01 mV |
+
+The wire resistance costs 0.9 e- of ENC and 0.1 ns of rise at the worst corner, and moves the
+gain by less than 0.03%. The INL at ff_cold, fs_cold, ss_cold and sf_cold rises from 0.032 to
+0.037% to 0.059 to 0.080% (tt_cold stays at 0.034%); at ss_cold the 500 e- step gives 7.08 mV
+against 6.76 mV on the C-only netlists. The R+C netlists hold 164.1 fF and 622 resistors of
+wiring in csa and 1216 fF and 3955 resistors in csa_bias. The five planted faults are caught:
+cf_doubled by gain_corners (41.4 mV/fC at ff_hot), input_current_quartered by rise_corners
+(193 ns at ss_hot) and by enc_corners (157 e- at ss_hot, 24 of 45 values outside).
+
+### 12.2 Run cost
+
+With the tap strips and rings of csa_bias contacted all along, Magic's resistance network of
+that cell held 28,011 resistors, 18,972 of them on VDD and 8,142 on VSS. In Magic's network
+the n-well joins each tap contact to the contacts in the same column of the other strips and
+of the ring, and the network that signoff keeps couples the filter units' supply pieces far
+across the array. A pulse run at tt (one thread, `rshunt=1e12`) then took 96 s of CPU against
+3.7 s on the C-only netlists. The taps are now contacted every 10 um, on one grid for every
+strip and ring; Magic's latch-up rules (LU.2, LU.3) and signoff's DRC pass. The network holds
+3955 resistors, and a pulse run costs 12.3 s against 4.1 s (doc/budget.md section 1), 3.0 times
+the C-only cost, against the goal of about twice.
+
+The table gives the pulse bench at tt for the drawings that were tried, with the statistics
+that ngspice prints for its last transient (`rusage all`). The fill-ins follow the run time
+and, unlike it, do not depend on the load of the machine.
+
+| csa_bias drawing | resistors | matrix non-zeroes | fill-ins | LU factor time of one transient |
+|---|---|---|---|---|
+| taps contacted all along (commit e203494) | 28,011 | 68,553 | 43,690 | 11.4 s |
+| taps contacted every 10 um (this tree) | 3955 | 20,189 | 20,548 | 0.87 s |
+| taps every 20 um | 3275 | 18,834 | 18,902 | 0.68 s |
+| taps every 24 um, 11 um off the grid origin | 2683 | 17,639 | 17,702 | 0.70 s |
+| capacitor rows as one 8-finger device each (shared diffusion) | 3227 | 18,498 | 18,900 | 0.74 s |
+| capacitor rows of four units (fails LU.2 as drawn) | 4703 | 21,685 | 19,316 | 0.96 s |
+| csa_bias C only, csa R+C | 0 | 10,054 | 3438 | 0.13 s |
+| both C only | 0 | 8055 | 124 | 0.03 s |
+
+Each filter unit keeps its own gate, source and drain pieces on the R+C netlist, and the
+units of one column of the array share one body node, so the 200 units form a mesh of
+rows (rails and gate bars) and columns (bodies). With every supply piece of csa_bias merged
+into its net by editing the extracted netlist (not a drawing) the fill-ins fall to 5154 and
+the pulse run still costs 1.8 times the C-only run. ngspice's KLU solver (`.options klu`)
+runs the pulse bench on this tree's netlists at 1.8 times the C-only cost, but ngspice 45
+refuses `.noise` under KLU, so it cannot stand in `[spice]`.
+
+## 13. Open points
 
 - The baseline sigma (13.1 mV over 40 samples) misses the 5 mV stretch row.
 - The va bench is not built.
@@ -347,3 +451,5 @@ its 0.55 x 1 um pair.
   holds no noise of the bias lines, so no figure would choose them.
 - The mirrors take the greatest area among equal figures because the prediction holds no
   mismatch; a mismatch term would let the search trade it against capacitance.
+- A pulse run on the R+C netlists costs 3.0 times its cost on the C-only ones, the noise run
+  4.3 times (section 12.2, doc/budget.md); the goal was about twice.
