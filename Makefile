@@ -20,7 +20,7 @@ TABLE_DEVICES := nfet_01v8 pfet_01v8
 TABLE_CORNERS := $(foreach p,tt ss ff sf fs,$(foreach t,m30 27 85,$(p)_$(t)))
 TABLES        := $(foreach d,$(TABLE_DEVICES),$(foreach c,$(TABLE_CORNERS),build/tables/$(d)/$(c).csv))
 
-.PHONY: all sizes netlists rebuilt layouts lef tables table-files test signoff clean crossings mc500
+.PHONY: all sizes netlists rebuilt layouts lef tables table-files tables-check test signoff clean crossings mc500
 
 # The chain in order: tables, sizes from the design inputs, netlists, layouts.
 all:
@@ -79,6 +79,16 @@ table-files: $(TABLES)
 build/tables/%.csv: lib/consize/characterise.tcl lib/consize/spice.tcl lib/consize/netlist.tcl \
 		$(MODELS)/sky130.lib.spice $(MODELS)/models_fet.spice
 	@$(TCLSH) bin/consize characterise --device $(patsubst %/,%,$(dir $*)) --corner $(notdir $*)
+
+# tables-check: COUNT points drawn from SEED (VDS within VDS=LO,HI when given), each
+# look-up against a direct ngspice .op, every error and the worst printed; a score
+# outside CI, not a gate
+SEED  ?= 1
+COUNT ?= 20
+VDS   ?=
+
+tables-check: tables
+	$(TCLSH) bin/consize tables-check --seed $(SEED) --count $(COUNT) $(if $(VDS),--vds $(VDS))
 
 test: tables
 	$(TCLSH) tests/run.tcl

@@ -55,6 +55,47 @@ test lookup-vds-between {between two vds the current is their geometric mean} -b
     near [dict get $p id] [expr {sqrt($a * $b)}]
 } -result 1
 
+# the cubics across vds and vsb
+test lookup-pchip-hand {the monotone cubic gives the hand value on y = x^2, rising or falling} -body {
+    # Worked values: slopes 1.5 at x = 1 and 3.75 at x = 2 (weighted harmonic
+    # means of the secants), Hermite at t = 0.5: 0.5 + 0.1875 + 2 - 0.46875.
+    list [consize::lookup::pchip {0 1 2 3} {0 1 4 9} 1 1.5] \
+        [consize::lookup::pchip {0 1 2 3} {9 4 1 0} 1 1.5]
+} -result {2.21875 2.21875}
+
+test lookup-pchip-step {the monotone cubic does not overshoot a step, and two points give a line} -body {
+    list [consize::lookup::pchip {0 1 2 3} {0 0 1 1} 1 1.5] \
+        [format %.9f [consize::lookup::pchip {0 1 2 3} {0 0 1 1} 1 1.9]] \
+        [format %.9f [consize::lookup::pchip {0.3 0.6} {2.0 5.0} 0 0.4]]
+} -result {0.5 0.972000000 3.000000000}
+
+test lookup-vsb-cubic {across four vsb values the body effect is followed by the cubic} -setup {
+    set savedVsb $synthetic::vsbList
+    set savedVds $synthetic::vdsList
+    rename synthetic::vt synthetic::vtLinear
+    proc synthetic::vt {vsb} { expr {0.45 + 0.4 * (sqrt(0.7 + $vsb) - sqrt(0.7))} }
+    set synthetic::vsbList {0 0.3 0.6 0.9}
+    set synthetic::vdsList {0.3 0.6}
+    set bodyFolder [file join [temporaryDirectory] body]
+    writeTable $bodyFolder [synthetic::csv]
+} -body {
+    set t [consize::lookup::load $bodyFolder nfet_01v8 tt_27]
+    set p [consize::lookup::point $t {l 1e-06 wf 1e-06 vds 0.3 vsb 0.45 vgs 0.5}]
+    # Worked values: Lagrange weights at 0.45 over 0, 0.3, 0.6, 0.9 are
+    # -0.0625, 0.5625, 0.5625, -0.0625.
+    set cubic [expr {-0.0625 * [synthetic::vt 0] + 0.5625 * [synthetic::vt 0.3]
+        + 0.5625 * [synthetic::vt 0.6] - 0.0625 * [synthetic::vt 0.9]}]
+    set line [expr {0.5 * ([synthetic::vt 0.3] + [synthetic::vt 0.6])}]
+    list [near [dict get $p vth] $cubic 1e-9] \
+        [expr {abs([dict get $p vth] - [synthetic::vt 0.45]) < 0.1e-3}] \
+        [expr {abs($line - [synthetic::vt 0.45]) > 0.5e-3}]
+} -cleanup {
+    set synthetic::vsbList $savedVsb
+    set synthetic::vdsList $savedVds
+    rename synthetic::vt {}
+    rename synthetic::vtLinear synthetic::vt
+} -result {1 1 1}
+
 test lookup-vgs-between-noise {between rows, sth and sfl follow 4kT gm and gm^2} -body {
     set p [consize::lookup::point $table [dict replace $base vgs 0.525]]
     set gm [dict get $p gm]

@@ -15,14 +15,14 @@ set designText [viewFile [file join $root design csa.tcl]]
 # value, so that each request takes seconds; the full grid runs in make.
 set consize::size::start {
     input {wf 2e-6 l 0.35e-6 m 8}
-    sink {wf 2e-6 l 1e-6 m 4 k 1}
-    cascode {wf 1e-6 l 0.5e-6 m 3}
+    sink {wf 2e-6 l 2e-6 m 4 k 1}
+    cascode {wf 2e-6 l 0.25e-6 m 2}
     load {wf 2e-6 l 4e-6 m 2}
     load_cascode {wf 1e-6 l 0.25e-6 m 1}
     vcn {k 6}
     vcp {l 2e-6}
     feedback {tail 4e-6 pair 1e-6 mirror 4e-6}
-    cf {4 4.21e-6}
+    cf {4 4.24e-6}
     cinj {3 2.3e-6}
 }
 set consize::size::grids [dict map {role choice} $consize::size::start {
@@ -165,13 +165,13 @@ test size-refusal-names-row {a step with no feasible candidate is refused with i
     errorOf {consize::size::run $path $tables}
 } -match regexp -result {^refused: row enc at [a-z]+_hot: predicted [0-9.]+ e- > 68.0 e- \(no vcn of 1 candidates}
 
-test size-pole-ratio-boundary {a pole ratio bound just below the cell's least is accepted, just above it refused} -body {
+test size-pole-ratio-boundary {a pole ratio bound just below the cell's least is accepted, just above it refused by the final check at fs_cold_low, a corner outside the search} -body {
     set ratios {}
-    foreach bound {4.58 4.59} {
+    foreach bound {4.96 4.97} {
         set path [makeFile [regsub -line {^pole_ratio_min\s+\S+$} $designText "pole_ratio_min           $bound"] ratio_$bound.tcl]
         lappend ratios [errorOf {consize::size::run $path $tables}]
     }
-    list [lindex $ratios 0] [string match "refused: row gain at ss_cold_low: pole ratio 4.586 < 4.59 (the step overshoots)*" [lindex $ratios 1]]
+    list [lindex $ratios 0] [string match "refused: row gain at fs_cold_low: predicted pole_ratio = 4.963, needs >= 4.97*" [lindex $ratios 1]]
 } -result {{no error} 1}
 
 test size-missing-design {a missing design file fails} -body {

@@ -38,6 +38,10 @@ dclamp4 xcsa.s4  clamp_v  dclamp
 * iterations from the nodesets.
 .options gminsteps=0 itl1=500
 
+* KLU solves the R+C extracted bias cell in about half the time of the default
+* solver. The noise bench keeps the default, because ngspice runs no .noise under KLU.
+.options klu
+
 .control
 save OUT
 ac lin 1 1e6 1e6

@@ -39,6 +39,10 @@ dclamp4 xcsa.s4  clamp_v  dclamp
 * iterations from the nodesets.
 .options gminsteps=0 itl1=500
 
+* KLU solves the R+C extracted bias cell in about half the time of the default
+* solver. The noise bench keeps the default, because ngspice runs no .noise under KLU.
+.options klu
+
 * detector: qe electrons in 1 ns from 20 ns; electrons leave IN
 iq      IN       0    pwl(0 0 20n 0 20.1n {qe*1.602176634e-19/1n} 21n {qe*1.602176634e-19/1n} 21.1n 0)
 

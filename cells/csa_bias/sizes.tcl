@@ -5,26 +5,26 @@
 cell csa_bias
 ports {VBN VBP VCN VCP VFB VDD VSS}
 devices {
-    mnr   {model sky130_fd_pr__nfet_01v8 wf 2e-06 l 1e-06 d VBN g VBN s sr1 b VSS m 1 role sink}
+    mnr   {model sky130_fd_pr__nfet_01v8 wf 2e-06 l 2e-06 d VBN g VBN s sr1 b VSS m 1 role sink}
     rr1   {model sky130_fd_pr__res_xhigh_po_0p35 l 1.05e-05 m 1 p sr1 n sr2 b VSS role degeneration}
     rr2   {model sky130_fd_pr__res_xhigh_po_0p35 l 1.05e-05 m 1 p sr2 n sr3 b VSS role degeneration}
     rr3   {model sky130_fd_pr__res_xhigh_po_0p35 l 1.05e-05 m 1 p sr3 n sr4 b VSS role degeneration}
     rr4   {model sky130_fd_pr__res_xhigh_po_0p35 l 1.05e-05 m 1 p sr4 n VSS b VSS role degeneration}
-    mnp   {model sky130_fd_pr__nfet_01v8 wf 2e-06 l 1e-06 d VBP g VBN s sp1 b VSS m 1 role sink}
+    mnp   {model sky130_fd_pr__nfet_01v8 wf 2e-06 l 2e-06 d VBP g VBN s sp1 b VSS m 1 role sink}
     rp1   {model sky130_fd_pr__res_xhigh_po_0p35 l 1.05e-05 m 1 p sp1 n sp2 b VSS role degeneration}
     rp2   {model sky130_fd_pr__res_xhigh_po_0p35 l 1.05e-05 m 1 p sp2 n sp3 b VSS role degeneration}
     rp3   {model sky130_fd_pr__res_xhigh_po_0p35 l 1.05e-05 m 1 p sp3 n sp4 b VSS role degeneration}
     rp4   {model sky130_fd_pr__res_xhigh_po_0p35 l 1.05e-05 m 1 p sp4 n VSS b VSS role degeneration}
     mpd   {model sky130_fd_pr__pfet_01v8 wf 2e-06 l 4e-06 d VBP g VBP s VDD b VDD m 2 role load}
     mpcn  {model sky130_fd_pr__pfet_01v8 wf 2e-06 l 4e-06 d VCN g VBP s VDD b VDD m 2 role load}
-    mcn   {model sky130_fd_pr__nfet_01v8 wf 2e-06 l 1e-06 d VCN g VCN s cn1 b VSS m 1 role sink}
+    mcn   {model sky130_fd_pr__nfet_01v8 wf 2e-06 l 2e-06 d VCN g VCN s cn1 b VSS m 1 role sink}
     rc1   {model sky130_fd_pr__res_xhigh_po_0p35 l 1.05e-05 m 1 p cn1 n cn2 b VSS role cascode_level}
     rc2   {model sky130_fd_pr__res_xhigh_po_0p35 l 1.05e-05 m 1 p cn2 n cn3 b VSS role cascode_level}
     rc3   {model sky130_fd_pr__res_xhigh_po_0p35 l 1.05e-05 m 1 p cn3 n cn4 b VSS role cascode_level}
     rc4   {model sky130_fd_pr__res_xhigh_po_0p35 l 1.05e-05 m 1 p cn4 n cn5 b VSS role cascode_level}
     rc5   {model sky130_fd_pr__res_xhigh_po_0p35 l 1.05e-05 m 1 p cn5 n cn6 b VSS role cascode_level}
     rc6   {model sky130_fd_pr__res_xhigh_po_0p35 l 1.05e-05 m 1 p cn6 n VSS b VSS role cascode_level}
-    mncp  {model sky130_fd_pr__nfet_01v8 wf 2e-06 l 1e-06 d VCP g VBN s sq1 b VSS m 1 role sink}
+    mncp  {model sky130_fd_pr__nfet_01v8 wf 2e-06 l 2e-06 d VCP g VBN s sq1 b VSS m 1 role sink}
     rq1   {model sky130_fd_pr__res_xhigh_po_0p35 l 1.05e-05 m 1 p sq1 n sq2 b VSS role degeneration}
     rq2   {model sky130_fd_pr__res_xhigh_po_0p35 l 1.05e-05 m 1 p sq2 n sq3 b VSS role degeneration}
     rq3   {model sky130_fd_pr__res_xhigh_po_0p35 l 1.05e-05 m 1 p sq3 n sq4 b VSS role degeneration}

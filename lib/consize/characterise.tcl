@@ -13,7 +13,7 @@ namespace eval consize::characterise {
     variable widths    {nfet_01v8 {0.42 1 2 4} pfet_01v8 {0.55 1 2 4}}
     variable vgsStep   0.02
     variable vgsMax    1.8
-    variable vdsList   {0.1 0.3 0.6 0.9 1.2 1.5}
+    variable vdsList   {0.1 0.15 0.2 0.3 0.45 0.6 0.9 1.2 1.5}
     variable vsbList   {0 0.3 0.6 0.9}
     variable noiseStep 5
 

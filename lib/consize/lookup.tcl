@@ -31,6 +31,10 @@ namespace eval consize::lookup {
     variable points
     array set points {}
     variable pointsMax 50000
+
+    # remembered density curves, by table and neighbours
+    variable curves
+    array set curves {}
 }
 
 # Return the value of text, a number with an optional SPICE suffix.
@@ -252,8 +256,10 @@ proc consize::lookup::bracket {table axis value} {
     return [list $k [expr {min(1.0, max(0.0, $weight))}]]
 }
 
-# Return the neighbours of (vds, vsb) in the table at l, wf (grid values):
-# {start weight} pairs, start the row of the neighbour's first vgs.
+# Return the neighbours of (vds, vsb) in the table at l, wf (grid values), a
+# dict: sb, {start weight} pairs over the vsb axis (a cubic through the four
+# grid values); ds, the starts of up to four vds grid values about vds, and
+# plan, the monotone cubic through them (cubicPlan) at vds.
 proc consize::lookup::neighbours {table l wf vds vsb} {
     set axes [dict get $table axes]
     set strides [dict get $table strides]
@@ -265,41 +271,174 @@ the models are binned, so the tables are not interpolated across $axis"
         }
         set index($axis) $k
     }
-    lassign [bracket $table vds $vds] index(vds) tds
-    lassign [bracket $table vsb $vsb] index(vsb) tsb
     set base [expr {$index(l) * [dict get $strides l] + $index(wf) * [dict get $strides wf]}]
-    set result {}
-    foreach {dsStep dsWeight} [list 0 [expr {1 - $tds}] 1 $tds] {
-        foreach {sbStep sbWeight} [list 0 [expr {1 - $tsb}] 1 $tsb] {
-            set weight [expr {$dsWeight * $sbWeight}]
-            if {$weight == 0} continue
-            set ids [expr {min($index(vds) + $dsStep, [llength [dict get $axes vds]] - 1)}]
-            set isb [expr {min($index(vsb) + $sbStep, [llength [dict get $axes vsb]] - 1)}]
-            lappend result [expr {$base + $isb * [dict get $strides vsb] + $ids * [dict get $strides vds]}] $weight
-        }
+
+    # vsb: Lagrange weights over the four grid values nearest vsb
+    set values [dict get $axes vsb]
+    set n [llength $values]
+    lassign [bracket $table vsb $vsb] k t
+    if {$n < 4} {
+        set used [lsort -integer -unique [list $k [expr {min($k + 1, $n - 1)}]]]
+    } else {
+        set first [expr {max(0, min($k - 1, $n - 4))}]
+        set used [list $first [expr {$first + 1}] [expr {$first + 2}] [expr {$first + 3}]]
     }
-    return $result
+    set sb {}
+    foreach j $used {
+        set weight 1.0
+        foreach i $used {
+            if {$i == $j} continue
+            set weight [expr {$weight * ($vsb - [lindex $values $i]) / double([lindex $values $j] - [lindex $values $i])}]
+        }
+        lappend sb [expr {$base + $j * [dict get $strides vsb]}] $weight
+    }
+
+    # vds: the grid values from one below the lower neighbour to one above the upper
+    set values [dict get $axes vds]
+    set n [llength $values]
+    lassign [bracket $table vds $vds] k t
+    set ds {}
+    set dsx {}
+    for {set j [expr {max(0, $k - 1)}]} {$j <= min($n - 1, $k + 2)} {incr j} {
+        lappend ds [expr {$j * [dict get $strides vds]}]
+        lappend dsx [lindex $values $j]
+    }
+    dict create sb $sb ds $ds plan [cubicPlan $dsx [expr {min($k, 1)}] $vds]
 }
 
-# Return column at the vgs indices, interpolated over the neighbours (in
-# log for a log column where every neighbour is positive).
+# Return the plan of the monotone cubic (Fritsch-Carlson) through points at
+# xs, evaluated at x between points at and at + 1: the Hermite basis, the
+# spacings and the rule of each of the two slopes. A slope at an end of the
+# grid comes from its three nearest points, kept to the sign of the end
+# segment and to three times its slope where the data turn.
+proc consize::lookup::cubicPlan {xs at x} {
+    set n [llength $xs]
+    set spacings {}
+    for {set m 0} {$m < $n - 1} {incr m} {
+        lappend spacings [expr {double([lindex $xs $m+1] - [lindex $xs $m])}]
+    }
+    set h [lindex $spacings $at]
+    set t [expr {($x - [lindex $xs $at]) / $h}]
+    set basis [list [expr {2 * $t**3 - 3 * $t**2 + 1}] [expr {($t**3 - 2 * $t**2 + $t) * $h}] \
+        [expr {3 * $t**2 - 2 * $t**3}] [expr {($t**3 - $t**2) * $h}]]
+    set rules {}
+    foreach j [list $at [expr {$at + 1}]] {
+        if {$n < 3 && ($j == 0 || $j == $n - 1)} {
+            lappend rules [list secant $at]
+        } elseif {$j == 0} {
+            lappend rules [list end 0 1 [lindex $spacings 0] [lindex $spacings 1]]
+        } elseif {$j == $n - 1} {
+            lappend rules [list end [expr {$n - 2}] [expr {$n - 3}] \
+                [lindex $spacings end] [lindex $spacings end-1]]
+        } else {
+            set ha [lindex $spacings $j-1]
+            set hb [lindex $spacings $j]
+            lappend rules [list inner [expr {$j - 1}] $j [expr {2 * $hb + $ha}] [expr {$hb + 2 * $ha}]]
+        }
+    }
+    list $at $spacings $basis $rules
+}
+
+# Return the monotone cubic of plan (cubicPlan) through the values ys.
+proc consize::lookup::cubicAt {plan ys} {
+    lassign $plan at spacings basis rules
+    set d {}
+    foreach h $spacings y0 [lrange $ys 0 end-1] y1 [lrange $ys 1 end] {
+        lappend d [expr {($y1 - $y0) / $h}]
+    }
+    set slopes {}
+    foreach rule $rules {
+        switch -- [lindex $rule 0] {
+            secant {
+                lappend slopes [lindex $d [lindex $rule 1]]
+            }
+            inner {
+                lassign $rule - a b w1 w2
+                set da [lindex $d $a]
+                set db [lindex $d $b]
+                lappend slopes [expr {$da * $db <= 0 ? 0.0 : ($w1 + $w2) / ($w1 / $da + $w2 / $db)}]
+            }
+            end {
+                lassign $rule - a b h1 h2
+                set d1 [lindex $d $a]
+                set d2 [lindex $d $b]
+                set slope [expr {((2 * $h1 + $h2) * $d1 - $h1 * $d2) / ($h1 + $h2)}]
+                if {$slope * $d1 <= 0} {
+                    set slope 0.0
+                } elseif {$d1 * $d2 < 0 && abs($slope) > 3 * abs($d1)} {
+                    set slope [expr {3 * $d1}]
+                }
+                lappend slopes $slope
+            }
+        }
+    }
+    lassign $basis b0 b1 b2 b3
+    lassign $slopes s0 s1
+    expr {$b0 * [lindex $ys $at] + $b1 * $s0 + $b2 * [lindex $ys $at+1] + $b3 * $s1}
+}
+
+# Return the value at x of the monotone cubic through the points xs, ys,
+# between points at and at + 1.
+proc consize::lookup::pchip {xs ys at x} {
+    if {[llength $xs] == 1} { return [lindex $ys 0] }
+    cubicAt [cubicPlan $xs $at $x] $ys
+}
+
+# Return column at the vgs indices, interpolated over the neighbours: across
+# vsb by the Lagrange weights at each vds grid value, then along vds by the
+# monotone cubic (in log for a log column where every neighbour is
+# positive). The noise columns go through their ratios to gm and gm^2, as
+# along vgs: a cubic through noise densities that span decades across vsb
+# can turn negative.
 proc consize::lookup::blend {table column neighbours indices} {
     variable logColumns
     set values [dict get $table columns $column]
+    set power [expr {$column eq "sth" ? 1 : $column eq "sfl" ? 2 : 0}]
+    set gmBlend {}
+    if {$power > 0} {
+        set gmValues [dict get $table columns gm]
+        set gmBlend [blend $table gm $neighbours $indices]
+    }
+    set sb [dict get $neighbours sb]
+    set ds [dict get $neighbours ds]
+    set plan [dict get $neighbours plan]
+    set isLog [expr {$column in $logColumns}]
     set result {}
-    foreach i $indices {
-        set sum 0.0
-        set useLog [expr {$column in $logColumns}]
-        if {$useLog} {
-            foreach {start weight} $neighbours {
-                if {[lindex $values [expr {$start + $i}]] <= 0} { set useLog 0 }
+    foreach i $indices gmAt $gmBlend {
+        set mode [expr {$power > 0 ? "ratio" : $isLog ? "log" : "plain"}]
+        set rows {}
+        foreach offset $ds {
+            set row {}
+            foreach {start weight} $sb {
+                set k [expr {$start + $offset + $i}]
+                set v [lindex $values $k]
+                if {$mode eq "ratio"} {
+                    set gm [lindex $gmValues $k]
+                    if {$gm <= 0} { set mode plain }
+                    lappend row $weight $v $gm
+                } else {
+                    if {$v <= 0} { set mode plain }
+                    lappend row $weight $v 1
+                }
             }
+            lappend rows $row
         }
-        foreach {start weight} $neighbours {
-            set v [lindex $values [expr {$start + $i}]]
-            set sum [expr {$sum + $weight * ($useLog ? log($v) : $v)}]
+        set ys {}
+        foreach row $rows {
+            set sum 0.0
+            switch -- $mode {
+                ratio { foreach {w v gm} $row { set sum [expr {$sum + $w * $v / $gm ** $power}] } }
+                log   { foreach {w v gm} $row { set sum [expr {$sum + $w * log($v)}] } }
+                plain { foreach {w v gm} $row { set sum [expr {$sum + $w * $v}] } }
+            }
+            lappend ys $sum
         }
-        lappend result [expr {$useLog ? exp($sum) : $sum}]
+        set y [cubicAt $plan $ys]
+        switch -- $mode {
+            ratio { lappend result [expr {$y * $gmAt ** $power}] }
+            log   { lappend result [expr {exp($y)}] }
+            plain { lappend result $y }
+        }
     }
     return $result
 }
@@ -329,6 +468,23 @@ proc consize::lookup::curve {table l wf vds vsb} {
 # Return the part of the curve that finds the vgs of a query: vgs, id_w
 # and, with gmId 1, gm_id.
 proc consize::lookup::densityCurve {table neighbours gmId} {
+    variable curves
+    variable pointsMax
+    if {![dict exists $table stamp]} {
+        return [densityCurveOf $table $neighbours $gmId]
+    }
+    set key [list [dict get $table path] [dict get $table stamp] $neighbours $gmId]
+    if {[info exists curves($key)]} {
+        return $curves($key)
+    }
+    if {[array size curves] >= $pointsMax} {
+        array unset curves
+    }
+    set curves($key) [densityCurveOf $table $neighbours $gmId]
+}
+
+# Return the density curve (see densityCurve), computed.
+proc consize::lookup::densityCurveOf {table neighbours gmId} {
     set indices [vgsIndices $table]
     set id [blend $table id $neighbours $indices]
     # wf is the same at every vgs of a neighbour (structure checks the grid),
@@ -444,6 +600,82 @@ proc consize::lookup::vgsAtDensity {table curve idW} {
     expr {[lindex $vgs $k] + $t * ([lindex $vgs $k+1] - [lindex $vgs $k])}
 }
 
+# Return the vgs at which the table at the neighbours carries current
+# density idW, as vgsAtDensity on the whole density curve gives it. The
+# curve is computed only on the segments that can hold idW: along vds the
+# monotone cubic stays between its two grid values, so the log current at
+# those two values bounds every row, and a segment wholly above or below
+# idW is passed over.
+proc consize::lookup::vgsAtDensityNear {table neighbours idW} {
+    if {$idW <= 0} {
+        error "id_w $idW must be positive"
+    }
+    set values [dict get $table columns id]
+    set sb [dict get $neighbours sb]
+    set ds [dict get $neighbours ds]
+    set at [lindex [dict get $neighbours plan] 0]
+    set wf [lindex [blend $table wf $neighbours {0}] 0]
+    set target [expr {log($idW * $wf)}]
+    set slack 1e-9
+    set nv [llength [dict get $table axes vgs]]
+
+    # bounds of the log current at every row, from whole rows of the table
+    set sums {}
+    foreach offset [lrange $ds $at $at+1] {
+        set sum [lrepeat $nv 0.0]
+        foreach {start weight} $sb {
+            set first [expr {$start + $offset}]
+            set curve [lrange $values $first [expr {$first + $nv - 1}]]
+            if {[tcl::mathfunc::min {*}$curve] <= 0} {
+                return [vgsAtDensity $table [densityCurve $table $neighbours 0] $idW]
+            }
+            set sum [lmap a $sum v $curve {expr {$a + $weight * log($v)}}]
+        }
+        lappend sums $sum
+    }
+    lassign $sums below above
+    set lows [lmap a $below b $above {expr {min($a, $b)}}]
+    set highs [lmap a $below b $above {expr {max($a, $b)}}]
+
+    # the segments that can hold idW, and the rows they need
+    set segments {}
+    set rows {}
+    for {set k 0} {$k < $nv - 1} {incr k} {
+        set low [expr {min([lindex $lows $k], [lindex $lows $k+1])}]
+        set high [expr {max([lindex $highs $k], [lindex $highs $k+1])}]
+        if {$low > $target + $slack || $high < $target - $slack} continue
+        lappend segments $k
+        lappend rows $k [expr {$k + 1}]
+    }
+    set rows [lsort -integer -unique $rows]
+    set density {}
+    foreach row $rows v [blend $table id $neighbours $rows] {
+        dict set density $row [expr {$v / $wf}]
+    }
+
+    # as vgsAtDensity, over those segments
+    set found {}
+    foreach k $segments {
+        set lo [dict get $density $k]
+        set hi [dict get $density [expr {$k + 1}]]
+        if {($idW - $lo) * ($idW - $hi) <= 0 && $lo != $hi} {
+            if {$hi < $lo} {
+                error "id_w $idW lies where the current falls with vgs in [dict get $table path]"
+            }
+            lappend found $k
+        }
+    }
+    if {[llength $found] == 0} {
+        return [vgsAtDensity $table [densityCurve $table $neighbours 0] $idW]
+    }
+    set k [lindex $found 0]
+    set lo [dict get $density $k]
+    set hi [dict get $density [expr {$k + 1}]]
+    set vgs [dict get $table axes vgs]
+    set t [expr {(log($idW) - log($lo)) / (log($hi) - log($lo))}]
+    expr {[lindex $vgs $k] + $t * ([lindex $vgs $k+1] - [lindex $vgs $k])}
+}
+
 # Return the current density at which the curve has gm/ID; refuse where the
 # curve is flat or not monotonic.
 proc consize::lookup::densityAtGmId {table curve gmId} {
@@ -528,10 +760,7 @@ proc consize::lookup::pointOf {table query} {
         [dict get $query vds] [dict get $query vsb]]
     switch -- $by {
         vgs   { set vgs [dict get $query vgs] }
-        id_w  {
-            set curve [densityCurve $table $neighbours 0]
-            set vgs [vgsAtDensity $table $curve [dict get $query id_w]]
-        }
+        id_w  { set vgs [vgsAtDensityNear $table $neighbours [dict get $query id_w]] }
         gm_id {
             set curve [densityCurve $table $neighbours 1]
             set idW [densityAtGmId $table $curve [dict get $query gm_id]]
@@ -591,4 +820,10 @@ proc consize::lookup::report {point} {
         lappend result ${c}_[dict get $units $c] [format %.6g [dict get $point $c]]
     }
     return $result
+}
+
+# Drop the loaded table of device at corner from memory.
+proc consize::lookup::unload {folder device corner} {
+    variable loaded
+    unset -nocomplain loaded([tablePath $folder $device $corner])
 }
