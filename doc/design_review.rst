@@ -273,3 +273,46 @@ gives the runs behind each figure.
        piece of csa_bias merged the pulse run still costs 1.8 times. The whole sign-off takes 99.2 CPU minutes on four
        cores against 25.3 on the C-only netlists.
      - doc/budget.md sections 1 to 3; doc/design-study.md section 12.2
+   * - L12
+     - The fe55 row compared the 55Fe-equivalent calibration with the AC current into INJ,
+       which counts the charge into the parasitics of INJ and of the Cinj string's inner plates
+       to VSS (about 1 fF). That charge never reaches IN, and the row missed by 16.5 to 21.8%
+       at every corner.
+     - medium
+     - The AC run holds IN and OUT at their working point through 1 uF to sources of AC 0 and
+       reads the current that the string delivers into IN; the INJ-side value is printed as
+       cinj_inj_side_f. The row is met at every corner (worst 0.055% on the extracted
+       netlists, C only, base commit e203494).
+     - stretch row fe55_calibration; tests/fe55.test (a three-unit string with 0.5 fF on
+       each inner plate against the ladder formula, and the same deck with OUT not held)
+   * - L13
+     - The device tables answered queries off their grid far outside 5%: of 150 points drawn
+       by ``consize tables-check`` (seed 2) on the grid of commit e203494, 27 were outside 2%
+       (ID down to -14.5%, gm to -16.6%). Near triode the current bends sharply between the
+       VDS values 0.1 and 0.3 V, and a straight line across VSB misplaces the threshold by
+       about 1 mV.
+     - high
+     - VDS grid with 0.15, 0.2 and 0.45 V; a monotone cubic along VDS and a cubic through the
+       four VSB values; noise densities through their ratios to gm. Seed 2: worst -0.70% (ID)
+       and -1.11% (gm); seed 3 with VDS 0.1 to 0.3 V: -1.23% and -1.58%. The tool's cell
+       changed with it (sinks L 2 um, cascode two 2 x 0.25 um units, Cf 4.24 um).
+     - ``make tables-check``; tests/tablecheck.test (two near-triode and two mid-VSB points
+       within 2%); tests/lookup.test (the cubics against worked values)
+   * - L14
+     - ``consize size`` took about 10 minutes of one core, most of CI's serial time: each
+       look-up interpolated whole curves to read one point, and 88% of the look-ups repeated.
+     - medium
+     - The look-up computes only the rows a point needs, points and noise integrals are
+       remembered, and the predictions of each step are spread over JOBS workers with the
+       same sizes for any count. doc/budget.md section 6 gives the times.
+     - tests/lookup.test (points against the whole curve, bit for bit); tests/size.test
+       (JOBS 1 and 2 give the same sizes and report)
+   * - L15
+     - Under R+C the column bias cell's mesh of filter units made the default linear solver
+       slow: a pulse run at tt cost 14.1 s of CPU against 3.8 s on the C-only netlists, and
+       5.2 s with only csa_bias C-only.
+     - medium
+     - The transient and AC benches (op, pulse, inl, fe55, psrr) select KLU, which solves the
+       same matrix in about half the time (pulse at tt 6.9 s, the same figures). The noise
+       bench keeps the default solver, because ngspice runs no .noise under KLU.
+     - doc/budget.md sections 1 to 3

@@ -47,7 +47,7 @@ proc benchText {} {
 # list of vector name, density; each total named in totals is the root sum of
 # squares of its sources, and onoise_spectrum that of all, times scale.
 proc plotOf {sources totals {scale 1.0}} {
-    set freq [logGrid 100 1e9 40]
+    set freq [logGrid 1e3 1e9 20]
     set count [llength $freq]
     set vectors [dict create frequency $freq]
     set all 0.0
@@ -94,7 +94,7 @@ test breakdown-weighted-flicker {a density of K/f squared gives K/2} -body {
 } -result ok
 
 test breakdown-weighted-double {twice the density gives four times the integral} -body {
-    set freq [logGrid 100 1e9 40]
+    set freq [logGrid 1e3 1e9 20]
     set once [lmap f $freq { expr {1e-8 + 1e-5 / sqrt($f)} }]
     set twice [lmap d $once { expr {2 * $d} }]
     within [consize::breakdown::weighted $freq $twice $tau] \
@@ -246,7 +246,7 @@ test breakdown-raw-garbled {a raw file without a binary section is an error} -bo
 test breakdown-change-bench {the bench runs the nominal IREF and writes its noise1 plot; its meas lines stay} -body {
     set text [consize::breakdown::change [benchText]]
     list [regexp -all -line {^foreach k 1\.0$} $text] [regexp -all {foreach k 0\.95} $text] \
-        [regexp -all -line {^  noise v\(OUT\) iq dec 40 100 1e9 1\n  setplot previous\n  set filetype=binary\n  write noise.raw$} $text] \
+        [regexp -all -line {^  noise v\(OUT\) iq dec 20 1e3 1e9 1\n  setplot previous\n  set filetype=binary\n  write noise.raw$} $text] \
         [expr {[regexp -all -line {^\s*meas .*$} $text] == [regexp -all -line {^\s*meas .*$} [benchText]]}] \
         [regexp -all -line {^\s*meas .*>} $text]
 } -result {1 0 1 1 0}
@@ -259,7 +259,7 @@ test breakdown-change-no-loop {a bench without the IREF loop line is an error} -
 test breakdown-change-no-setplot {a bench without setplot previous after the noise analysis is an error} -body {
     set text [string map {"  setplot previous\n" ""} [benchText]]
     errorOf {consize::breakdown::change $text}
-} -match glob -result {noise bench: the line 'noise v(OUT) iq dec 40 100 1e9 1*setplot previous' is there 0 times, not once}
+} -match glob -result {noise bench: the line 'noise v(OUT) iq dec 20 1e3 1e9 1*setplot previous' is there 0 times, not once}
 
 test breakdown-change-twice {a bench holding a line to change twice is an error} -body {
     set text [benchText]

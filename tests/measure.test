@@ -74,8 +74,8 @@ test measure-2.3 {gain: C for a hand value of 80*0.99 mV/fC gives below 80} -bod
 # Control lines: noise at OUT, the noise bench's enc block up to vn_v, then ngspice's own
 # integrated noise at crd (the ideal CR-RC output).
 proc encControl {block} {
-    concat {{noise v(OUT) iq dec 40 100 1e9 1} {setplot previous}} $block {{print vn_v}} \
-        {{noise v(crd) iq dec 40 100 1e9 1} {print onoise_total}}
+    concat {{noise v(OUT) iq dec 20 1e3 1e9 1} {setplot previous}} $block {{print vn_v}} \
+        {{noise v(crd) iq dec 20 1e3 1e9 1} {print onoise_total}}
 }
 
 test measure-3.1 {enc: the block's CR-RC weighted integral equals ngspice's total at crd within 2%} \
@@ -98,7 +98,7 @@ test measure-3.2 {enc: a block without its integ line makes ngspice error and th
 
 # noise, enc blocks and the bench's peak for one electron
 proc encRatioControl {} {
-    concat {{noise v(OUT) iq dec 40 100 1e9 1} {setplot previous}} \
+    concat {{noise v(OUT) iq dec 20 1e3 1e9 1} {setplot previous}} \
         [measureBlock $::noiseBench enc] [measureBlock $::noiseBench peak] \
         [measureBlock $::noiseBench "enc, the ratio"] {{print enc_e}}
 }

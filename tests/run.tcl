@@ -64,6 +64,52 @@ proc readMisses {path} {
     return $misses
 }
 
+# Return how many suites run at once: JOBS, else the core count, else 1.
+proc jobCount {} {
+    if {[info exists ::env(JOBS)]} {
+        if {![string is integer -strict $::env(JOBS)] || $::env(JOBS) < 1} {
+            puts "FAILED: JOBS '$::env(JOBS)' is not a positive whole number"
+            puts "0 passed, 1 failed"
+            exit 1
+        }
+        return $::env(JOBS)
+    }
+    if {[catch {exec nproc} count] || ![string is integer -strict $count] || $count < 1} {
+        return 1
+    }
+    return $count
+}
+
+# Copy what suite k's pipe gives to its output file; at its end record the
+# exit code and take the suite off the running list.
+proc drain {k} {
+    global pipe output
+    puts -nonewline $output($k) [read $pipe($k)]
+    if {![eof $pipe($k)]} return
+    close $output($k)
+    fconfigure $pipe($k) -blocking 1
+    if {[catch {close $pipe($k)} msg]} {
+        set ::exitCode($k) 1
+        set ::exitText($k) $msg
+    } else {
+        set ::exitCode($k) 0
+        set ::exitText($k) ""
+    }
+    set at [lsearch -exact $::running $k]
+    set ::running [lreplace $::running $at $at]
+}
+
+# Start suite k in a child whose output goes to outFile.
+proc start {k file resFile tmpDir outFile} {
+    global pipe output
+    set output($k) [open $outFile w]
+    set pipe($k) [open |[list [info nameofexecutable] [info script] --child $file $resFile \
+        $tmpDir 2>@1] r]
+    fconfigure $pipe($k) -blocking 0
+    fileevent $pipe($k) readable [list drain $k]
+    lappend ::running $k
+}
+
 # Parent side: run each file in a child, tally the results, print the summary.
 proc main {files} {
     global testsDir
@@ -85,28 +131,41 @@ proc main {files} {
     set passed 0
     set failed 0
     set seen {}
+    # Suites run JOBS at a time (the core count by default), each into its own
+    # output file, and are reported in order.
+    set jobs [jobCount]
+    set ::running {}
     set i 0
     foreach file $files {
         set file [file normalize $file]
-        set tail [file tail $file]
         incr i
-        set resFile [file join $scratch $i.results]
+        set resFile($i) [file join $scratch $i.results]
+        set outFile($i) [file join $scratch $i.out]
         set tmpDir [file join $scratch $i.tmp]
         file mkdir $tmpDir
-        puts "==== $tail"
+        set tail($i) [file tail $file]
+        while {[llength $::running] >= $jobs} {
+            vwait ::running
+        }
+        start $i $file $resFile($i) $tmpDir $outFile($i)
+    }
+    while {[llength $::running] > 0} {
+        vwait ::running
+    }
+    for {set k 1} {$k <= $i} {incr k} {
+        puts "==== $tail($k)"
+        set f [open $outFile($k) r]
+        puts -nonewline [read $f]
+        close $f
         flush stdout
-        set code [catch {
-            exec [info nameofexecutable] [info script] --child $file $resFile $tmpDir \
-                >@ stdout 2>@ stderr
-        } msg]
         set lines {}
-        if {[file exists $resFile]} {
-            set f [open $resFile r]
+        if {[file exists $resFile($k)]} {
+            set f [open $resFile($k) r]
             set lines [split [string trim [read $f]] \n]
             close $f
         }
-        if {$code != 0 || [lindex $lines end] ne "done"} {
-            puts "FAILED: $tail: the test file did not run to its end: $msg"
+        if {$::exitCode($k) != 0 || [lindex $lines end] ne "done"} {
+            puts "FAILED: $tail($k): the test file did not run to its end: $::exitText($k)"
             incr failed
         }
         foreach line $lines {
@@ -114,7 +173,7 @@ proc main {files} {
             switch -- $outcome {
                 done { continue }
                 loaderror {
-                    puts "FAILED: $tail: error while loading: $name"
+                    puts "FAILED: $tail($k): error while loading: $name"
                     incr failed
                     continue
                 }
@@ -130,7 +189,7 @@ proc main {files} {
             } elseif {$outcome eq "pass"} {
                 incr passed
             } else {
-                puts "FAILED: $tail: $name ([expr {$outcome eq {skip} ? {skipped} : {failed}}])"
+                puts "FAILED: $tail($k): $name ([expr {$outcome eq {skip} ? {skipped} : {failed}}])"
                 incr failed
             }
         }

@@ -72,9 +72,9 @@ foreach k 0.95 1.0 1.05
 
   * transient first, from the nodesets
 * measure: peak (CR-RC output peak for one electron)
-  tran 0.5n 1020n 0 2n
+  tran 0.5n 420n 0 2n
   meas tran sh_base_v find v(crd) at=19n
-  meas tran sh_peak_v max v(crd) from=20n to=1020n
+  meas tran sh_peak_v max v(crd) from=20n to=420n
   let peak_v_per_e = (sh_peak_v - sh_base_v)/4000
   set peak_text = "$&peak_v_per_e"
 * end measure
@@ -97,9 +97,9 @@ foreach k 0.95 1.0 1.05
   * .noise on a fresh load, held to the working point: the charge-to-OUT
   * transimpedance at 1 MHz must give an effective feedback capacitance of 6 to 16 fF
   reset
-  noise v(OUT) iq dec 40 100 1e9 1
+  noise v(OUT) iq dec 20 1e3 1e9 1
   setplot previous
-  let cf_eff_f = inoise_spectrum[160]/(2*pi*frequency[160]*onoise_spectrum[160])
+  let cf_eff_f = inoise_spectrum[60]/(2*pi*frequency[60]*onoise_spectrum[60])
   if cf_eff_f < 6e-15 or cf_eff_f > 16e-15
     set op_ok = 0
     echo noise analysis away from the working point: this run prints no figures

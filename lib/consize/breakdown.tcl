@@ -24,8 +24,8 @@ namespace eval consize::breakdown {
         "foreach k 0.95 1.0 1.05\n"
         "foreach k 1.0\n"
 
-        "  noise v(OUT) iq dec 40 100 1e9 1\n  setplot previous\n"
-        "  noise v(OUT) iq dec 40 100 1e9 1\n  setplot previous\n  set filetype=binary\n  write noise.raw\n"
+        "  noise v(OUT) iq dec 20 1e3 1e9 1\n  setplot previous\n"
+        "  noise v(OUT) iq dec 20 1e3 1e9 1\n  setplot previous\n  set filetype=binary\n  write noise.raw\n"
     }
 
     # Noise vector names of the noise1 plot: kind, then a pattern giving the

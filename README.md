@@ -20,11 +20,14 @@ Two studies run outside CI, each writing its report: `make crossings` runs the p
 24 crossing corners of `signoff/crossings.toml` and writes `doc/crossings.md`, and `make mc500`
 runs the op, pulse and noise benches over 500 mismatch samples at tt and writes `doc/mc500.md`.
 `make tables` builds only the device tables (`build/tables/`, JOBS runs at a time, the core count by default; format and
-accuracy in `doc/device-tables.md`). `make lef` copies the built LEF views into `lef/`
+accuracy in `doc/device-tables.md`). `make tables-check SEED=N COUNT=M` (optionally `VDS=LO,HI`)
+sets M look-ups drawn from seed N off the grid against direct ngspice runs and prints every
+error and the worst; it is a score outside CI. `make lef` copies the built LEF views into `lef/`
 (committed), and `make clean` removes `build/`.
 
 `bin/consize help` lists the command line. `netlist`, `characterise` (device tables),
-`lookup` (one point of a table, by VGS, ID/W or gm/ID), `predict` (the CSA's figures at every
+`lookup` (one point of a table, by VGS, ID/W or gm/ID), `tables-check` (look-ups against
+direct runs), `predict` (the CSA's figures at every
 corner from the tables and `design/csa.tcl`), `breakdown` (the ENC of every device of the noise
 bench) and `size` (both sizes files from `design/csa.tcl`: every device of csa and csa_bias
 chosen from the tables, each row checked at its own worst corners; `doc/design-study.md`
@@ -54,7 +57,8 @@ figures and the runs that made them.
     bin/consize        command line
     design/csa.tcl     the specification inputs of the CSA (detector, shaping, supply, currents)
     lib/consize/       the Tcl package (namespace consize::): netlist.tcl, spice.tcl (ngspice
-                       runs), characterise.tcl and lookup.tcl (device tables), corners.tcl
+                       runs), characterise.tcl, lookup.tcl and tablecheck.tcl (device
+                       tables), worker.tcl (the sizing's workers), corners.tcl
                        (sign-off corners), csa.tcl (prediction), breakdown.tcl (ENC per
                        device), size.tcl (sizing), layout.tcl (Magic)
     cells/<cell>/      every view of a cell: sizes.tcl, <cell>.spice, layout.tcl
@@ -62,7 +66,7 @@ figures and the runs that made them.
     benches/csa/       ngspice decks: op, pulse, noise, inl (with inl_post.tcl, its line fits),
                        fe55, psrr; the reports of the two studies
     signoff/           csa.toml, crossings.toml (the crossing corners), the locked
-                       csa.limits.toml and sf.limits.toml, pending
+                       csa.limits.toml, sf.limits.toml and shaper.limits.toml, pending
     tests/             tcltest suites (*.test, run by tests/run.tcl), cases/, faults/ (planted
                        faults, applied to a copy by signoff); tests/misses.txt would list known
                        failing tests with their reasons (there are none)

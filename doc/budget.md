@@ -2,42 +2,33 @@
 
 ## 1. Cost of one run of each bench
 
-The op, pulse and noise decks run their three IREF values in one ngspice run. The CPU seconds
-below are those of one run on the extracted netlists of csa and csa_bias at tt, rerun from a
-copy of signoff's run folder with signoff's `.spiceinit` lines and one thread (`ngspice -b
-run.sp` under `taskset`, commit 2b20bfd, this machine).
+The op, pulse and noise decks run their three IREF values in one ngspice run. The table below
+gives one run of each bench at tt on the R+C extracted netlists of csa and csa_bias, beside the
+same run on the C-only ones. The run folders were copied from `signoff sim signoff/csa.toml
+BENCH --corner tt --samples 0 -j 1` (R+C) and from `signoff run build/ctest/csa-allc.toml
+--only spec` (C only, signoff/csa.toml with both cells at `parasitics = "c"`), both on commit
+a907af5, and rerun with signoff's `.spiceinit` (one thread) as `taskset -c N ngspice -b run.sp`
+on this machine. The figures are user CPU seconds.
 
-| bench | analyses per run | CPU s per run |
-|---|---|---|
-| op | 3 operating points | 1.5 |
-| pulse | 6 transients of 420 ns (two charges at three IREF values) | 4.3 |
-| noise | 3 transients of 1020 ns and 3 .noise sweeps | 5.0 |
-| inl | 10 transients of 420 ns and 6 of 7.3 to 18.8 us, nominal IREF | 26.0 |
-| fe55 | 2 transients of 420 ns and one AC point, nominal IREF | 5.5 |
-| psrr | one operating point and one AC point, nominal IREF | 2.4 |
+| bench | analyses per run | CPU s, C only | CPU s, R+C | ratio |
+|---|---|---|---|---|
+| op | 3 operating points | 1.29 | 1.55 | 1.2 |
+| pulse | 6 transients of 420 ns (two charges at three IREF values) | 4.52 | 6.91 | 1.5 |
+| noise | 3 transients of 420 ns and 3 .noise sweeps of 121 points | 3.16 | 11.96 | 3.8 |
+| inl | 10 transients of 420 ns and 6 of 7.3 to 18.8 us, nominal IREF | 14.76 | 28.28 | 1.9 |
+| fe55 | 2 transients of 420 ns and one AC point, nominal IREF | 1.84 | 3.05 | 1.7 |
+| psrr | one operating point and one AC point, nominal IREF | 0.49 | 0.82 | 1.7 |
 
-The inl and fe55 figures were measured on commit 3b39204, the psrr figure on commit 61fe00a,
-from copies of signoff's run folders, with a `.spiceinit` that sets one thread and none of
-signoff's other lines.
-
-The sign-off now runs on the R+C extracted netlists. The table below sets one run of each bench
-at tt on those netlists beside the same run on the C-only ones. Each run folder was copied
-from `signoff run signoff/csa.toml -j 4` (R+C) and `signoff run build/csa-c.toml -j 4 --out
-build/signoff/csa-c` (C only, the same configuration without the rc keys), both on commit
-e203494 plus the uncommitted rc change, and rerun with signoff's `.spiceinit` (one thread) as
-`taskset -c N ngspice -b run.sp` on this machine. The figures are user plus system CPU seconds.
-
-| bench | CPU s, C only | CPU s, R+C | ratio |
-|---|---|---|---|
-| op | 1.22 | 1.88 | 1.5 |
-| pulse | 4.07 | 12.27 | 3.0 |
-| noise | 4.67 | 20.02 | 4.3 |
-| inl | 14.09 | 56.37 | 4.0 |
-| fe55 | 2.22 | 5.96 | 2.7 |
-| psrr | 1.03 | 1.25 | 1.2 |
-
-The transient and noise benches pay most for the wire resistance of csa_bias's 200 filter
-units (doc/design-study.md section 12.2).
+Every bench but noise selects ngspice's KLU solver (`.options klu` in the deck). On the R+C
+netlists the default solver took 14.08 s for the same pulse run, because the wire resistance of
+csa_bias's 200 filter units makes a mesh that it factors with much fill (doc/design-study.md
+section 12.2); with csa_bias alone on its C-only netlist the run took 5.22 s. ngspice runs no
+`.noise` under KLU, so the noise bench keeps the default solver and pays the most. Two cuts
+brought its run at tt from 18.4 to 12.0 s on the R+C netlists. Its transients were cut from
+1020 to 420 ns, which still holds the CR-RC peak (a CR-RC of 100 ns peaks about 100 ns after its
+step, and the charge comes at 20 ns); ENC stayed the same to ten digits (67.614551012 e-). The
+`.noise` sweep runs from 1 kHz to 1 GHz at 20 points a decade, in place of 100 Hz to 1 GHz at 40
+(the CR-RC weight at 1 kHz is 1.6e-6 of its peak); ENC moved from 67.6146 to 67.6706 e- (+0.08%).
 
 ## 2. Counts
 

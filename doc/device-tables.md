@@ -21,10 +21,12 @@ cascode has its source on the folding node, up to 0.67 V above its bulk at the h
 | L | 0.15, 0.18, 0.25, 0.35, 0.5, 0.75, 1, 1.5, 2, 4 um |
 | Wf | 0.42 (nfet) or 0.55 (pfet), 1, 2, 4 um |
 | VSB | 0, 0.3, 0.6, 0.9 V |
-| VDS | 0.1, 0.3, 0.6, 0.9, 1.2, 1.5 V |
+| VDS | 0.1, 0.15, 0.2, 0.3, 0.45, 0.6, 0.9, 1.2, 1.5 V |
 | VGS | 0 to 1.8 V in steps of 20 mV |
 
-The rows run with L outermost, then Wf, VSB, VDS and VGS, which gives 87,360 rows a table. The
+The rows run with L outermost, then Wf, VSB, VDS and VGS, which gives 131,040 rows a table.
+The VDS values are dense below 0.3 V, where a device in strong inversion leaves saturation and
+its current bends sharply with VDS (section 4). The
 file starts with a comment line that states the device, corner, units and noise method, then a
 header line. The columns are listed below, in SI units. For the pfet every voltage and current is
 a magnitude (VSG, VSD, VBS, |ID|).
@@ -84,14 +86,29 @@ units, and the command line also reads SPICE suffixes (`--l 0.5u`).
 | key | rule |
 |---|---|
 | l, wf | must be grid values, because the models are binned; anything else is an error |
-| vds, vsb | interpolated between the two neighbouring grid values |
+| vds | a monotone cubic (Fritsch-Carlson) through the grid values about vds |
+| vsb | the cubic through the four grid values (Lagrange) |
 | vgs | interpolated between the two neighbouring rows |
 | id_w | solved for VGS on the curve in log(ID/W) |
 | gm_id | solved for ID/W on the curve, then as id_w |
 
-The current and gm are interpolated in log, the other columns linearly. sth and sfl follow the
-same ratios as in section 2, and gm_id, id_w and ft are recomputed from the interpolated id, gm
-and cgg. A query outside the grid is an error, never an extrapolation.
+Across VSB the values at each VDS grid value are combined with the Lagrange weights of the four
+VSB values, because the threshold voltage follows the square root of the body bias and a straight
+line between two VSB values misplaces it by about 1 mV. Along VDS the monotone cubic runs through
+the grid values on either side of the query and one beyond each. Its slope at an inner grid value
+is the weighted harmonic mean of the two neighbouring secants (zero where they differ in sign),
+and at the ends of the axis it comes from the three nearest values, so that it never overshoots
+the bend into the triode region. The current and gm are interpolated in log, the other columns
+linearly. sth and sfl are interpolated as their ratios to gm and gm^2 and multiplied by the
+interpolated gm, as in section 2 (a cubic through the densities themselves, which span decades
+across VSB in weak inversion, can turn negative). Along VGS the two neighbouring rows are
+interpolated as before, and gm_id, id_w and ft are recomputed from the interpolated id, gm and
+cgg. A query outside the grid is an error, never an extrapolation.
+
+A look-up by current density first bounds the log current at every row by its values at the two
+VDS grid values about the query (the monotone cubic stays between them), and interpolates the
+current only on the segments of the VGS axis that can hold the requested density. The answer is
+the one the whole curve gives, bit for bit (tests/lookup.test).
 
 gm/ID is an output. A request by gm/ID is refused where the curve is flat, that is where
 |d(gm/ID)/d ln(ID/W)| is below 1.0 /V, and where the curve is not monotonic (the same gm/ID at two
@@ -135,3 +152,48 @@ the figures.
 At the noise point a straight line between the simulated points would overstate sth by 55% and
 sfl by a factor of 2.5. An earlier build of this change interpolated the ratios on straight
 lines and erred by +4.5% (sth) and -5.3% (sfl) there; the cubic replaced it before the commit.
+
+### 4.1 Off the grid
+
+`make tables-check SEED=N COUNT=M` (`consize tables-check`) draws M points from seed N: device,
+corner, L and Wf on the grid, VDS and VSB at least 5 mV from every grid value, gm/ID between 4
+and 24 /V and a unit count m from 1 to 16. Each point is looked up by gm/ID and set against a
+direct `.op` of m units at the table's VGS, which reports the device's own drain current and gm
+(`@m[id]`, `@m[gm]`), the quantities the tables hold. `VDS=LO,HI` keeps the drawn VDS within a
+range. The command prints every point, its ID and gm errors and the worst of each. It is a
+score, run outside CI. A point is counted outside the limit when either error passes 2%, and a
+refused point (flat or turning gm/ID curve, or outside it) is counted apart.
+
+The table below gives the runs. The first row is the look-up and grid of commit e203494 (VDS
+0.1, 0.3, 0.6, 0.9, 1.2, 1.5 V, straight lines across VDS and VSB), run with this check. The
+other rows are commit a907af5 (`make tables-check`, this machine). The draws avoid the grid in
+use, so the points of the two grids are not the same points.
+
+| run | answered | refused | worst ID error | worst gm error | outside 2% |
+|---|---|---|---|---|---|
+| seed 2, 150 points, e203494 | 140 | 10 | -14.47% | -16.56% | 27 (9 of the 10 with VDS below 0.3 V) |
+| seed 1, 20 points | 19 | 1 | -0.51% | -0.42% | 0 |
+| seed 2, 150 points | 139 | 11 | -0.70% | -1.11% | 0 |
+| seed 3, 100 points, VDS 0.1 to 0.3 V | 93 | 7 | -1.23% | -1.58% | 0 |
+
+The remedy was chosen from runs of the same check with the look-up replaced by a scratch
+variant (seed 2, 150 points, and 100 points with VDS 0.1 to 0.3 V). A straight line across VSB
+misplaces the threshold by about a millivolt halfway between grid values, which gives 2 to 5% in
+weak inversion: the cubic through the four VSB values brought the points outside 2% with VDS
+above 0.3 V from 18 to 3. A cubic through four VDS values overshoots the bend into triode (worst
+errors of 6 to 8% above 0.3 V). The monotone cubic along VDS held every point with VDS above
+0.3 V within 1.1%, but near triode the six-value grid still left errors of 10 to 14%. Adding
+0.2 and 0.45 V brought them to 4.5%, and 0.15 V as well to 1.9% on the scratch draw. On the
+seed 3 draw of the check that grid still left 3 points outside 2% (worst gm -2.67%, VDS 0.11 to
+0.12 V at the edge of saturation), and the slopes at the ends of the VDS axis from three values,
+in place of the end secant, gave the figures above. The
+characterisation of the nine VDS values takes about 16 s of CPU a table (section 5 of
+doc/budget.md).
+
+Two differences between the tables and a terminal measurement remain, outside the check's
+limit because they are not interpolation errors. At currents of tens of pA per um the drain
+junction's leakage (about 1.5 pA at VSD 1.2 V for a 1 um pfet at sf, -30 C) is part of the
+current into the drain terminal but not of `@m[id]`. In strong inversion at L of 0.15 to 0.35 um
+the gm of a 1 Hz `.ac` is up to 4% below the model's `@m[gm]`. tests/tables.test keeps its
+acceptance points against the terminal current and the `.ac` gm (limit 5%), and
+tests/tablecheck.test holds fixed points near triode and halfway between VSB values within 2%.
