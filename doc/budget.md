@@ -42,15 +42,16 @@ The table estimates the CPU time from the R+C and C-only columns of section 1.
 
 | item | runs | CPU min, C only | CPU min, R+C |
 |---|---|---|---|
-| op, pulse, noise at 15 corners and 40 samples | 3 x 55 | 9.1 | 31.3 |
-| inl, fe55 and psrr at 15 corners | 3 x 15 | 4.3 | 15.9 |
-| spec faults | 15 pulse + 15 noise + 15 pulse | 3.2 | 11.1 |
+| op, pulse, noise at 15 corners and 40 samples | 3 x 55 | 8.2 | 18.7 |
+| inl, fe55 and psrr at 15 corners | 3 x 15 | 4.3 | 8.0 |
+| spec faults | 15 pulse + 15 noise + 15 pulse | 3.0 | 6.5 |
 | DRC, LVS, extraction, LEF, two layout faults | | about 1 | about 1 |
-| **estimate** | | **about 18** | **about 59** |
+| **estimate** | | **about 17** | **about 34** |
 
-The measured runs of section 3 took 25.3 and 99.2 CPU minutes. The estimate counts every run
-at its cost at tt, and the runs of section 1 were made one at a time, where the sign-off ran
-four at once beside other work on this machine.
+The estimate counts every run at its cost at tt, one at a time. In the clean-clone CI run of
+commit 5577df9 on two cores (section 3) the spec runs took 1197 s and the faults 293 s of wall
+time, about 50 CPU minutes: the cold and slow corners and the faulty cells cost more than tt,
+and signoff prepares every run.
 
 ## 3. Measured
 
@@ -65,31 +66,36 @@ four at once beside other work on this machine.
 | `.ci/run` on a clean clone of commit 82dfc85 (inl and fe55 benches), the same way | 2 | 31 min 54 s | not recorded |
 | `signoff run signoff/csa.toml -j 4` (R+C), commit e203494 plus the uncommitted rc change | 4 | 28 min 12 s | 99.2 min |
 | `signoff run build/csa-c.toml -j 4 --out build/signoff/csa-c` (C only), the same tree | 4 | 6 min 53 s | 25.3 min |
+| `.ci/run` on a clean clone of commit a907af5 (R+C, KLU in the transient benches), pinned to two cores, empty HOME | 2 | 38 min 48 s | not recorded |
+| `.ci/run` on a clean clone of commit 5577df9 (noise bench cut, tests two at a time), the same way | 2 | 33 min 57 s | not recorded |
 
 Each 2-core run stands for CI on a 2-core machine. The last one holds apt-get, `make` (the 30
-tables, the sizing, the netlists and layouts), 217 tests, the sign-off (spec runs and five faults)
-and the prediction's comparison. It stays well below the 50 minutes at which simulation cost
-would have to be cut. The last two rows are the sign-off alone: on the R+C netlists it takes
-3.9 times the CPU of the C-only run. No 2-core CI run has been measured on them.
+tables in 4 min 39 s, the sizing in 2 min 4 s, the netlists and layouts), 264 tests, the
+sign-off on the R+C netlists (design checks, spec runs in 1197 s, five faults in 293 s) and the
+prediction's comparison (27 s). A C-only sign-off on other cores of the machine shared its first
+three minutes (the tables took 3 min 52 s in the run before it). The goal of 35 minutes on two
+cores is met by about one minute. Tests run alone on the same two cores took 1 min 38 s
+(`taskset -c 0,1 tclsh tests/run.tcl` in that clone). `.ci/run` now prints the start time
+of each stage.
 
 ## 4. Device tables
 
-`make tables` runs one ngspice run a table, 30 in all. Each run sweeps 40 units over 24 DC
-sweeps of 91 points and runs 456 single-frequency `.noise` analyses; the Tcl side then builds
-87,360 rows and writes the CSV and its cache. The figures below were measured on this machine
-(8 cores) on a clean clone of commit d74713a, with make pinned to two cores.
+`make tables` runs one ngspice run a table, 30 in all. Each run sweeps 40 units over 36 DC
+sweeps of 91 points (nine VDS and four VSB values) and runs 684 single-frequency `.noise`
+analyses; the Tcl side then builds 131,040 rows and writes the CSV and its cache. The raw files
+are read in about 1.6 s a table (commit fa264a6); before it the reader converted the whole binary
+file at every plot and took 18 s for the same two files.
 
 | item | figure |
 |---|---|
-| `taskset -c 6,7 make tables JOBS=2`, wall | 315 s (goal: 6 min on 2 cores) |
-| the same, CPU (user + system) | 630 s, about 21 s a table |
-| 30 CSV files | 544 MB, 18 MB each |
-| 30 look-up caches | 501 MB |
-| loading one table through its cache (`consize::lookup::load`, six tables, one core) | 0.36 to 0.41 s (goal: 1 s) |
-| loading one table from its CSV alone | 1.9 s |
+| `.ci/run` on a clean clone of commit a907af5, pinned to two cores, the 30 tables (apt-get included) | 3 min 52 s (goal: 6 min on 2 cores) |
+| `make tables JOBS=6` on this machine, commit a907af5, CPU (user + system) | 504 s, about 17 s a table |
+| 30 CSV files | 779 MB, 26 MB each |
+| 30 look-up caches | 718 MB |
+| loading one table through its cache (`consize::lookup::load`, one core) | 0.48 to 0.50 s (goal: 1 s) |
 
-An earlier grid with VSB up to 0.6 V (commit f4c5609) took 241 s on two cores. The tables are
-built once per clean clone.
+The grid of six VDS values (commit d74713a) took 315 s on two cores with the slow raw reader.
+The tables are built once per clean clone.
 
 ## 5. Prediction
 
@@ -125,6 +131,15 @@ unchanged`, `git diff --exit-code -- cells/`), with the same step and check line
 | base commit e203494, one process | 9 min 53 s | 593 s |
 | e203494 with the look-up and worker changes, two workers | 1 min 40 s | 134 s |
 | the same with `JOBS=1`, one process | 1 min 54 s | 114 s |
+
+The look-up then changed for accuracy off the grid (commit a907af5, doc/device-tables.md
+section 3): nine VDS values, a monotone cubic along VDS and a cubic across VSB, so a point reads
+16 table values where it read 4. A look-up by current density now interpolates the current only
+on the segments of the VGS axis that can hold the requested density, which gives the same
+answer as the whole curve. On commit a907af5 the run took 2 min 3 s wall and 214 s of CPU with
+two workers (`JOBS=2 taskset -c 6,7 /usr/bin/time tclsh bin/consize size design/csa.tcl`, load
+average 1.2), and 1 min 43 s inside the clean-clone CI run of that commit on cores 0 and 1
+(the last table at 05:35:54, the netlists written at 05:37:37).
 
 Other jobs shared the machine (load average 1 to 5). Two repeats of the last two runs at a
 load average of 4 to 5 took 97 s and 88 s with two workers, and 130 s and 141 s with one

@@ -40,28 +40,28 @@ The currents by ratio give the pixel 8 IREF = 8.8 uA, and the column bias cell d
 
 ## 2. Figures after extraction
 
-All figures in this section come from `signoff run signoff/csa.toml` on commit f2a7bba (the cell
-that `consize size` writes, and the layout that commit builds with `make`), run on this machine,
-on signoff's capacitance-only extraction. Section 12 sets them beside the R+C extraction, on
-which the rows now bind. The op, pulse and noise benches run IREF at 0.95, 1.00 and 1.05 of 1.10
-uA, and every value printed is judged. The corner rows are the project's `gain_corners`,
-`rise_corners`, `enc_corners` and `idd_corners`, which repeat the locked limits without samples
-(section 6.1); the sample rows are the locked rows, over 40 mismatch samples at tt.
+All figures in this section come from `signoff run signoff/csa.toml` inside `.ci/run` on a clean
+clone of commit 5577df9 (the cell that `consize size` writes with the tables of nine VDS values,
+and the layout that commit builds with `make`), pinned to two cores of this machine, on the R+C
+extracted netlists. Section 12 sets them beside the capacitance-only extraction of the same
+cell. The op, pulse and noise benches run IREF at 0.95, 1.00 and 1.05 of 1.10 uA, and every value
+printed is judged. The corner rows are the project's `gain_corners`, `rise_corners`,
+`enc_corners` and `idd_corners`, which repeat the locked limits without samples (section 6.1);
+the sample rows are the locked rows, over 40 mismatch samples at tt.
 
 | row | limit | worst over 15 corners | over 40 samples at tt | least margin |
 |---|---|---|---|---|
-| gain | 80 to 120 mV/fC | 84.0 (ff_hot) to 112.8 (fs_cold) | 96.9 to 97.4 | 5.0% (low side) |
-| rise | at most 40 ns | 27.3 (ss_hot) | at most 21.1 | 32% |
-| enc | at most 120 e- | 77.6 (ss_hot) | at most 69.4 | 35% |
-| idd | at most 10 uA | 9.23 (ff_hot) | at most 9.47 | 5.3% |
+| gain | 80 to 120 mV/fC | 83.1 (ff_hot) to 112.1 (fs_cold) | 96.1 to 96.6 | 3.9% (low side) |
+| rise | at most 40 ns | 26.1 (ss_hot) | at most 21.1 | 35% |
+| enc | at most 120 e- | 78.2 (ss_hot) | at most 69.7 | 35% |
+| idd | at most 10 uA | 9.26 (ff_hot) | at most 9.53 | 4.7% |
 | width | at most 40 um | 37.0 | | 7.5% |
-| height | at most 40 um | 34.68 | | 13% |
+| height | at most 40 um | 34.71 | | 13% |
 
-The gain follows the MIM corner: 84.0 to 84.3 mV/fC at the high-capacitance corners, about 97 at
-the typical ones and 112.2 to 112.8 at the low ones. The rise time is slowest where the feedback
-capacitance is low and the input device hot (ss_hot). The stretch row baseline_spread misses at
-13.1 mV sigma (target 5 mV). The rows va_gain and va_rise have no bench yet and stand on
-signoff/pending.
+The gain follows the MIM corner: about 83 mV/fC at the high-capacitance corners, about 96 at the
+typical ones and 112 at the low ones. The rise time is slowest where the feedback capacitance is
+low and the input device hot (ss_hot). The stretch row baseline_spread misses at 11.3 mV sigma
+(target 5 mV). The rows va_gain and va_rise have no bench yet and stand on signoff/pending.
 
 The open-loop IN to OUT transfer of the schematic at tt is checked by tests/polarity.test; on
 commit 2b20bfd, with the hand-set input device, it was 78 dB at 1 kHz with a phase of 179.1
@@ -274,6 +274,39 @@ No row that the hand-set cut meets is lost. The ENC is 1.2 e- above the first to
 cut had twelve input units, where the 1% rule now takes the smallest count within 1% of the
 least ENC.
 
+### 7.1 The cell with the tables of nine VDS values
+
+Commit a907af5 rebuilt the tables with VDS values at 0.15, 0.2 and 0.45 V and a cubic look-up
+across VDS and VSB (doc/device-tables.md section 3), which moves every look-up between grid
+values. The same search then settled in two passes on another cell:
+
+| device | chosen (commit a907af5) | chosen before (commit f2a7bba) |
+|---|---|---|
+| sinks | 4 units of 2 x 2 um a group, one resistor unit under each | 4 units of 2 x 1 um |
+| cascode | 2 units of 2 x 0.25 um | 3 units of 1 x 0.5 um |
+| bias cell sink replicas | 2 x 2 um | 2 x 1 um |
+| Cf | 4 units of 4.24 um | 4 units of 4.21 um |
+| input, load, load cascode, feedback, VCN, VCP, Cinj | unchanged | |
+
+The sinks work at a VDS of about 0.26 V (the benches' working point puts the fold node at 0.61 V
+and the sink sources at 0.35 V), between the old grid values 0.1 and 0.3 V, where the old
+look-up erred most (doc/device-tables.md section 4.1). The prediction of the chosen
+cell is ENC 81.1 e- (sf_hot), rise 22.7 ns (ss_hot), least headroom 59 mV (sf_cold at 1.71 V
+and ss_hot), least pole ratio 4.96 (fs_cold at 1.71 V) and idd 9.31 uA at tt with IREF + 5%.
+After extraction (R+C, section 2) the cell keeps every row:
+
+| row | limit | cell of f2a7bba, C only | margin | cell of 5577df9, R+C | margin |
+|---|---|---|---|---|---|
+| gain, low | 80 mV/fC | 84.0 (ff_hot) | 5.0% | 83.1 (ff_hot) | 3.9% |
+| gain, high | 120 mV/fC | 112.8 (fs_cold) | 6.0% | 112.1 (fs_cold) | 6.6% |
+| rise | 40 ns | 27.3 (ss_hot) | 32% | 26.1 (ss_hot) | 35% |
+| enc | 120 e- | 77.6 (ss_hot) | 35% | 78.2 (ss_hot) | 35% |
+| idd, samples | 10 uA | 9.47 | 5.3% | 9.53 | 4.7% |
+| height | 40 um | 34.68 | 13% | 34.71 | 13% |
+
+The low side of the gain lost 1.1 points of margin: the predicted gain at the high-capacitance
+corners was 84.5 mV/fC, and the extracted cell gives 83.1.
+
 ## 8. Charge injection: INL, recovery and calibration
 
 The inl bench (benches/csa/inl.sp) first calibrates the injection capacitor at its corner, as a
@@ -385,13 +418,14 @@ its 0.55 x 1 um pair.
 
 The locked specification binds every row on the R+C extracted netlists. signoff/csa.toml sets
 `parasitics = "rc"` for csa and csa_bias, so signoff extracts the wire resistance with Magic's
-`extresist` besides the capacitance. Both runs below are on commit e203494 plus the
-uncommitted rc change (the rc keys, `rshunt=1e12`, the spec faults on the corner rows and the
-tap contacts of csa_bias), on this machine:
+`extresist` besides the capacitance. The two runs below are on the cell of commit 5577df9, on
+this machine:
 
-- R+C: `signoff run signoff/csa.toml -j 4` (SIGNOFF OPEN, only va_gain and va_rise open).
-- C only: `signoff run build/csa-c.toml -j 4 --out build/signoff/csa-c`, where build/csa-c.toml
-  is signoff/csa.toml without its two `[[cell]]` entries.
+- R+C: `signoff run signoff/csa.toml` inside `.ci/run` on a clean clone of commit 5577df9,
+  pinned to two cores (SIGNOFF OPEN, only va_gain and va_rise open).
+- C only: `signoff run build/ctest/csa-allc.toml -j 5 --only spec --out build/signoff/csa-c2`
+  on commit 3114b78 (the same cell and benches), where build/ctest/csa-allc.toml is
+  signoff/csa.toml with both cells at `parasitics = "c"`.
 
 ### 12.1 Figures
 
@@ -400,27 +434,26 @@ columns are the locked rows (40 samples at tt).
 
 | row | limit | C only | R+C |
 |---|---|---|---|
-| gain, 15 corners | 80 to 120 mV/fC | 83.98 (ff_hot) to 112.87 (ff_cold) | 83.96 (ff_hot) to 112.89 (fs_cold) |
-| gain, 40 samples | 80 to 120 mV/fC | 96.88 to 97.40 | 96.86 to 97.38 |
-| rise, 15 corners | at most 40 ns | 27.31 (ss_hot) | 27.40 (ss_hot) |
-| rise, 40 samples | at most 40 ns | 21.14 | 21.23 |
-| ENC, 15 corners | at most 120 e- | 77.58 (ss_hot) | 78.45 (ss_hot) |
-| ENC, 40 samples | at most 120 e- | 69.28 | 70.23 |
-| idd, 15 corners | at most 10 uA | 9.231 (ff_hot) | 9.230 (ff_hot) |
-| idd, 40 samples | at most 10 uA | 9.474 | 9.472 |
-| inl | at most 1% | 0.041 (ff_hot) | 0.080 (ss_cold) |
-| recovery_linearity (stretch) | at most 5% | 4.19 (fs_hot) | 4.20 (fs_hot) |
-| fe55_calibration (stretch) | at most 3% | 16.5 to 21.8 | 16.6 to 21.9 |
-| psrr (stretch) | at least 40 dB | -28.75 to -26.34 | -28.77 to -26.35 |
-| baseline_spread (stretch) | at most 5 mV | 13.10 mV | 13.01 mV |
+| gain, 15 corners | 80 to 120 mV/fC | 83.13 (ff_hot) to 112.07 (fs_cold) | 83.12 (ff_hot) to 112.11 (fs_cold) |
+| gain, 40 samples | 80 to 120 mV/fC | 96.12 to 96.62 | 96.10 to 96.60 |
+| rise, 15 corners | at most 40 ns | 26.06 (ss_hot) | 26.14 (ss_hot) |
+| rise, 40 samples | at most 40 ns | 21.05 | 21.13 |
+| ENC, 15 corners | at most 120 e- | 77.29 (ss_hot) | 78.16 (ss_hot) |
+| ENC, 40 samples | at most 120 e- | 68.79 | 69.67 |
+| idd, 15 corners | at most 10 uA | 9.256 (ff_hot) | 9.255 (ff_hot) |
+| idd, 40 samples | at most 10 uA | 9.534 | 9.533 |
+| inl | at most 1% | 0.048 (ff_hot) | 0.083 (ss_cold) |
+| recovery_linearity (stretch) | at most 5% | 4.20 (fs_hot) | 4.21 (fs_hot) |
+| fe55_calibration (stretch) | at most 3% | 0.004 to 0.067 | 0.012 to 0.23 |
+| psrr (stretch) | at least 40 dB | -28.68 to -26.25 | -28.70 to -26.27 |
+| baseline_spread (stretch) | at most 5 mV | 11.38 mV | 11.29 mV |
 
-The wire resistance costs 0.9 e- of ENC and 0.1 ns of rise at the worst corner, and moves the
-gain by less than 0.03%. The INL at ff_cold, fs_cold, ss_cold and sf_cold rises from 0.032 to
-0.037% to 0.059 to 0.080% (tt_cold stays at 0.034%); at ss_cold the 500 e- step gives 7.08 mV
-against 6.76 mV on the C-only netlists. The R+C netlists hold 164.1 fF and 622 resistors of
-wiring in csa and 1216 fF and 3955 resistors in csa_bias. The five planted faults are caught:
-cf_doubled by gain_corners (41.4 mV/fC at ff_hot), input_current_quartered by rise_corners
-(193 ns at ss_hot) and by enc_corners (157 e- at ss_hot, 24 of 45 values outside).
+The wire resistance costs 0.9 e- of ENC and 0.1 ns of rise at the worst corner, and
+moves the gain by less than 0.1%. The INL at the cold corners rises from about 0.04% to at most
+0.083%, far inside its 1% limit; on the cell of commit e203494 the same comparison gave the
+same rise (0.041 to 0.080%), and 0.9 e- of ENC and 0.1 ns of rise. The five planted faults are
+caught on the R+C netlists: cf_doubled by gain_corners, input_current_quartered by rise_corners
+and by enc_corners.
 
 ### 12.2 Run cost
 
@@ -441,7 +474,7 @@ and, unlike it, do not depend on the load of the machine.
 | csa_bias drawing | resistors | matrix non-zeroes | fill-ins | LU factor time of one transient |
 |---|---|---|---|---|
 | taps contacted all along (commit e203494) | 28,011 | 68,553 | 43,690 | 11.4 s |
-| taps contacted every 10 um (this tree) | 3955 | 20,189 | 20,548 | 0.87 s |
+| taps contacted every 10 um (commit 2525f9c) | 3955 | 20,189 | 20,548 | 0.87 s |
 | taps every 20 um | 3275 | 18,834 | 18,902 | 0.68 s |
 | taps every 24 um, 11 um off the grid origin | 2683 | 17,639 | 17,702 | 0.70 s |
 | capacitor rows as one 8-finger device each (shared diffusion) | 3227 | 18,498 | 18,900 | 0.74 s |
@@ -454,19 +487,22 @@ units of one column of the array share one body node, so the 200 units form a me
 rows (rails and gate bars) and columns (bodies). With every supply piece of csa_bias merged
 into its net by editing the extracted netlist (not a drawing) the fill-ins fall to 5154 and
 the pulse run still costs 1.8 times the C-only run. ngspice's KLU solver (`.options klu`)
-runs the pulse bench on this tree's netlists at 1.8 times the C-only cost, but ngspice 45
-refuses `.noise` under KLU, so it cannot stand in `[spice]`.
+runs the pulse bench on these netlists at 1.8 times the C-only cost, but ngspice 45 refuses
+`.noise` under KLU, so it cannot stand in `[spice]`. The op, pulse, inl, fe55 and psrr decks
+select it themselves (commit a907af5), and the noise bench keeps the default solver
+(doc/budget.md section 1).
 
 ## 13. Open points
 
-- The baseline sigma (13.1 mV over 40 samples) misses the 5 mV stretch row.
+- The baseline sigma (11.3 mV over 40 samples) misses the 5 mV stretch row.
 - The va bench is not built.
 - The psrr stretch row misses (section 9).
 - The ENC leaves out the bias cell's resistor bodies (about 3 e-).
-- idd has 5.3% of margin over the samples at IREF + 5%; the sinks' ratio sets it.
+- idd has 4.7% of margin over the samples at IREF + 5%; the sinks' ratio sets it.
 - The sizing does not choose the bias filters (40 units of 5 x 5 um a line): the prediction
   holds no noise of the bias lines, so no figure would choose them.
 - The mirrors take the greatest area among equal figures because the prediction holds no
   mismatch; a mismatch term would let the search trade it against capacitance.
-- A pulse run on the R+C netlists costs 3.0 times its cost on the C-only ones, the noise run
-  4.3 times (section 12.2, doc/budget.md); the goal was about twice.
+- With KLU a pulse run on the R+C netlists costs 1.5 times its cost on the C-only ones, but the
+  noise run, which cannot use KLU, 3.8 times (section 12.2, doc/budget.md section 1); the goal
+  was about twice.
