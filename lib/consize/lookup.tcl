@@ -619,9 +619,11 @@ proc consize::lookup::vgsAtDensityNear {table neighbours idW} {
     set slack 1e-9
     set nv [llength [dict get $table axes vgs]]
 
-    # bounds of the log current at every row, from whole rows of the table
+    # bounds of the log current at every row, from whole rows of the table; a
+    # current that is not positive takes blend out of log, and the whole curve
+    # is computed
     set sums {}
-    foreach offset [lrange $ds $at $at+1] {
+    foreach offset $ds {
         set sum [lrepeat $nv 0.0]
         foreach {start weight} $sb {
             set first [expr {$start + $offset}]
@@ -629,9 +631,13 @@ proc consize::lookup::vgsAtDensityNear {table neighbours idW} {
             if {[tcl::mathfunc::min {*}$curve] <= 0} {
                 return [vgsAtDensity $table [densityCurve $table $neighbours 0] $idW]
             }
-            set sum [lmap a $sum v $curve {expr {$a + $weight * log($v)}}]
+            if {$offset in [lrange $ds $at $at+1]} {
+                set sum [lmap a $sum v $curve {expr {$a + $weight * log($v)}}]
+            }
         }
-        lappend sums $sum
+        if {$offset in [lrange $ds $at $at+1]} {
+            lappend sums $sum
+        }
     }
     lassign $sums below above
     set lows [lmap a $below b $above {expr {min($a, $b)}}]
