@@ -109,7 +109,7 @@ VSS metal4 over it below the MIM drops, and its metal2 tracks lie beside VSS tra
 metal3. The extracted IN to OUT coupling is 0.50 fF and the rest of IN's wiring 28.8 fF, which
 the design inputs carry (0.5 and 29 fF). The layout script takes every device count from the
 sizes file. csa_bias measures 102.1 x 110.9 um, most
-of it the four filter capacitors. Its tap strips and its two tap rings are contacted every
+of it the five filter capacitors. Its tap strips and its two tap rings are contacted every
 10 um on one grid, where the csa's rings are contacted all along (section 12.2).
 
 ## 5. Why the pair was replaced
