@@ -68,15 +68,21 @@ and signoff prepares every run.
 | `signoff run build/csa-c.toml -j 4 --out build/signoff/csa-c` (C only), the same tree | 4 | 6 min 53 s | 25.3 min |
 | `.ci/run` on a clean clone of commit a907af5 (R+C, KLU in the transient benches), pinned to two cores, empty HOME | 2 | 38 min 48 s | not recorded |
 | `.ci/run` on a clean clone of commit 5577df9 (noise bench cut, tests two at a time), the same way | 2 | 33 min 57 s | not recorded |
+| `.ci/run` on a clean clone of commit bce2542 (stage times printed), the same way, nothing else on the machine | 2 | 29 min 16 s | not recorded |
 
-Each 2-core run stands for CI on a 2-core machine. The last one holds apt-get, `make` (the 30
-tables in 4 min 39 s, the sizing in 2 min 4 s, the netlists and layouts), 264 tests, the
-sign-off on the R+C netlists (design checks, spec runs in 1197 s, five faults in 293 s) and the
-prediction's comparison (27 s). A C-only sign-off on other cores of the machine shared its first
-three minutes (the tables took 3 min 52 s in the run before it). The goal of 35 minutes on two
-cores is met by about one minute. Tests run alone on the same two cores took 1 min 38 s
-(`taskset -c 0,1 tclsh tests/run.tcl` in that clone). `.ci/run` now prints the start time
-of each stage.
+Each 2-core run stands for CI on a 2-core machine. The stage times of the last one, as
+`.ci/run` prints them, are below. It ended with 264 tests passed and SIGNOFF OPEN (only
+va_gain and va_rise open). The run of commit 5577df9 took 33 min 57 s while a C-only sign-off
+shared the machine for its first three minutes.
+
+| stage | start | time |
+|---|---|---|
+| apt-get and the tool check | 06:50:57 | 1 s |
+| `make all`: the 30 tables (4 min 28 s), the sizing (1 min 48 s), netlists, layouts | 06:50:58 | 6 min 19 s |
+| `make test`, suites two at a time | 06:57:17 | 1 min 28 s |
+| `signoff run signoff/csa.toml` on the R+C netlists: design checks, spec runs (963 s), five faults (300 s) | 06:58:45 | 21 min 3 s |
+| `consize predict --compare` | 07:19:48 | 25 s |
+| **whole** | | **29 min 16 s** |
 
 ## 4. Device tables
 
@@ -88,7 +94,7 @@ file at every plot and took 18 s for the same two files.
 
 | item | figure |
 |---|---|
-| `.ci/run` on a clean clone of commit a907af5, pinned to two cores, the 30 tables (apt-get included) | 3 min 52 s (goal: 6 min on 2 cores) |
+| `.ci/run` on clean clones of commits a907af5 and bce2542, pinned to two cores, the 30 tables | 3 min 52 s and 4 min 28 s (goal: 6 min on 2 cores) |
 | `make tables JOBS=6` on this machine, commit a907af5, CPU (user + system) | 504 s, about 17 s a table |
 | 30 CSV files | 779 MB, 26 MB each |
 | 30 look-up caches | 718 MB |
@@ -139,7 +145,8 @@ on the segments of the VGS axis that can hold the requested density, which gives
 answer as the whole curve. On commit a907af5 the run took 2 min 3 s wall and 214 s of CPU with
 two workers (`JOBS=2 taskset -c 6,7 /usr/bin/time tclsh bin/consize size design/csa.tcl`, load
 average 1.2), and 1 min 43 s inside the clean-clone CI run of that commit on cores 0 and 1
-(the last table at 05:35:54, the netlists written at 05:37:37).
+(the last table at 05:35:54, the netlists written at 05:37:37); in the CI run of commit bce2542
+it took 1 min 48 s.
 
 Other jobs shared the machine (load average 1 to 5). Two repeats of the last two runs at a
 load average of 4 to 5 took 97 s and 88 s with two workers, and 130 s and 141 s with one
