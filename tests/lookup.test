@@ -69,6 +69,10 @@ test lookup-pchip-step {the monotone cubic does not overshoot a step, and two po
         [format %.9f [consize::lookup::pchip {0.3 0.6} {2.0 5.0} 0 0.4]]
 } -result {0.5 0.972000000 3.000000000}
 
+test lookup-pchip-one-point {an axis of one grid value gives that value} -body {
+    list [consize::lookup::pchip {0.6} {2.5} 0 0.6] [consize::lookup::cubicAt [consize::lookup::cubicPlan {0.6} 0 0.6] {7.0}]
+} -result {2.5 7.0}
+
 test lookup-vsb-cubic {across four vsb values the body effect is followed by the cubic} -setup {
     set savedVsb $synthetic::vsbList
     set savedVds $synthetic::vdsList

@@ -313,6 +313,9 @@ the models are binned, so the tables are not interpolated across $axis"
 # segment and to three times its slope where the data turn.
 proc consize::lookup::cubicPlan {xs at x} {
     set n [llength $xs]
+    if {$n < 2} {
+        return [list 0 {} {} {}]
+    }
     set spacings {}
     for {set m 0} {$m < $n - 1} {incr m} {
         lappend spacings [expr {double([lindex $xs $m+1] - [lindex $xs $m])}]
@@ -342,6 +345,9 @@ proc consize::lookup::cubicPlan {xs at x} {
 # Return the monotone cubic of plan (cubicPlan) through the values ys.
 proc consize::lookup::cubicAt {plan ys} {
     lassign $plan at spacings basis rules
+    if {[llength $spacings] == 0} {
+        return [lindex $ys 0]
+    }
     set d {}
     foreach h $spacings y0 [lrange $ys 0 end-1] y1 [lrange $ys 1 end] {
         lappend d [expr {($y1 - $y0) / $h}]
@@ -380,7 +386,6 @@ proc consize::lookup::cubicAt {plan ys} {
 # Return the value at x of the monotone cubic through the points xs, ys,
 # between points at and at + 1.
 proc consize::lookup::pchip {xs ys at x} {
-    if {[llength $xs] == 1} { return [lindex $ys 0] }
     cubicAt [cubicPlan $xs $at $x] $ys
 }
 
