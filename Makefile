@@ -20,7 +20,7 @@ TABLE_DEVICES := nfet_01v8 pfet_01v8
 TABLE_CORNERS := $(foreach p,tt ss ff sf fs,$(foreach t,m30 27 85,$(p)_$(t)))
 TABLES        := $(foreach d,$(TABLE_DEVICES),$(foreach c,$(TABLE_CORNERS),build/tables/$(d)/$(c).csv))
 
-.PHONY: all sizes netlists rebuilt layouts lef tables table-files tables-check test signoff clean crossings mc500
+.PHONY: all sizes netlists rebuilt layouts check-layout lef tables table-files tables-check test signoff clean crossings mc500
 
 # The chain in order: tables, sizes from the design inputs, netlists, layouts.
 all:
@@ -63,6 +63,19 @@ build/gds/$(1).gds build/lef/$(1).lef &: cells/$(1)/layout.tcl cells/$(1)/sizes.
 	@grep -E '^layout:|^drc' build/layout/$(1)/magic.log || true
 endef
 $(foreach c,$(LAYOUT_CELLS),$(eval $(call layout_rule,$(c))))
+
+# check-layout: guard ring, IN shield and matched pairs (checks/layout_features.py) of every
+# layout cell whose sizes list IN among its ports
+IN_CELLS := $(foreach c,$(LAYOUT_CELLS),$(if $(shell grep -Eq '^ports[[:space:]]+[{](.*[[:space:]])?IN([[:space:]].*)?[}]' cells/$(c)/sizes.tcl && echo y),$(c)))
+
+check-layout: layouts
+	@test -n "$(PYTHON_EXE)" || { echo "check-layout: PYTHON_EXE is empty; set it to a Python with klayout.db"; exit 1; }
+	@test -n "$(strip $(IN_CELLS))" || { echo "check-layout: no layout cell lists IN among its ports"; exit 1; }
+	@status=0; for c in $(IN_CELLS); do \
+		echo "== $$c"; \
+		$(PYTHON_EXE) checks/layout_features.py --gds build/gds/$$c.gds \
+			--layout cells/$$c/layout.tcl --sizes cells/$$c/sizes.tcl || status=1; \
+	done; exit $$status
 
 # committed LEF views, refreshed from the built ones
 lef: layouts

@@ -31,10 +31,11 @@ feedback_current         0.5e-9
 # saturation margin kept on every device
 saturation_margin        0.05
 
-# wiring of the layout at IN, from its extraction: the IN to OUT coupling
-# (added to Cf) and the rest of IN
-feedback_parasitic       0.5e-15
-input_parasitic          29e-15
+# wiring of the layout at IN, from its R+C extraction: the net addition to Cf
+# (the extracted gain at tt against the schematic's, 97.94 and 98.18 mV/fC)
+# and the rest of IN (33.4 fF less the IN to OUT coupling)
+feedback_parasitic       0.03e-15
+input_parasitic          33.1e-15
 
 # limits of the rows and the margin the sizing keeps on each
 enc_limit                120
@@ -56,3 +57,9 @@ pole_ratio_min           4
 injection_capacitance    4.0e-15
 input_units_max          20
 mim_row_max              20e-6
+
+# rows of matched units with a dummy at each end: the feedback pair's row
+# beside the load, tail and cascode, and each sink row beside the feedback
+# mirror
+pair_row_max             12e-6
+sink_row_max             18e-6

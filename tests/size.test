@@ -167,12 +167,34 @@ test size-refusal-names-row {a step with no feasible candidate is refused with i
 
 test size-pole-ratio-boundary {a pole ratio bound just below the cell's least is accepted, just above it refused by the final check at fs_cold_low, a corner outside the search} -body {
     set ratios {}
-    foreach bound {4.96 4.97} {
+    foreach bound {5.214 5.216} {
         set path [makeFile [regsub -line {^pole_ratio_min\s+\S+$} $designText "pole_ratio_min           $bound"] ratio_$bound.tcl]
         lappend ratios [errorOf {consize::size::run $path $tables}]
     }
-    list [lindex $ratios 0] [string match "refused: row gain at fs_cold_low: predicted pole_ratio = 4.963, needs >= 4.97*" [lindex $ratios 1]]
+    list [lindex $ratios 0] [string match "refused: row gain at fs_cold_low: predicted pole_ratio = 5.215, needs >= 5.216*" [lindex $ratios 1]]
 } -result {{no error} 1}
+
+# Rows of the committed cell: the pair's 2 + 2 units and two dummies at 1 + 0.86 um, 11.16 um;
+# a sink row's 4 units and two dummies at 2 + 0.86 um, 17.16 um.
+test size-row-bounds {each matched row fits its bound exactly and is refused just past it} -body {
+    set choice [dict create feedback {tail 4e-6 pair 1e-6 mirror 4e-6} sink {wf 2e-6 l 2e-6 m 4 k 1}]
+    set out {}
+    foreach {role key fits past} {feedback pair_row_max 11.16e-6 11.15e-6 sink sink_row_max 17.16e-6 17.15e-6} {
+        foreach bound [list $fits $past] {
+            set design [dict create pair_row_max 1 sink_row_max 1 $key $bound]
+            lappend out [consize::size::rowTooLong $choice $role $design]
+        }
+    }
+    set out
+} -result {{} {the feedback pair row of 6 units is 11.16 um, more than pair_row_max 11.15 um} {} {the sink row of 6 units is 17.16 um, more than sink_row_max 17.15 um}}
+
+test size-row-bounds-candidates {a feedback candidate whose pair row is too long is left out of the step} -body {
+    set choice [dict create feedback {tail 4e-6 pair 1e-6 mirror 4e-6} sink {wf 2e-6 l 2e-6 m 4 k 1}]
+    set design [dict create input_units_max 20 pair_row_max 12e-6 sink_row_max 18e-6]
+    lmap c [consize::size::candidates $choice feedback {pair {1e-6 2e-6 4e-6}} $design] {
+        dict get $c feedback pair
+    }
+} -result {1e-6}
 
 test size-missing-design {a missing design file fails} -body {
     errorOf {consize::size::run [file join [temporaryDirectory] none.tcl] $tables}

@@ -14,14 +14,14 @@ devices {
     m10   {model sky130_fd_pr__pfet_01v8 d OUT g VCP s a8 b VDD wf 1e-06 l 2.5e-07 m 1 role load_cascode}
     m8    {model sky130_fd_pr__pfet_01v8 d a8 g VBP s VDD b VDD wf 2e-06 l 4e-06 m 2 role load}
     mft   {model sky130_fd_pr__pfet_01v8 d ft g VFB s VDD b VDD wf 5.5e-07 l 4e-06 m 1 role feedback}
-    mfa   {model sky130_fd_pr__pfet_01v8 d IN g VBL s ft b VDD wf 5.5e-07 l 1e-06 m 1 role feedback}
-    mfb   {model sky130_fd_pr__pfet_01v8 d fd g OUT s ft b VDD wf 5.5e-07 l 1e-06 m 1 role feedback}
+    mfa   {model sky130_fd_pr__pfet_01v8 d IN g VBL s ft b VDD wf 5.5e-07 l 1e-06 m 2 role feedback}
+    mfb   {model sky130_fd_pr__pfet_01v8 d fd g OUT s ft b VDD wf 5.5e-07 l 1e-06 m 2 role feedback}
     mfd   {model sky130_fd_pr__nfet_01v8 d fd g fd s VSS b VSS wf 4.2e-07 l 4e-06 m 1 role feedback}
     mfc   {model sky130_fd_pr__nfet_01v8 d IN g fd s VSS b VSS wf 4.2e-07 l 4e-06 m 1 role feedback}
-    cf1   {model sky130_fd_pr__cap_mim_m3_1 p IN n cfa w 4.24e-06 l 4.24e-06 m 1 role cf}
-    cf2   {model sky130_fd_pr__cap_mim_m3_1 p cfa n cfb w 4.24e-06 l 4.24e-06 m 1 role cf}
-    cf3   {model sky130_fd_pr__cap_mim_m3_1 p cfb n cfc w 4.24e-06 l 4.24e-06 m 1 role cf}
-    cf4   {model sky130_fd_pr__cap_mim_m3_1 p cfc n OUT w 4.24e-06 l 4.24e-06 m 1 role cf}
+    cf1   {model sky130_fd_pr__cap_mim_m3_1 p IN n cfa w 4.35e-06 l 4.35e-06 m 1 role cf}
+    cf2   {model sky130_fd_pr__cap_mim_m3_1 p cfa n cfb w 4.35e-06 l 4.35e-06 m 1 role cf}
+    cf3   {model sky130_fd_pr__cap_mim_m3_1 p cfb n cfc w 4.35e-06 l 4.35e-06 m 1 role cf}
+    cf4   {model sky130_fd_pr__cap_mim_m3_1 p cfc n OUT w 4.35e-06 l 4.35e-06 m 1 role cf}
     ci1   {model sky130_fd_pr__cap_mim_m3_1 p INJ n cia w 2.3e-06 l 2.3e-06 m 1 role cinj}
     ci2   {model sky130_fd_pr__cap_mim_m3_1 p cia n cib w 2.3e-06 l 2.3e-06 m 1 role cinj}
     ci3   {model sky130_fd_pr__cap_mim_m3_1 p cib n IN w 2.3e-06 l 2.3e-06 m 1 role cinj}

@@ -37,6 +37,8 @@ namespace eval consize::csa {
         injection_capacitance positive
         input_units_max       positive
         mim_row_max           positive
+        pair_row_max          positive
+        sink_row_max          positive
         pole_ratio_min        positive
     }
 

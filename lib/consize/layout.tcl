@@ -20,6 +20,7 @@ namespace eval consize::layout {
     variable VIA3 0.32          ;# via3 with enclosure (via3.1 + 2 via3.4)
     variable M4_W 0.30          ;# met4.1 width, met4.2 spacing 0.3
     variable M4_S 0.30
+    variable M4_S_WIDE 0.80     ;# met4.5a spacing to metal4 wider than 3 um (a MIM top plate)
     variable TAP_W 0.17         ;# tap strip = one licon wide, as the kit's guard rings
     variable RING_INSET 0.4     ;# contacts stop this short of a ring's corner (mcon.2 0.19)
     variable NW_ENC_TAP 0.18    ;# nwell encloses n+ tap (nsd.?, Magic: surround nsd nwell)
@@ -695,18 +696,30 @@ proc consize::layout::to_ring {chan net x} {
 # ---------------------------------------------------------------- shields
 
 # Metal3 over the track of net in chan and over its neighbour, the guard net's track in the
-# same channel, from the tracks' left end to x2; via2s every 4 um tie it to the guard track.
-proc consize::layout::shield_track {chan net guard x2} {
+# same channel, from the tracks' left end to x2, and up to ytop when given (over the stubs that
+# leave the track for the row above); via2s every 4 um tie it to the guard track.
+proc consize::layout::shield_track {chan net guard x2 {ytop ""}} {
     variable tracks; variable TRACK_W
     set yn [track_y $chan $net]
     set yg [track_y $chan $guard]
     set x1 [expr {[tcl::mathfunc::min {*}[dict get $tracks $chan $net xs]] - 0.2}]
     set ya [expr {min($yn, $yg) - $TRACK_W/2.0 - 0.03}]
     set yb [expr {max($yn, $yg) + $TRACK_W/2.0 + 0.03}]
+    if {$ytop ne "" && $ytop > $yb} { set yb $ytop }
     rect m3 $x1 $ya $x2 $yb
     for {set x [expr {$x1 + 0.5}]} {$x < $x2 - 0.5} {set x [expr {$x + 4.0}]} {
         via2 [grid $x] $yg
     }
+}
+
+# Highest y of the terminals of row on net (error if it has none).
+proc consize::layout::term_top {row net} {
+    set ys {}
+    foreach t [dict get $row terms] {
+        if {[lindex $t 0] eq $net} { lappend ys [lindex $t 2] }
+    }
+    if {![llength $ys]} { error "layout: the row has no terminal on $net" }
+    return [tcl::mathfunc::max {*}$ys]
 }
 
 # Metal4 over the spine of net from y1 to y2, wide enough to cover the guard spines one pitch
@@ -804,11 +817,12 @@ proc consize::layout::mim_cell {d} {
 # MIM units in series, in the order of names (each unit's n is the next one's p), placed row
 # by row upwards from the bottom-left corner x y (um), cols units a row, gap um between the
 # metal3 plates (default: capm.11 less the plate's margin). Unit k's bottom-plate contact is
-# joined on metal4 to unit k+1's top plate.
+# joined on metal4 to unit k+1's top plate. With mirror 1 each unit is drawn mirrored (its
+# bottom-plate contact on its left) and the string runs right to left, so that the first
+# unit's top plate is at the right end.
 # Returns {top {x y} bot {x y} box {x1 y1 x2 y2}}: the centre of the first unit's top plate
-# (metal4; leave it downwards) and of the last unit's bottom-plate contact (metal4; leave it
-# to the right).
-proc consize::layout::mim_string {sizes names x y cols {gap 0}} {
+# (metal4) and of the last unit's bottom-plate contact (metal4).
+proc consize::layout::mim_string {sizes names x y cols {gap 0} {mirror 0}} {
     variable CAPM_M3_S; variable CAPM_M3_ENC; variable WIRE4_W
     if {$gap == 0} { set gap [expr {$CAPM_M3_S - $CAPM_M3_ENC}] }
     set units {}
@@ -821,14 +835,27 @@ proc consize::layout::mim_string {sizes names x y cols {gap 0}} {
         set g [mim_cell $d]
         lassign [bbox $g] bx1 by1 bx2 by2
         set r [expr {$k / $cols}]; set c [expr {$k % $cols}]
-        set ox [grid [expr {$x + $c*($bx2-$bx1+$gap) - $bx1}]]
+        if {$mirror} { set c [expr {$cols - 1 - $c}] }
+        set left [expr {$x + $c*($bx2-$bx1+$gap)}]
         set oy [grid [expr {$y + $r*($by2-$by1+$gap) - $by1}]]
         count $n
-        place $g [format %s_%d $n [dict get [set consize::layout::placed] $n]] $ox $oy 0
+        set inst [format %s_%d $n [dict get [set consize::layout::placed] $n]]
         set w [um [dict get $d w]]
-        lappend units [list tx [grid [expr {$ox+$bx1+$CAPM_M3_ENC+$w/2.0}]] ty $oy \
-            cx [expr {$ox+$bx2-0.26}] cy $oy y1 [expr {$oy+$by1}] y2 [expr {$oy+$by2}] \
-            x1 [expr {$ox+$bx1}] x2 [expr {$ox+$bx2}]]
+        if {$mirror} {
+            set ox [grid [expr {$left + $bx2}]]
+            place $g $inst $ox $oy h
+            set tx [grid [expr {$ox - $bx1 - $CAPM_M3_ENC - $w/2.0}]]
+            set cx [expr {$ox - $bx2 + 0.26}]
+            set x1 [expr {$ox - $bx2}]; set x2 [expr {$ox - $bx1}]
+        } else {
+            set ox [grid [expr {$left - $bx1}]]
+            place $g $inst $ox $oy 0
+            set tx [grid [expr {$ox + $bx1 + $CAPM_M3_ENC + $w/2.0}]]
+            set cx [expr {$ox + $bx2 - 0.26}]
+            set x1 [expr {$ox + $bx1}]; set x2 [expr {$ox + $bx2}]
+        }
+        lappend units [list tx $tx ty $oy cx $cx cy $oy y1 [expr {$oy+$by1}] y2 [expr {$oy+$by2}] \
+            x1 $x1 x2 $x2]
         set prev $d
         incr k
     }
@@ -849,6 +876,23 @@ proc consize::layout::mim_string {sizes names x y cols {gap 0}} {
     set f [lindex $units 0]; set e [lindex $units end]
     return [list top [list [dict get $f tx] [dict get $f ty]] \
                  bot [list [dict get $e cx] [dict get $e cy]] box $bb]
+}
+
+# A metal4 wire from x1 to x2 at height y with a VSS metal4 line on either side, gap um away
+# (one metal4 space by default), from xf (one value, or {below above}) to the last of x2 + 0.2
+# and the ties; each line is tied by a via3 to the VSS spines at the x values in ties.
+proc consize::layout::flanked_wire4 {x1 x2 y xf ties {gap 0}} {
+    variable WIRE4_W; variable M4_S
+    if {$gap == 0} { set gap $M4_S }
+    set off [expr {$WIRE4_W + $gap}]
+    seg m4 $WIRE4_W [list $x1 $y $x2 $y]
+    set xend [tcl::mathfunc::max [expr {$x2 + 0.2}] {*}$ties]
+    if {[llength $xf] == 1} { set xf [list $xf $xf] }
+    foreach s {-1 1} start $xf {
+        set yf [grid [expr {$y + $s*$off}]]
+        seg m4 $WIRE4_W [list $start $yf $xend $yf]
+        foreach xt $ties { via3 $xt $yf }
+    }
 }
 
 # ---------------------------------------------------------------- ports and output

@@ -36,7 +36,7 @@ namespace eval consize::size {
         input        {l {0.35e-6 0.5e-6 0.75e-6} wf {2e-6 4e-6} m {6 8 10 12 14 15 16 18 20}}
         cascode      {l {0.25e-6 0.5e-6 1e-6} wf {1e-6 2e-6 4e-6} m {1 2 3 4}}
         load_cascode {l {0.25e-6 0.5e-6 1e-6} wf {1e-6 2e-6 4e-6} m {1 2 3 4}}
-        feedback     {tail {2e-6 4e-6} pair {0.5e-6 1e-6 2e-6} mirror {2e-6 4e-6}}
+        feedback     {tail {2e-6 4e-6} pair {1e-6 2e-6 4e-6} mirror {2e-6 4e-6}}
         vcn          {k {3 4 5 6 7 8 9}}
         vcp          {l {1e-6 1.5e-6 2e-6 4e-6}}
     }
@@ -74,6 +74,13 @@ namespace eval consize::size {
     variable pfetWidthMin   0.55e-6
     variable nfetWidthMin   0.42e-6
     variable filterUnit     {wf 5e-6 l 5e-6 m 40}
+
+    # units of each feedback pair device: the layout draws the pair ABBA
+    variable pairUnits      2
+
+    # row pitch less the unit's length: two diffusion ends of 0.29 um and
+    # the 0.28 um diffusion space of the layout's rows
+    variable rowPitchExtra  0.86e-6
 }
 
 # ---------------------------------------------------------------------------
@@ -95,7 +102,7 @@ namespace eval consize::size {
         load_cascode {wf 2e-6 l 0.5e-6 m 2}
         vcn {k 6}
         vcp {l 4e-6}
-        feedback {tail 4e-6 pair 1e-6 mirror 4e-6}
+        feedback {tail 4e-6 pair 2e-6 mirror 4e-6}
         cf {4 4.21e-6}
         cinj {3 2.3e-6}
     }
@@ -158,15 +165,17 @@ proc consize::size::csaSizes {choice} {
 }
 
 # Return the feedback stage of the choices: name {device} pairs. The tail
-# and the pair are the least pfet width, the mirror the least nfet width.
+# and the pair are the least pfet width, the mirror the least nfet width;
+# each pair device is pairUnits units of the pair length.
 proc consize::size::feedbackDevices {choice} {
     set nfet sky130_fd_pr__nfet_01v8
     set pfet sky130_fd_pr__pfet_01v8
     variable pfetWidthMin
     variable nfetWidthMin
+    variable pairUnits
     set fb [dict get $choice feedback]
     set tail [list wf $pfetWidthMin l [dict get $fb tail] m 1]
-    set pair [list wf $pfetWidthMin l [dict get $fb pair] m 1]
+    set pair [list wf $pfetWidthMin l [dict get $fb pair] m $pairUnits]
     set mirror [list wf $nfetWidthMin l [dict get $fb mirror] m 1]
     list \
         mft [list model $pfet d ft g VFB s VDD b VDD {*}$tail role feedback] \
@@ -505,7 +514,33 @@ proc consize::size::candidates {choice role grid design} {
         }
         set result $next
     }
-    return $result
+    lmap c $result {
+        if {$role in {feedback sink} && [rowTooLong $c $role $design] ne ""} continue
+        set c
+    }
+}
+
+# Return why the matched row of role (feedback or sink) does not fit the
+# layout, or "" when it fits: the feedback pair's row (pairUnits of each
+# device and two dummies) within pair_row_max, a sink row (m units, half of
+# each group, and two dummies) within sink_row_max.
+proc consize::size::rowTooLong {choice role design} {
+    variable pairUnits
+    variable rowPitchExtra
+    if {$role eq "feedback"} {
+        set units [expr {2 * $pairUnits + 2}]
+        set l [dict get $choice feedback pair]
+        set key pair_row_max
+    } else {
+        set units [expr {[dict get $choice sink m] + 2}]
+        set l [dict get $choice sink l]
+        set key sink_row_max
+    }
+    set row [expr {$units * ($l + $rowPitchExtra)}]
+    if {$row <= [dict get $design $key] * (1 + 1e-9)} { return "" }
+    format "the %s row of %d units is %.2f um, more than %s %.2f um" \
+        [expr {$role eq "feedback" ? "feedback pair" : "sink"}] $units [expr {$row * 1e6}] \
+        $key [expr {[dict get $design $key] * 1e6}]
 }
 
 # Return the candidate (a list) with the least element at index; the first
@@ -589,7 +624,8 @@ proc consize::size::area {choice role} {
         feedback {
             variable pfetWidthMin
             variable nfetWidthMin
-            expr {1e12 * ($pfetWidthMin * ([dict get $c tail] + 2 * [dict get $c pair]) \
+            variable pairUnits
+            expr {1e12 * ($pfetWidthMin * ([dict get $c tail] + 2 * $pairUnits * [dict get $c pair]) \
                 + 2 * $nfetWidthMin * [dict get $c mirror])}
         }
         vcn { dict get $c k }
@@ -697,6 +733,10 @@ proc consize::size::run {path tables} {
     lappend checks [format "Cf: %d units of %.2f um in series" {*}[list [lindex [dict get $choice cf] 0] \
         [expr {[lindex [dict get $choice cf] 1] * 1e6}]]]
 
+    foreach role {feedback sink} {
+        set why [rowTooLong $choice $role $design]
+        if {$why ne ""} { error "refused: layout: $why" }
+    }
     set csa [csaSizes $choice]
     set bias [biasSizes $choice]
     consize::sizes::check $csa "sized csa"

@@ -14,8 +14,11 @@ Two commands set up and check a fresh machine with the tools of section 4:
                       design/csa.tcl, netlists, rebuilt netlists, layouts (GDS) and LEF
     make test         the tcltest suites; the last line is `N passed, M failed`
 
-`bash .ci/run` is what CI runs: it installs tcllib (apt-get), runs `make`, `make test`,
-`signoff run signoff/csa.toml` and `consize predict --compare`, and prints `signoff/pending`.
+`bash .ci/run` is what CI runs: it installs tcllib (apt-get), runs `make`,
+`make check-layout`, `make test`, `signoff run signoff/csa.toml` and `consize predict
+--compare`, and prints `signoff/pending`. Where `$PYTHON_EXE` is unset or lacks KLayout's
+module, it first installs the `klayout` package from PyPI into a virtual environment under
+`build/venv`.
 Two studies run outside CI, each writing its report: `make crossings` runs the pulse bench at the
 24 crossing corners of `signoff/crossings.toml` and writes `doc/crossings.md`, and `make mc500`
 runs the op, pulse and noise benches over 500 mismatch samples at tt and writes `doc/mc500.md`.
@@ -23,7 +26,11 @@ runs the op, pulse and noise benches over 500 mismatch samples at tt and writes 
 accuracy in `doc/device-tables.md`). `make tables-check SEED=N COUNT=M` (optionally `VDS=LO,HI`)
 sets M look-ups drawn from seed N off the grid against direct ngspice runs and prints every
 error and the worst; it is a score outside CI. `make lef` copies the built LEF views into `lef/`
-(committed), and `make clean` removes `build/`.
+(committed), and `make clean` removes `build/`. `make check-layout` runs
+`checks/layout_features.py` (KLayout Python, `$PYTHON_EXE`) on the built GDS of every layout cell
+whose ports include IN: the p+ guard ring around every IN gate and contact, the VSS shield of the
+IN routing, and the dummies, unit counts and common centroid of each pair named by `cc_rows`
+(rules and figures in `doc/design-study.md` section 4.1).
 
 `bin/consize help` lists the command line. `netlist`, `characterise` (device tables),
 `lookup` (one point of a table, by VGS, ID/W or gm/ID), `tables-check` (look-ups against
@@ -46,15 +53,17 @@ stands on `signoff/pending`, the list of what is not yet met or not yet built, a
 release can be cut.
 
 The cells csa and csa_bias pass DRC, LVS, extraction, the LEF and rebuilt-view checks and the
-five planted faults, and every binding row of `signoff/csa.limits.toml` that has a bench is met
-on the R+C extracted netlists (Magic's wire resistance and capacitance, `parasitics = "rc"`
-for both cells) at all 15 corners and over 40 mismatch samples. The rows `va_gain` and
+seven planted faults (two of them caught by `make check-layout`), and every binding row of
+`signoff/csa.limits.toml` that has a bench is met on the R+C extracted netlists (Magic's wire
+resistance and capacitance, `parasitics = "rc"` for both cells) at all 15 corners and over 40
+mismatch samples. The rows `va_gain` and
 `va_rise` have no bench yet, so the verdict is `SIGNOFF OPEN`. `doc/design-study.md` gives the
 figures and the runs that made them.
 
 ## 3. Layout of the repository
 
     bin/consize        command line
+    checks/            layout checks in KLayout Python (layout_features.py)
     design/csa.tcl     the specification inputs of the CSA (detector, shaping, supply, currents)
     lib/consize/       the Tcl package (namespace consize::): netlist.tcl, spice.tcl (ngspice
                        runs), characterise.tcl, lookup.tcl and tablecheck.tcl (device
@@ -67,9 +76,11 @@ figures and the runs that made them.
                        fe55, psrr; the reports of the two studies
     signoff/           csa.toml, crossings.toml (the crossing corners), the locked
                        csa.limits.toml, sf.limits.toml and shaper.limits.toml, pending
-    tests/             tcltest suites (*.test, run by tests/run.tcl), cases/, faults/ (planted
-                       faults, applied to a copy by signoff); tests/misses.txt would list known
-                       failing tests with their reasons (there are none)
+    tests/             tcltest suites (*.test, run by tests/run.tcl), cases/ (with
+                       layout_cases.py, which writes the layout check's GDS cases at test
+                       time), faults/ (planted faults, applied to a copy by signoff);
+                       tests/misses.txt would list known failing tests with their reasons
+                       (there are none)
     doc/               design study, design review table, budget, device tables, prediction
                        (generated), formats
     build/             everything built (tables/, runs/ of failed ngspice runs); ignored by git
