@@ -37,6 +37,10 @@ saturation_margin        0.05
 feedback_parasitic       0.03e-15
 input_parasitic          33.1e-15
 
+# wiring of the layout at OUT to the supplies, from its R+C extraction (OUT
+# to VSS 10.6 fF, to VDD 4.0 fF)
+output_parasitic         14.6e-15
+
 # limits of the rows and the margin the sizing keeps on each
 enc_limit                120
 rise_limit               40e-9
@@ -44,7 +48,7 @@ gain_min_mv_per_fc       80
 gain_max_mv_per_fc       120
 idd_limit                10e-6
 enc_margin               0.15
-rise_margin              0.25
+rise_margin              0.10
 gain_margin              0.03
 idd_margin               0.05
 

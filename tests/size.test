@@ -167,11 +167,11 @@ test size-refusal-names-row {a step with no feasible candidate is refused with i
 
 test size-pole-ratio-boundary {a pole ratio bound just below the cell's least is accepted, just above it refused by the final check at fs_cold_low, a corner outside the search} -body {
     set ratios {}
-    foreach bound {5.214 5.216} {
+    foreach bound {7.415 7.417} {
         set path [makeFile [regsub -line {^pole_ratio_min\s+\S+$} $designText "pole_ratio_min           $bound"] ratio_$bound.tcl]
         lappend ratios [errorOf {consize::size::run $path $tables}]
     }
-    list [lindex $ratios 0] [string match "refused: row gain at fs_cold_low: predicted pole_ratio = 5.215, needs >= 5.216*" [lindex $ratios 1]]
+    list [lindex $ratios 0] [string match "refused: row gain at fs_cold_low: predicted pole_ratio = 7.416, needs >= 7.417*" [lindex $ratios 1]]
 } -result {{no error} 1}
 
 # Rows of the committed cell: the pair's 2 + 2 units and two dummies at 1 + 0.86 um, 11.16 um;

@@ -37,6 +37,7 @@ namespace eval consize::csa {
         injection_capacitance positive
         input_units_max       positive
         mim_row_max           positive
+        output_parasitic      number
         pair_row_max          positive
         sink_row_max          positive
         pole_ratio_min        positive
@@ -779,8 +780,8 @@ proc consize::csa::predict {tables corner csa bias design} {
     }
     set cIn [expr {$cIn + [dict get $design input_parasitic]}]
     set ct [expr {$cIn + $cf}]
-    set cOut [expr {[dict get $design load_capacitance] + [at $points $casc cdd] \
-        + [at $points $lc cdd] + $cf}]
+    set cOut [expr {[dict get $design load_capacitance] + [dict get $design output_parasitic] \
+        + [at $points $casc cdd] + [at $points $lc cdd] + $cf}]
     foreach name [withRole $csa feedback] {
         if {[dict get $cd $name g] eq "OUT"} {
             set cOut [expr {$cOut + [at $points $name cgg]}]

@@ -28,11 +28,13 @@ namespace eval consize::size {
     # sink k and vcn k are resistor units, load m the load's units against
     # the two of the VBP diode (the cascode branch current), input m at most
     # the design's input_units_max
+    # The load has two units at least: with one (IREF / 2 in the cascode
+    # branch) the INL after extraction reached 1.35% at ss_cold.
     # One resistor unit under each sink group: the layout's one row of two
     # 10.5 um units would not fit the 40 um cell width with four.
     variable grids {
         sink         {l {1e-6 2e-6 4e-6} wf {0.42e-6 1e-6 2e-6} k {1}}
-        load         {l {1e-6 2e-6 4e-6} wf {0.55e-6 1e-6 2e-6} m {1 2 3 4}}
+        load         {l {1e-6 2e-6 4e-6} wf {0.55e-6 1e-6 2e-6} m {2 3 4}}
         input        {l {0.35e-6 0.5e-6 0.75e-6} wf {2e-6 4e-6} m {6 8 10 12 14 15 16 18 20}}
         cascode      {l {0.25e-6 0.5e-6 1e-6} wf {1e-6 2e-6 4e-6} m {1 2 3 4}}
         load_cascode {l {0.25e-6 0.5e-6 1e-6} wf {1e-6 2e-6 4e-6} m {1 2 3 4}}
