@@ -316,3 +316,47 @@ gives the runs behind each figure.
        same matrix in about half the time (pulse at tt 6.9 s, the same figures). The noise
        bench keeps the default solver, because ngspice runs no .noise under KLU.
      - doc/budget.md sections 1 to 3
+   * - L16
+     - The IN shield had gaps. The layout check (checks/layout_features.py) on the cell of
+       commit 1db9380 found 4.7 um of metal1 IN stubs crossing the tracks of other nets,
+       7.5 um of IN metal2 under the spines of other nets and 53 um of bare metal4 from the
+       MIM plates to the IN spine; the ring was closed.
+     - medium
+     - IN is the top track of each channel with VSS just below, under VSS metal3 reaching up
+       over the stubs and joined to the first spine; the spines run VSS, IN, VSS first; Cf is
+       drawn mirrored so that both IN plates face the spine, each joined by a straight metal4
+       wire between VSS lines. The check passes on commit 5b9afe9 (design study section 4.1).
+     - ``make check-layout`` in CI; faults guard_ring_deleted and shield_deleted;
+       tests/layout_features.test
+   * - L17
+     - The feedback pair was one unit of each device side by side, with neither common
+       centroid nor dummies, and the sink rows had no dummies.
+     - medium
+     - The pair is two units a device, drawn dummy-A-B-B-A-dummy, and each sink row has a
+       VSS dummy at each end. The sizing chooses the pair's unit length within a row bound
+       (pair_row_max 12 um, sink_row_max 18 um): two units of 0.55 x 1 um. Baseline sigma
+       10.5 mV over 40 samples (11.3 mV before); the stretch row still misses.
+     - ``make check-layout`` (pairs); tests/size.test (row bounds just past their limits)
+   * - L18
+     - With Cf mirrored, a bare OUT wire above the string coupled OUT to the inner plates and
+       to IN: the gain fell to 78.5 mV/fC at ff_hot (limit 80) in the first redrawn cut.
+     - high
+     - OUT runs between two VSS metal4 lines 0.9 um away; IN to OUT is 0.36 fF and OUT no
+       longer sees the inner plates. Gain 83.5 to 114.5 mV/fC after extraction.
+     - gain_corners at 15 corners; fault cf_doubled; design study section 4.2
+   * - L19
+     - After the redraw the prediction understated the rise time by 27% at tt (20% accepted),
+       because it left out OUT's wiring; the measured rise margin at ss_hot fell from 35% to
+       14% (34.3 ns).
+     - medium
+     - The design inputs carry OUT's extracted wiring to the supplies (output_parasitic,
+       14.6 fF) in the load at OUT; the rise error is within +5% at every corner, and the
+       sizing's rise margin is 10%. The 14% margin stands.
+     - ``consize predict --compare`` in CI (doc/prediction.md); rise_corners
+   * - L20
+     - With the OUT wiring in the prediction, the search chose a load of one unit (IREF / 2 in
+       the cascode branch); after extraction that cell's INL reached 1.35% at ss_cold
+       (limit 1%). The prediction holds no INL.
+     - high
+     - The load step starts at two units (cascode branch IREF or more).
+     - inl row at 15 corners; tests/predict.test (the currents of the committed cell)

@@ -1142,9 +1142,10 @@ The first-order form, 4kT (2/3) / gm of the input device with Cd alone, gives\
     lappend lines "" "## 4. What the model leaves out" ""
     lappend lines "The model takes every device from the tables at its own operating point, and\
 the resistor strings, the MIM strings and the flicker exponents from one small ngspice run at each\
-corner. The wiring at IN comes from the design inputs (its extracted value). It leaves out: the\
-wiring capacitance at OUT and at the folding node (with the extracted 18 and 35 fF added, the\
-two-pole form overstated the rise time at tt by 28%, so they stay out);\
+corner. The wiring at IN and OUT's wiring to the supplies come from the design inputs (their\
+extracted values). It leaves out: OUT's coupling to the folding node and the wiring capacitance\
+at the folding node (on an earlier cell, with all of OUT's extracted 18 fF and the fold's 35 fF\
+added, the two-pole form overstated the rise time at tt by 28%);\
 the noise of the bias lines, of VBL's source resistance and of the clamp diodes (together below\
 4 e- in the bench at tt); the flicker noise of the feedback stage; the loop of the feedback stage\
 below its own bandwidth; and the closed loop beyond two real poles (the closed-loop time constant\

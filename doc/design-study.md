@@ -15,15 +15,15 @@ devices of the csa; every MOS device is a unit of nf = 1 repeated m times.
 | device | kind | unit W x L (um) | m | role |
 |---|---|---|---|---|
 | m1 | pfet_01v8 | 2 x 0.35 | 8 | input device, IN to f2 |
-| m3, m4 | nfet_01v8 | 2 x 1 | 4 each | folding sinks, each group over one resistor unit |
+| m3, m4 | nfet_01v8 | 2 x 2 | 4 each | folding sinks, each group over one resistor unit |
 | r3, r4 | res_xhigh_po_0p35 | L 10.5 | 1 each | sink degeneration, about 77 kOhm at tt |
-| m6 | nfet_01v8 | 1 x 0.5 | 3 | cascode, f2 to OUT, gate VCN |
+| m6 | nfet_01v8 | 2 x 0.25 | 2 | cascode, f2 to OUT, gate VCN |
 | m8 | pfet_01v8 | 2 x 4 | 2 | load, gate VBP |
 | m10 | pfet_01v8 | 1 x 0.25 | 1 | load cascode, gate VCP |
 | mft | pfet_01v8 | 0.55 x 4 | 1 | feedback tail, gate VFB (0.5 nA) |
-| mfa, mfb | pfet_01v8 | 0.55 x 1 | 1 each | feedback pair, gates VBL and OUT |
+| mfa, mfb | pfet_01v8 | 0.55 x 1 | 2 each | feedback pair, gates VBL and OUT, drawn ABBA |
 | mfd, mfc | nfet_01v8 | 0.42 x 4 | 1 each | feedback mirror, mfc's drain on IN |
-| cf1 to cf4 | cap_mim_m3_1 | 4.21 x 4.21 | 1 each | Cf, in series |
+| cf1 to cf4 | cap_mim_m3_1 | 4.35 x 4.35 | 1 each | Cf, in series |
 | ci1 to ci3 | cap_mim_m3_1 | 2.3 x 2.3 | 1 each | Cinj, in series |
 
 The column bias cell csa_bias makes every bias line from the one reference current IREF
@@ -40,28 +40,32 @@ The currents by ratio give the pixel 8 IREF = 8.8 uA, and the column bias cell d
 
 ## 2. Figures after extraction
 
-All figures in this section come from `signoff run signoff/csa.toml` inside `.ci/run` on a clean
-clone of commit 5577df9 (the cell that `consize size` writes with the tables of nine VDS values,
-and the layout that commit builds with `make`), pinned to two cores of this machine, on the R+C
-extracted netlists. Section 12 sets them beside the capacitance-only extraction of the same
-cell. The op, pulse and noise benches run IREF at 0.95, 1.00 and 1.05 of 1.10 uA, and every value
+All figures in this section come from `signoff run signoff/csa.toml` on commit 5b9afe9 (the
+cell with the feedback pair in two units a device and the layout of section 4; commit 0795b43
+writes the same sizes and layout), on this machine, on the R+C extracted netlists. Section 12
+sets the cell before it (commit 5577df9) beside its capacitance-only extraction. The op, pulse and noise benches run IREF at 0.95, 1.00 and 1.05 of 1.10 uA, and every value
 printed is judged. The corner rows are the project's `gain_corners`, `rise_corners`,
 `enc_corners` and `idd_corners`, which repeat the locked limits without samples (section 6.1);
 the sample rows are the locked rows, over 40 mismatch samples at tt.
 
 | row | limit | worst over 15 corners | over 40 samples at tt | least margin |
 |---|---|---|---|---|
-| gain | 80 to 120 mV/fC | 83.1 (ff_hot) to 112.1 (fs_cold) | 96.1 to 96.6 | 3.9% (low side) |
-| rise | at most 40 ns | 26.1 (ss_hot) | at most 21.1 | 35% |
-| enc | at most 120 e- | 78.2 (ss_hot) | at most 69.7 | 35% |
-| idd | at most 10 uA | 9.26 (ff_hot) | at most 9.53 | 4.7% |
-| width | at most 40 um | 37.0 | | 7.5% |
-| height | at most 40 um | 34.71 | | 13% |
+| gain | 80 to 120 mV/fC | 83.5 (ff_hot) to 114.5 (fs_cold) | 97.2 to 97.7 | 4.4% (low side) |
+| rise | at most 40 ns | 34.3 (ss_hot) | at most 27.2 | 14% |
+| enc | at most 120 e- | 78.5 (fs_hot) | at most 70.4 | 35% |
+| idd | at most 10 uA | 9.26 (ff_hot) | at most 9.63 | 3.7% |
+| inl | at most 1% | 0.100 (ss_cold) | | |
+| width | at most 40 um | 37.03 | | 7.4% |
+| height | at most 40 um | 37.21 | | 7.0% |
 
-The gain follows the MIM corner: about 83 mV/fC at the high-capacitance corners, about 96 at the
-typical ones and 112 at the low ones. The rise time is slowest where the feedback capacitance is
-low and the input device hot (ss_hot). The stretch row baseline_spread misses at 11.3 mV sigma
-(target 5 mV). The rows va_gain and va_rise have no bench yet and stand on signoff/pending.
+The gain follows the MIM corner: about 84 mV/fC at the high-capacitance corners, about 97 at the
+typical ones and 114 at the low ones. The rise time is slowest where the feedback capacitance is
+low and the input device hot (ss_hot). Against the cell of commit 5577df9 the rise lost 8 ns at
+ss_hot: the second unit of each feedback pair device adds gate capacitance at OUT, and OUT's
+wire now runs 30 um between two VSS lines (section 4.2). The stretch rows: baseline_spread
+misses at 10.5 mV sigma (target 5 mV, section 11), psrr misses (-29.1 to -26.5 dB against
+40 dB), recovery_linearity (3.6%) and fe55_calibration (at most 0.53%) are met. The rows va_gain
+and va_rise have no bench yet and stand on signoff/pending.
 
 The open-loop IN to OUT transfer of the schematic at tt is checked by tests/polarity.test; on
 commit 2b20bfd, with the hand-set input device, it was 78 dB at 1 kHz with a phase of 179.1
@@ -97,20 +101,95 @@ about 3 e- in quadrature at ff_hot.
 
 ## 4. Layout
 
-The csa cell measures 37.0 x 34.7 um (signoff's bounding box, commit f2a7bba). From the bottom:
-the two sink resistors, the two sink rows (ABBA above BAAB, common-centroid) with the cascode and
-the feedback mirror, the load and feedback row and the row of input units (eight) with a dummy
-at each end, all PMOS in one n-well with n+ taps on
-three sides; Cf and Cinj stand above the input row, over no other wiring, so that their inner
-plates see the least capacitance. Metal2 tracks in channels between the rows join the
-terminals, metal3 spines on the right join the channels, and a p+ ring on VSS closes round the
-whole cell and every IN connection. IN runs on the outermost spine between two VSS spines, with
-VSS metal4 over it below the MIM drops, and its metal2 tracks lie beside VSS tracks under VSS
-metal3. The extracted IN to OUT coupling is 0.50 fF and the rest of IN's wiring 28.8 fF, which
-the design inputs carry (0.5 and 29 fF). The layout script takes every device count from the
-sizes file. csa_bias measures 102.1 x 110.9 um, most
-of it the five filter capacitors. Its tap strips and its two tap rings are contacted every
-10 um on one grid, where the csa's rings are contacted all along (section 12.2).
+The csa cell measures 37.03 x 37.21 um (signoff's bounding box, commit 5b9afe9). From the
+bottom: the two sink resistors; the first NMOS band with the sinks' ABBA row (a VSS dummy at
+each end) and the feedback mirror mfd/mfc; the second NMOS band with the BAAB row (dummies
+again) and the cascode; in the n-well, the band of the load, the load cascode, the tail and the
+feedback pair drawn dummy-A-B-B-A-dummy (mfa, mfb, two units each), and above it the row of
+eight input units with a dummy at each end, n+ taps on three sides of the well. Cf and Cinj
+stand above the input row, over no other wiring, so that their inner plates see the least
+capacitance. Metal2 tracks in channels between the rows join the terminals, metal3 spines on the
+right join the channels, and a p+ ring on VSS closes round the whole cell and every IN
+connection. The layout script takes every device count from the sizes file.
+
+The IN net is drawn to be shielded over all of its routing:
+- In each channel that holds it (cB, cD and cE) IN is the top track, next to the row whose
+  terminals it takes, with the VSS track just below it. VSS metal3 covers both tracks and the
+  IN stubs up to the row, and joins the first spine.
+- The spines run VSS, IN, VSS, OUT, s3, s4, f2, fd from the left, so IN reaches its spine under
+  VSS metal3 only, and the IN spine lies between two VSS spines over its whole length, with VSS
+  metal4 over it up to the Cf string.
+- The Cf string is drawn mirrored (right to left) so that its IN plate (cf1's top plate) is at
+  the right end, like Cinj's (ci3's bottom plate). Each IN plate reaches the IN spine by a
+  straight metal4 wire between two VSS metal4 lines 0.3 um away, tied to both VSS spines.
+
+OUT leaves cf4 at the left end of the Cf string and runs above it to the OUT spine between two
+VSS lines 0.9 um away (section 4.2). The extracted IN to OUT coupling is 0.35 fF, the rest of
+IN's wiring 33 fF and OUT's wiring to the supplies 14.6 fF (10.6 fF to VSS, 4.0 fF to VDD),
+which the design inputs carry. csa_bias measures 102.1 x 110.9 um, most of it the five filter
+capacitors. Its tap strips and its two tap rings are contacted every 10 um on one grid, where
+the csa's rings are contacted all along (section 12.2).
+
+### 4.1 Layout check
+
+`make check-layout` runs `checks/layout_features.py` (KLayout Python) on the GDS of every cell
+whose ports include IN. It extracts the connectivity from the GDS and its labels (poly and
+diffusion through the contacts and vias up to metal5, the MIM top plate through via3 to metal4
+only) and fails, naming the cause, unless:
+1. a merged ring of p+ tap on VSS has a hole that holds every gate on IN and every contact of
+   IN (a ring with one gap has no hole; the check prints the gap's box);
+2. every part of IN's routing outside the device zones (each instance with a terminal on IN,
+   its box grown by 0.5 um) is covered by VSS metal on a layer above with no other net between,
+   or has VSS metal on its own layer within 0.9 um on both sides and no other net within
+   0.9 um (unshielded pieces under 0.01 um2 are ignored and counted);
+3. each pair named by a `cc_rows` call of the layout script has the unit counts of the sizes
+   file, a dummy at each end of each of its rows, no other unit between its units, and
+   centroids of its two devices within 0.05 um.
+
+On the cell of commit 5b9afe9 it printed:
+
+| part | measured |
+|---|---|
+| guard ring | closed, 36.75 x 36.96 um; encloses 8 IN gates and 144 IN contacts; least distance from its inner edge 0.765 um (an IN via3 of ci3) |
+| shield, metal1 | 3.02 um of IN routing, all covered |
+| shield, metal2 | 42.72 um, all covered |
+| shield, metal3 | 32.08 um: 26.82 um covered, 9.88 um flanked (some both) |
+| shield, metal4 | 19.61 um, all flanked |
+| pair m3/m4 | 2 + 2 units in each of two rows, a dummy at both ends of each row, centroid offset 0.000 um |
+| pair mfa/mfb | 2 + 2 units in one row, a dummy at both ends, centroid offset 0.000 um |
+
+The same check on the cell of commit 1db9380 found the ring closed but 4.7 um of metal1 stubs
+that crossed other tracks, 7.5 um of metal2 under other nets' spines and 53 um of bare metal4
+from the MIM plates to the spine, no dummies in the sink rows and a single unit of each
+feedback pair device (design review L16 and L17). The planted faults guard_ring_deleted (the
+ring's top and right sides removed) and shield_deleted (the metal3 over the IN tracks removed)
+keep DRC and LVS clean and make the check print `guard ring: not closed` and `shield: IN not
+shielded`; `signoff run` plants both. tests/layout_features.test builds 26 small GDS cases with
+KLayout at test time (a gap in the ring, an uncovered segment, flanks at 0.90 and 0.91 um, pair
+centroids 0.049 and 0.051 um apart, dummies at two pitches and just past, missing, empty and
+garbled GDS, no IN or VSS label) and runs the check on each and on the real cell.
+
+### 4.2 The OUT wire
+
+With Cf mirrored, OUT crosses the cell above the Cf string. Four ways of drawing it were
+extracted (R+C) and run (`signoff sim signoff/csa.toml pulse --corner C --samples 0`, and the
+whole `signoff run` where a full range is given), in a scratch copy of the work tree between
+commits 1db9380 and 5b9afe9:
+
+| OUT wire | Cf unit | IN to OUT | OUT to cfa, cfb | OUT to VSS | gain | rise, ss_hot |
+|---|---|---|---|---|---|---|
+| bare, 0.7 um above the string | 4.24 um | 0.73 fF | 0.41 fF each | | 78.5 (ff_hot) to 104.0 mV/fC | |
+| between VSS lines 0.3 um away | 4.34 um | 0.35 fF | none | 13.2 fF | 83.6 (ff_hot) to 114.5 mV/fC | 36.3 ns |
+| bare, in the middle of the 2.45 um gap | 4.34 um | 0.66 fF | 0.33 fF each | 7.4 fF | 88.4 at tt (98.2 on the schematic) | 28.2 ns |
+| between VSS lines 0.9 um away | 4.34 um | 0.36 fF | none | 10.6 fF | 97.9 at tt (98.2 on the schematic) | 34.5 ns |
+
+Bare, the wire couples OUT to the inner plates of Cf and to the IN plates and raises the
+effective Cf by 6 to 11%, in metal whose spread the MIM corners do not hold; the first cut
+failed the gain row at ff_hot (design review L18). Between VSS lines the coupling is gone but
+the lines load OUT; 0.9 um away they cost 1.8 ns less at ss_hot than 0.3 um away, for 1.3 um
+more height. The cell keeps the lines at 0.9 um. A trial that moved OUT's track in cD next to
+ft and fd lowered the gain by 2.5% at ss_hot (1.97 fF from OUT to the feedback tail node), so
+OUT keeps its neighbours f2 and VDD there.
 
 ## 5. Why the pair was replaced
 
@@ -203,18 +282,18 @@ The bias cell's devices are units of the pixel devices they bias (section 1), so
 |---|---|---|
 | VCN level | 3 to 9 resistor units under the VCN diode (a sink unit) | least headroom, maximised |
 | VCP level | VCP diode of 1 um width, L 1, 1.5, 2, 4 um | least headroom, maximised |
-| sink | L 1, 2, 4 um; W 0.42, 1, 2 um; one resistor unit under each group (a row of four 10.5 um units would not fit the 40 um cell width) | ENC |
-| load | L 1, 2, 4 um; W 0.55, 1, 2 um; 1 to 4 units against the two of the VBP diode (cascode branch 0.5 to 2 IREF) | ENC |
+| sink | L 1, 2, 4 um; W 0.42, 1, 2 um; one resistor unit under each group (a row of four 10.5 um units would not fit the 40 um cell width); a row of half the group's units and two dummies within 18 um | ENC |
+| load | L 1, 2, 4 um; W 0.55, 1, 2 um; 2 to 4 units against the two of the VBP diode (cascode branch IREF to 2 IREF; section 7.2) | ENC |
 | input | L 0.35, 0.5, 0.75 um; W 2, 4 um; 6 to 20 units | ENC |
 | cascode | L 0.25, 0.5, 1 um; W 1, 2, 4 um; 1 to 4 units | rise |
 | load cascode | as the cascode | rise |
-| feedback | tail L 2, 4 um; pair L 0.5, 1, 2 um; mirror L 2, 4 um; the least widths | ENC |
+| feedback | tail L 2, 4 um; pair two units a device of L 1, 2, 4 um, the row with its dummies within 12 um; mirror L 2, 4 um; the least widths | ENC |
 | VCN and VCP levels | again, after the devices have moved them | least headroom, maximised |
 
    Every candidate is predicted at seven corners: the five hot ones, and ss_cold and sf_cold at
    1.71 V. It is feasible when every pixel device stays 50 mV into saturation at all seven,
-   the rise stays within 30 ns (40 ns less the 25% margin, which covers the prediction's
-   shortfall against the extracted bench in doc/prediction.md), the ENC within 102 e-, and the
+   the rise stays within 36 ns (40 ns less a 10% margin; the prediction holds OUT's extracted
+   wiring and falls within 5% of the extracted bench, doc/prediction.md), the ENC within 102 e-, and the
    closed-loop time constant is at least four times the folding node's (`pole_ratio_min`).
    Figures within 1% of the least count as equal, since the prediction's own error is several
    times larger. Of those, the least gate area wins for the input device, the cascodes and the
@@ -222,11 +301,12 @@ The bias cell's devices are units of the pixel devices they bias (section 1), so
    mismatch the prediction does not hold.
 5. Cf: the count of units (3 to 5, in a row of at most 20 um) with the least gain spread over
    the MIM corners, and the side that centres the predicted gain at tt_hot and tt_cold on
-   98 mV/fC (the geometric mean of the limits), with the 0.5 fF IN to OUT coupling of the layout
-   added.
+   98 mV/fC (the geometric mean of the limits), with the layout's net addition to Cf (0.03 fF,
+   from the extracted gain at tt against the schematic's) added.
 
-The design inputs carry the wiring capacitance at IN of the extracted layout (29 fF besides the
-IN to OUT coupling), so that C_T, the ENC and the gain deficit count it.
+The design inputs carry the wiring capacitance at IN of the extracted layout (33.1 fF besides
+the IN to OUT coupling), so that C_T, the ENC and the gain deficit count it, and OUT's wiring to
+the supplies (14.6 fF), which the closed-loop time constant counts.
 
 Finally, every row is checked at its own worst corners, each also at 1.71 V: ENC at the five hot
 corners, rise at ss_hot and sf_hot, gain at the ten cold and hot corners, headroom and the pole
@@ -306,6 +386,37 @@ After extraction (R+C, section 2) the cell keeps every row:
 
 The low side of the gain lost 1.1 points of margin: the predicted gain at the high-capacitance
 corners was 84.5 mV/fC, and the extracted cell gives 83.1.
+
+### 7.2 The feedback pair in two units
+
+To draw the feedback pair common-centroid (section 4) each of its devices is two units
+(`pairUnits`), and the grid of the pair step is the unit length, 1, 2 or 4 um. Two layout
+inputs bound the matched rows with their dummies: the pair's row (six units) within
+`pair_row_max` = 12 um, the room that the load band leaves, and a sink row (four units and two
+dummies) within `sink_row_max` = 18 um, the room beside the feedback mirror. Without the
+bounds the search chose pairs of 2 x 0.55 x 4 um and sinks of 2 x 4 um, rows of 29 um. With
+them it chose two units of 0.55 x 1 um for each pair device (twice the W/L of the single
+0.55 x 1 um unit before) and left every other device as in section 7.1. Cf became 4.35 um after the
+design inputs at IN were taken again from the extraction of the redrawn cell.
+
+The prediction left out OUT's wiring, and after the redraw it understated the rise time by 27%
+at tt, outside the 20% that doc/prediction.md accepts. With OUT's extracted wiring to the
+supplies in the load at OUT (`output_parasitic`, 14.6 fF), the error is within +5% at every
+corner, and the sizing's rise margin was cut from 25% to 10%. The first search with it chose a
+load of one unit (IREF / 2 in the cascode branch), which the prediction favoured by 3 e- of
+ENC. After extraction that cell kept gain, rise and ENC (rise at most 33.1 ns at sf_hot, ENC at
+most 75.6 e-), but its INL reached 1.35% at ss_cold against the 1% limit, which the prediction
+does not hold (`signoff run` on that cell, not committed). The load step therefore starts at two
+units, and the search returns the cell of section 7.1 with the two-unit pair.
+
+| row | limit | cell of 5577df9 | margin | cell of 5b9afe9 | margin |
+|---|---|---|---|---|---|
+| gain, low | 80 mV/fC | 83.1 (ff_hot) | 3.9% | 83.5 (ff_hot) | 4.4% |
+| gain, high | 120 mV/fC | 112.1 (fs_cold) | 6.6% | 114.5 (fs_cold) | 4.6% |
+| rise | 40 ns | 26.1 (ss_hot) | 35% | 34.3 (ss_hot) | 14% |
+| enc | 120 e- | 78.2 (ss_hot) | 35% | 78.5 (fs_hot) | 35% |
+| idd, samples | 10 uA | 9.53 | 4.7% | 9.63 | 3.7% |
+| height | 40 um | 34.71 | 13% | 37.21 | 7.0% |
 
 ## 8. Charge injection: INL, recovery and calibration
 
@@ -414,6 +525,14 @@ finds), so the sizing refuses them. The 2 x 1 um pair is feasible but costs 1.5%
 sizing's 1% tolerance, and the prediction holds no mismatch to weigh against it. The cell keeps
 its 0.55 x 1 um pair.
 
+Commit 5b9afe9 redrew the pair common-centroid, ABBA with a dummy at each end, which needs two
+units of each device; the sizing chose 0.55 x 1 um units (section 7.2). The baseline sigma over
+the 40 samples of `signoff run signoff/csa.toml` on that commit (R+C) is 10.5 mV, against
+11.3 mV for the single-unit pair of commit 5577df9. The mismatch samples are drawn for each
+device on its own and hold no gradient across the cell, so the common-centroid placement does
+not show in this figure: the 0.8 mV come from the pair's doubled area. The stretch row still
+misses.
+
 ## 12. R+C extraction
 
 The locked specification binds every row on the R+C extracted netlists. signoff/csa.toml sets
@@ -494,11 +613,17 @@ select it themselves (commit a907af5), and the noise bench keeps the default sol
 
 ## 13. Open points
 
-- The baseline sigma (11.3 mV over 40 samples) misses the 5 mV stretch row.
+- The baseline sigma (10.5 mV over 40 samples) misses the 5 mV stretch row.
+- The rise keeps 14% of margin at ss_hot (34.3 ns); the second pair unit's gate and OUT's
+  screened wire cost 8 ns against the cell of commit 5577df9.
+- The sizing's search turns on figures within 1% of each other. With the load of one unit
+  still allowed, `output_parasitic` at 14.5 fF gave the one-unit load alone, and at 14.9 or
+  15 fF also sinks of 2 x 1 um and a cascode of 1 x 0.25 um (`make sizes` runs before commit
+  0795b43). The prediction holds no INL, so the load's smallest count is set by hand.
 - The va bench is not built.
 - The psrr stretch row misses (section 9).
 - The ENC leaves out the bias cell's resistor bodies (about 3 e-).
-- idd has 4.7% of margin over the samples at IREF + 5%; the sinks' ratio sets it.
+- idd has 3.7% of margin over the samples at IREF + 5%; the sinks' ratio sets it.
 - The sizing does not choose the bias filters (40 units of 5 x 5 um a line): the prediction
   holds no noise of the bias lines, so no figure would choose them.
 - The mirrors take the greatest area among equal figures because the prediction holds no
