@@ -500,7 +500,7 @@ def rows_of(cell, units):
 
 def check_pairs(cell, sizes, pairs, sizes_path, layout_path, out, fail):
     if not pairs:
-        out("pairs = none (no cc_rows call in %s)" % layout_path)
+        fail("pairs: none named (no cc_rows call in %s)" % layout_path)
         return
     devs = {}
     for a, b, line in pairs:

@@ -232,5 +232,10 @@ test layout-input-5.11 {a missing option fails without a traceback} -body {
     list $code [string match *Traceback* $out] [lrange [split $out \n] end-1 end]
 } -result {1 0 {{input: the following arguments are required: --layout, --sizes} {layout check: FAIL}}}
 
+test layout-input-5.12 {a layout script that names no pair fails} -body {
+    set script [makeFile "# no matched pair in this script\nmain {}\n" nopair.layout.tcl $casesDir]
+    verdict [runCheck [file join $casesDir good.gds] [file join $casesDir small.sizes.tcl] $script] pairs
+} -match glob -result {1 {{pairs: none named (no cc_rows call in */nopair.layout.tcl)}} {layout check: FAIL}}
+
 removeDirectory layout_cases
 cleanupTests
