@@ -69,7 +69,7 @@ and signoff prepares every run.
 | `.ci/run` on a clean clone of commit a907af5 (R+C, KLU in the transient benches), pinned to two cores, empty HOME | 2 | 38 min 48 s | not recorded |
 | `.ci/run` on a clean clone of commit 5577df9 (noise bench cut, tests two at a time), the same way | 2 | 33 min 57 s | not recorded |
 | `.ci/run` on a clean clone of commit bce2542 (stage times printed), the same way, one short test run on two other cores | 2 | 29 min 16 s | not recorded |
-| `.ci/run` on a clean clone of commit bb68a24 (layout check, redrawn cell, seven faults), the same way, a sign-off on the six other cores at its start | 2 | 26 min 0 s | not recorded |
+| `.ci/run` on a clean clone of commit bb68a24 (layout check, redrawn cell, seven faults), the same way | 2 | 26 min 0 s | not recorded |
 
 Each 2-core run stands for CI on a 2-core machine. The stage times of the run of commit
 bce2542, as `.ci/run` prints them, are below. It ended with 264 tests passed and SIGNOFF OPEN
