@@ -4,6 +4,7 @@
 
 TCLSH    ?= tclsh
 MAGIC    ?= magic
+OPENVAF  ?= openvaf
 PDK_ROOT ?= /opt/pdk
 export PDK_ROOT
 MAGICRC  := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
@@ -13,6 +14,8 @@ LAYOUT_CELLS := $(notdir $(patsubst %/,%,$(dir $(wildcard cells/*/layout.tcl))))
 NETLISTS     := $(foreach c,$(CELLS),cells/$(c)/$(c).spice)
 GDS          := $(foreach c,$(LAYOUT_CELLS),build/gds/$(c).gds)
 REBUILT      := $(foreach c,$(CELLS),build/netlists/$(c).spice)
+VA_CELLS     := $(notdir $(patsubst %/,%,$(dir $(wildcard cells/*/*.va))))
+OSDI         := $(foreach c,$(VA_CELLS),build/osdi/$(c).osdi)
 
 JOBS          ?= $(shell nproc)
 MODELS        := $(PDK_ROOT)/sky130A/libs.tech/combined/continuous
@@ -20,13 +23,13 @@ TABLE_DEVICES := nfet_01v8 pfet_01v8
 TABLE_CORNERS := $(foreach p,tt ss ff sf fs,$(foreach t,m30 27 85,$(p)_$(t)))
 TABLES        := $(foreach d,$(TABLE_DEVICES),$(foreach c,$(TABLE_CORNERS),build/tables/$(d)/$(c).csv))
 
-.PHONY: all sizes netlists rebuilt layouts check-layout lef tables table-files tables-check test signoff clean crossings mc500
+.PHONY: all sizes netlists rebuilt layouts models check-layout lef tables table-files tables-check test signoff clean crossings mc500
 
-# The chain in order: tables, sizes from the design inputs, netlists, layouts.
+# The chain in order: tables, sizes from the design inputs, netlists, layouts, models.
 all:
 	@$(MAKE) --no-print-directory tables
 	@$(MAKE) --no-print-directory sizes
-	@$(MAKE) --no-print-directory netlists rebuilt layouts
+	@$(MAKE) --no-print-directory netlists rebuilt layouts models
 
 # sizes: cells/csa/sizes.tcl and cells/csa_bias/sizes.tcl from design/csa.tcl, predicted
 # in JOBS worker processes; a file is rewritten only when its text changes, so that its
@@ -51,6 +54,16 @@ rebuilt: $(REBUILT)
 build/netlists/%.spice: cells/%/sizes.tcl lib/consize/netlist.tcl
 	@mkdir -p build/netlists
 	$(TCLSH) bin/consize netlist -o $@ $<
+
+# model: build/osdi/<cell>.osdi from the Verilog-A view cells/<cell>/<cell>.va
+models: $(OSDI)
+
+define model_rule
+build/osdi/$(1).osdi: cells/$(1)/$(1).va
+	@mkdir -p build/osdi
+	$(OPENVAF) $$< -o $$@
+endef
+$(foreach c,$(VA_CELLS),$(eval $(call model_rule,$(c))))
 
 # layout: build/gds/<cell>.gds and build/lef/<cell>.lef from cells/<cell>/layout.tcl
 define layout_rule
