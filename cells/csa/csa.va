@@ -9,7 +9,7 @@
 //                            in series, and 0.03 fF of wiring from the extraction
 // deficit        0.95 %      va_fit.py, 4 ke- rising edge                        [fit]
 // tau_dominant   10.80 ns    va_fit.py, 4 ke- rising edge                        [fit]
-// tau_second     2.802 ns    va_fit.py, 4 ke- rising edge                        [fit]
+// tau_second     2.803 ns    va_fit.py, 4 ke- rising edge                        [fit]
 // i_feedback     0.5 nA      the benches' VFB current, mirrored 1:1 by csa_bias into the tail
 // v_pair         39.66 mV    va_fit.py, recovery after 4 ke- and 20 ke-          [fit]
 // c_tail         8.738 fF    va_fit.py, recovery after 4 ke- and 20 ke-          [fit]
@@ -19,7 +19,7 @@
 // v_in           0.86606 V   va bench: cell_in_v                                 [run]
 // i_supply       8.725 uA    va bench: cell_idd_ua                               [run]
 //
-// [run] `signoff sim signoff/csa.toml va --corner tt` on commit COMMIT, extracted R+C
+// [run] `signoff sim signoff/csa.toml va --corner tt` on commit 8412d90, extracted R+C
 // [fit] `$PYTHON_EXE benches/csa/va_fit.py --run FOLDER` on the folder of that run
 
 `include "disciplines.vams"
@@ -32,7 +32,7 @@ module csa_va(IN, OUT, INJ, VBL, VBP, VBN, VCN, VCP, VFB, VDD, VSS);
 
     // charge integration
     parameter real cf           = 10.155e-15  from (0:inf);
-    parameter real deficit      = 0.009473    from [0:1);
+    parameter real deficit      = 0.009466    from [0:1);
     parameter real c_inj        = 4.0e-15     from [0:inf);
     parameter real c_in         = 33e-15      from [0:inf);
     parameter real v_in         = 0.86606     from (-inf:inf);
@@ -40,7 +40,7 @@ module csa_va(IN, OUT, INJ, VBL, VBP, VBN, VCN, VCP, VFB, VDD, VSS);
 
     // poles
     parameter real tau_dominant = 10.80e-9    from (0:inf);
-    parameter real tau_second   = 2.802e-9    from (0:inf);
+    parameter real tau_second   = 2.803e-9    from (0:inf);
 
     // constant-current recovery
     parameter real i_feedback   = 0.5e-9      from (0:inf);
