@@ -23,7 +23,7 @@ TABLE_DEVICES := nfet_01v8 pfet_01v8
 TABLE_CORNERS := $(foreach p,tt ss ff sf fs,$(foreach t,m30 27 85,$(p)_$(t)))
 TABLES        := $(foreach d,$(TABLE_DEVICES),$(foreach c,$(TABLE_CORNERS),build/tables/$(d)/$(c).csv))
 
-.PHONY: all sizes netlists rebuilt layouts models check-layout lef tables table-files tables-check test signoff clean crossings mc500
+.PHONY: all sizes netlists rebuilt layouts models datasheet check-layout lef tables table-files tables-check test signoff clean crossings mc500
 
 # The chain in order: tables, sizes from the design inputs, netlists, layouts, models.
 all:
@@ -116,11 +116,15 @@ VDS   ?=
 tables-check: tables
 	$(TCLSH) bin/consize tables-check --seed $(SEED) --count $(COUNT) $(if $(VDS),--vds $(VDS))
 
-test: tables
+test: tables models
 	$(TCLSH) tests/run.tcl
 
 signoff: all
 	signoff run signoff/csa.toml
+
+# datasheet: doc/csa-datasheet.md and its plots from the last sign-off run
+datasheet:
+	$(TCLSH) bin/consize datasheet signoff/csa.toml
 
 clean:
 	rm -rf build
