@@ -360,3 +360,34 @@ gives the runs behind each figure.
      - high
      - The load step starts at two units (cascode branch IREF or more).
      - inl row at 15 corners; tests/predict.test (the currents of the committed cell)
+   * - L21
+     - The Verilog-A model is one model, fitted at tt with Cd = 200 fF and CL = 20 fF. At
+       the cold and hot corners, where the MIM capacitor is at its low or high corner, it
+       misses the cell's gain by 14.2 to 16.5% and the rise by up to 34.3% (sf_cold).
+     - low (the rows va_gain and va_rise are judged at tt only, by the specification)
+     - Not fixed: at tt the errors are 0.006% (gain) and 0.16% (rise), at the four other
+       corners at 27 C at most 0.12% and 0.28%. The gain error follows Cf (8.67 fF by hand at
+       the low MIM corner with the wiring, 114.3 mV/fC, against the cell's 114.14 at
+       tt_cold); a user sets ``cf`` for a MIM corner. The model holds no noise, and its bias pins draw no current.
+     - rows va_gain and va_rise at tt; the va bench at 14 further corners, design study
+       section 13.3
+   * - L22
+     - After 20 ke- the cell's recovery is S-shaped and undershoots its baseline by 29.5 mV at
+       13.9 us: the tail node of the feedback pair rises by 21 mV over 3 us and the mirror
+       node falls by 41 mV over 8 us, so the discharge current is not I_F/2 at once.
+     - medium (a model with no such lag would not follow the recovery)
+     - The model carries a tail state and a mirror-gate state, fitted by va_fit.py on the
+       cell's waves: recovery within 1.02% at 20 ke- (10.18 against 10.08 us), undershoot
+       21.9 mV against 29.5 mV.
+     - va bench (recovery_err_pct printed at tt); tests/va.test (halved I_F doubles the
+       recovery; the fit recovers known parameters)
+   * - L23
+     - xschem orders a symbol's ``@pinlist`` by the ports of the ``.subckt`` that its
+       ``spice_sym_def`` includes, and leaves out, with exit code 0, an instance whose symbol
+       it cannot find, so a symbol could netlist in the right order while its drawn pins
+       are wrong, and a missing symbol could pass unseen.
+     - medium
+     - The test compares the symbol's pin boxes in file order with the subcircuit's ports
+       and netlists a schematic through xschem in batch mode; a missing instance line fails.
+     - tests/symbols.test (pins swapped in csa and csa_bias, missing symbol, failed and cut-off
+       xschem runs)

@@ -11,14 +11,15 @@ schematic netlist and the layout.
 Two commands set up and check a fresh machine with the tools of section 4:
 
     make              the main job: the 30 device tables, the sizes of csa and csa_bias from
-                      design/csa.tcl, netlists, rebuilt netlists, layouts (GDS) and LEF
+                      design/csa.tcl, netlists, rebuilt netlists, layouts (GDS), LEF and the
+                      compiled Verilog-A model (build/osdi/csa.osdi, by OpenVAF)
     make test         the tcltest suites; the last line is `N passed, M failed`
 
-`bash .ci/run` is what CI runs: it installs tcllib (apt-get), runs `make`,
-`make check-layout`, `make test`, `signoff run signoff/csa.toml` and `consize predict
---compare`, and prints `signoff/pending`. Where `$PYTHON_EXE` is unset or lacks KLayout's
-module, it first installs the `klayout` package from PyPI into a virtual environment under
-`build/venv`.
+`bash .ci/run` is what CI runs: it installs tcllib and gnuplot-nox (apt-get), runs `make`,
+`make check-layout`, `make test`, `signoff run signoff/csa.toml`, `consize predict
+--compare` and `consize datasheet signoff/csa.toml --check`, and prints `signoff/pending`.
+Where `$PYTHON_EXE` is unset or lacks KLayout's modules or NumPy, it first installs the
+`klayout` and `numpy` packages from PyPI into a virtual environment under `build/venv`.
 Two studies run outside CI, each writing its report: `make crossings` runs the pulse bench at the
 24 crossing corners of `signoff/crossings.toml` and writes `doc/crossings.md`, and `make mc500`
 runs the op, pulse and noise benches over 500 mismatch samples at tt and writes `doc/mc500.md`.
@@ -38,11 +39,27 @@ direct runs), `predict` (the CSA's figures at every
 corner from the tables and `design/csa.tcl`), `breakdown` (the ENC of every device of the noise
 bench) and `size` (both sizes files from `design/csa.tcl`: every device of csa and csa_bias
 chosen from the tables, each row checked at its own worst corners; `doc/design-study.md`
-section 7) are built; `sf` and `datasheet` are not yet (they exit 2). `size` predicts in JOBS
+section 7) and `datasheet` are built; `sf` is not yet (it exits 2). `size` predicts in JOBS
 worker processes (the core count by default, none for JOBS=1), and its sizes do not depend on
 that count. CI fails when the sizes that `make` writes differ from the committed ones. After the sign-off, CI
 runs `consize predict design/csa.tcl cells/csa/sizes.tcl --compare`, which writes
 `doc/prediction.md` and fails when a prediction row that has been met misses.
+
+The hand-over views of the CSA: `cells/csa/csa.sym` and `cells/csa_bias/csa_bias.sym` are
+xschem symbols whose pins follow the subcircuits' ports and which netlist as
+`x... <pins> csa` (tests/symbols.test netlists a schematic with xschem in batch mode).
+`cells/csa/csa.va` is the Verilog-A model of the cell (module `csa_va`, the same eleven pins),
+fitted at tt with Cd = 200 fF and CL = 20 fF; its header names the run behind every parameter.
+`make models` compiles it to `build/osdi/csa.osdi`, which signoff/csa.toml loads. The va bench
+(`benches/csa/va.sp`) puts the same charge into the extracted cell and into the model and
+prints their gain, rise and recovery; `$PYTHON_EXE benches/csa/va_fit.py --run FOLDER` fits the
+model's dynamic parameters from the waves that a run of that bench leaves in FOLDER
+(`signoff sim signoff/csa.toml va --corner tt --out FOLDER`). `make datasheet` (`consize
+datasheet signoff/csa.toml`) writes `doc/csa-datasheet.md` and its plots in
+`doc/csa-datasheet/` from the last sign-off run (`build/signoff/csa/report.json` and
+`spec/values.csv`), the symbol, the va bench's waves, the device tables and a KLayout picture
+of the layout; with `--check` it writes to `build/datasheet/` and fails when the text differs
+from the committed datasheet in anything but its Date and Commit lines.
 
 ## 2. Sign-off
 
@@ -54,11 +71,14 @@ release can be cut.
 
 The cells csa and csa_bias pass DRC, LVS, extraction, the LEF and rebuilt-view checks and the
 seven planted faults (two of them caught by `make check-layout`), and every binding row of
-`signoff/csa.limits.toml` that has a bench is met on the R+C extracted netlists (Magic's wire
-resistance and capacitance, `parasitics = "rc"` for both cells) at all 15 corners and over 40
-mismatch samples. The rows `va_gain` and
-`va_rise` have no bench yet, so the verdict is `SIGNOFF OPEN`. `doc/design-study.md` gives the
-figures and the runs that made them.
+`signoff/csa.limits.toml` is met on the R+C extracted netlists (Magic's wire resistance and
+capacitance, `parasitics = "rc"` for both cells) at all 15 corners and over 40 mismatch
+samples, the rows `va_gain` and `va_rise` at tt. The last line of `signoff run
+signoff/csa.toml` on commit 1fc2147 is `SIGNOFF PASS csa: 8 passed; not applicable: goals`.
+Two stretch rows miss (baseline_spread and psrr); they gate nothing. `signoff/pending` still
+holds the source-follower buffer, the shaper and the later blocks, which are not built, so no
+release can be cut. `doc/csa-datasheet.md` gives every figure of that run, and
+`doc/design-study.md` the design and the runs behind it.
 
 ## 3. Layout of the repository
 
@@ -69,11 +89,15 @@ figures and the runs that made them.
                        runs), characterise.tcl, lookup.tcl and tablecheck.tcl (device
                        tables), worker.tcl (the sizing's workers), corners.tcl
                        (sign-off corners), csa.tcl (prediction), breakdown.tcl (ENC per
-                       device), size.tcl (sizing), layout.tcl (Magic)
-    cells/<cell>/      every view of a cell: sizes.tcl, <cell>.spice, layout.tcl
+                       device), size.tcl (sizing), layout.tcl (Magic), inl.tcl (INL and
+                       recovery linearity), datasheet.tcl (the datasheet) with
+                       layout_png.py (its KLayout picture)
+    cells/<cell>/      every view of a cell: sizes.tcl, <cell>.spice, layout.tcl, <cell>.sym
+                       (xschem), csa.va (Verilog-A)
     lef/               committed LEF views, compared with the rebuilt ones by signoff
     benches/csa/       ngspice decks: op, pulse, noise, inl (with inl_post.tcl, its line fits),
-                       fe55, psrr; the reports of the two studies
+                       fe55, psrr, va (cell against model, with va_fit.py); the reports of
+                       the two studies
     signoff/           csa.toml, crossings.toml (the crossing corners), the locked
                        csa.limits.toml, sf.limits.toml and shaper.limits.toml, pending
     tests/             tcltest suites (*.test, run by tests/run.tcl), cases/ (with
@@ -82,11 +106,11 @@ figures and the runs that made them.
                        tests/misses.txt would list known failing tests with their reasons
                        (there are none)
     doc/               design study, design review table, budget, device tables, prediction
-                       (generated), formats
+                       and csa-datasheet.md with its plots (generated), formats
     build/             everything built (tables/, runs/ of failed ngspice runs); ignored by git
 
 ## 4. Tools
 
-ngspice 45, Magic 8.3 with the kit's device generators, Netgen, KLayout, tclsh 8.6 with tcllib
-(tcltest), GNU make, `signoff`; the SKY130 kit under `$PDK_ROOT` (sky130A; `/opt/pdk` when
-unset).
+ngspice 45, Magic 8.3 with the kit's device generators, Netgen, KLayout (its Python module,
+with NumPy, under `$PYTHON_EXE`), xschem, OpenVAF, gnuplot, tclsh 8.6 with tcllib (tcltest),
+GNU make, `signoff`; the SKY130 kit under `$PDK_ROOT` (sky130A; `/opt/pdk` when unset).

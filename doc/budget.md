@@ -70,12 +70,18 @@ and signoff prepares every run.
 | `.ci/run` on a clean clone of commit 5577df9 (noise bench cut, tests two at a time), the same way | 2 | 33 min 57 s | not recorded |
 | `.ci/run` on a clean clone of commit bce2542 (stage times printed), the same way, one short test run on two other cores | 2 | 29 min 16 s | not recorded |
 | `.ci/run` on a clean clone of commit bb68a24 (layout check, redrawn cell, seven faults), the same way | 2 | 26 min 0 s | not recorded |
+| `.ci/run` on a clean clone of commit 927c46d (symbols, Verilog-A model, va bench, datasheet), the same way, with other runs on cores 2 to 7 | 2 | 26 min 55 s | not recorded |
 
 Each 2-core run stands for CI on a 2-core machine. The stage times of the run of commit
 bce2542, as `.ci/run` prints them, are below. It ended with 264 tests passed and SIGNOFF OPEN
 (only va_gain and va_rise open). The run of commit bb68a24 ended with 301 tests passed and
 SIGNOFF OPEN (the same two rows open): `make all` 5 min 35 s, `make check-layout` under a
-second, `make test` 1 min 27 s, the sign-off 18 min 34 s (faults 248 s), the prediction 24 s. The run of commit 5577df9 took 33 min 57 s while a C-only sign-off
+second, `make test` 1 min 27 s, the sign-off 18 min 34 s (faults 248 s), the prediction 24 s.
+The run of commit 927c46d ended with 391 tests passed and SIGNOFF PASS: `make all` (now with
+OpenVAF's build of the model) 5 min 16 s, `make check-layout` under a second, `make test` 2 min
+40 s, the sign-off 18 min 16 s (spec runs with the va bench 823 s, faults 271 s), the prediction
+37 s and the datasheet check 4 s. The other six cores ran `make test`, the va bench at 14
+corners and `va_fit.py` during its first half. The run of commit 5577df9 took 33 min 57 s while a C-only sign-off
 shared the machine for its first three minutes.
 
 | stage | start | time |

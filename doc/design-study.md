@@ -611,7 +611,107 @@ runs the pulse bench on these netlists at 1.8 times the C-only cost, but ngspice
 select it themselves (commit a907af5), and the noise bench keeps the default solver
 (doc/budget.md section 1).
 
-## 13. Open points
+## 13. Behavioural model and hand-over
+
+The hand-over views of the cell are the xschem symbols `cells/csa/csa.sym` and
+`cells/csa_bias/csa_bias.sym` and the Verilog-A model `cells/csa/csa.va` (module `csa_va`).
+
+### 13.1 Symbols
+
+Each symbol has one pin a port of its subcircuit, in the port order, with a direction, a pin
+number and a description, and a format string `@name @pinlist @symname`. xschem takes the
+order of `@pinlist` from the `.subckt` line of the netlist that the symbol's `spice_sym_def`
+includes, not from the order of the pin boxes. The test (tests/symbols.test) therefore
+reads both: it compares the pin boxes in file order with the ports of the cell's netlist and
+netlists a schematic with one instance of each symbol (xschem `-n -s -q -x`, no display),
+comparing the instance line with the ports. A symbol with IN and OUT swapped fails both. xschem
+3.4.7 leaves an instance of a symbol that it cannot find out of the netlist and exits with
+code 0, so the test fails on a missing `x1` line rather than on the exit code (symbols-3.5).
+
+### 13.2 Model
+
+The model holds the charge on Cf as one state. IN is held at the cell's operating point
+(`v_in`, 0.866 V) through 1 kOhm and 33 fF, so a charge into IN flows into the charge state;
+the 4 fF injection capacitor joins INJ to IN. The feedback is the cell's Krummenacher stage in
+subthreshold: a pair that shares the current `i_feedback` (0.5 nA) between the IN side and the
+mirror side by exp((V(tail) - v)/v_pair), a tail state `c_tail` and a mirror-gate state
+`c_mirror` that lag the pulse, and the mirror's output current subtracted on IN. The charge
+state reaches OUT through a dominant pole `tau_dominant` and a second pole `tau_second`, with
+the gain 1/Cf less `deficit`, on top of VBL and the cell's baseline offset `v_offset`. VDD
+draws `i_supply`. The bias pins VBP, VBN, VCN, VCP and VFB are ports only: the model draws
+nothing from them, and `i_feedback` is a parameter, not a function of VFB.
+
+Cf (10.155 fF) comes from the kit's MIM model at tt (2 fF/um2, the plate grown by 0.15 um:
+40.5 fF a plate, four in series) and 0.03 fF of extracted wiring. `v_offset`, `v_in` and
+`i_supply` are figures of the va bench at tt. `benches/csa/va_fit.py` fits the rest from the
+waves of the cell that the bench writes: first `tau_dominant`, `tau_second` and `deficit` on
+the 4 ke- edge (20 to 150 ns), then the four recovery parameters on both charges after
+0.2 us, then the edge again (Nelder-Mead, 60 iterations a stage, one thread). Of each state
+only the product C x v is fixed by the waves; the fit keeps the pair that it reaches. On the
+waves of the sign-off run of commit 1fc2147, `$PYTHON_EXE benches/csa/va_fit.py --run
+build/signoff/csa/spec/va/tt` gives the parameters of the model's header to four digits, with
+0.156% rms error on the edge and 1.46% rms on the recovery.
+
+The tests (tests/va.test) check the model alone against hand figures: with Cf = 10 fF and no
+deficit the gain is 99.90 mV/fC (1 fC / 10 fF = 100 mV), with the fitted deficit 98.96 against
+99.05 by hand, and with `i_feedback` halved the recovery time is 2.003 times as long.
+
+### 13.3 Model against the cell
+
+The va bench (benches/csa/va.sp) runs the extracted cell and the model side by side, each with
+Cd = 200 fF and CL = 20 fF and the same ideal 1 ns current pulse, for 4 ke- (gain and 10 to
+90% rise) and 20 ke- (time that OUT spends more than 10 mV above its baseline). The figures at
+tt are from `signoff run signoff/csa.toml` on commit 1fc2147; the other corners from `signoff
+sim signoff/csa.toml va --corner NAME --samples 0 -j 1` on commit 927c46d (the same cell and
+model), once for each corner. Only tt is judged (rows va_gain and va_rise, at most 10%).
+
+| corner | cell gain (mV/fC) | model gain | gain error (%) | cell rise (ns) | model rise | rise error (%) | cell recovery (us) | model recovery | recovery error (%) |
+|---|---|---|---|---|---|---|---|---|---|
+| tt | 97.46 | 97.45 | 0.006 | 25.00 | 24.96 | 0.16 | 10.08 | 10.18 | 1.02 |
+| ss | 97.52 | 97.45 | 0.07 | 25.02 | 24.96 | 0.23 | 10.14 | 10.18 | 0.45 |
+| ff | 97.37 | 97.45 | 0.08 | 24.99 | 24.96 | 0.14 | 10.03 | 10.18 | 1.52 |
+| sf | 97.57 | 97.45 | 0.12 | 25.03 | 24.96 | 0.28 | 10.15 | 10.18 | 0.28 |
+| fs | 97.47 | 97.45 | 0.03 | 24.96 | 24.96 | 0.00 | 10.00 | 10.18 | 1.79 |
+| tt_cold | 114.14 | 97.45 | 14.62 | 23.97 | 24.96 | 4.13 | 9.91 | 10.18 | 2.79 |
+| ff_cold | 114.06 | 97.45 | 14.56 | 23.93 | 24.96 | 4.32 | 9.88 | 10.18 | 3.10 |
+| fs_cold | 114.14 | 97.45 | 14.62 | 23.93 | 24.96 | 4.29 | 9.82 | 10.18 | 3.70 |
+| ss_cold | 84.32 | 97.46 | 15.59 | 18.71 | 24.97 | 33.42 | 11.04 | 10.21 | 7.55 |
+| sf_cold | 84.03 | 97.45 | 15.97 | 18.59 | 24.96 | 34.31 | 10.22 | 10.18 | 0.39 |
+| tt_hot | 83.74 | 97.45 | 16.37 | 25.46 | 24.96 | 1.97 | 10.41 | 10.18 | 2.19 |
+| ff_hot | 83.66 | 97.45 | 16.48 | 25.49 | 24.96 | 2.09 | 10.36 | 10.18 | 1.70 |
+| fs_hot | 83.78 | 97.45 | 16.32 | 25.42 | 24.96 | 1.81 | 10.33 | 10.18 | 1.44 |
+| ss_hot | 113.66 | 97.45 | 14.26 | 32.90 | 24.95 | 24.15 | 10.23 | 10.18 | 0.48 |
+| sf_hot | 113.56 | 97.45 | 14.19 | 32.82 | 24.96 | 23.96 | 10.26 | 10.18 | 0.74 |
+
+At the five corners at 27 C, where the MIM capacitor is at its typical value, the model is
+within 0.12% in gain, 0.28% in rise and 1.8% in recovery. At the cold and hot corners the
+specification sets the MIM corner low or high, and the model, which is one model, misses the
+gain by 14 to 16%. The gain error follows Cf: at the low-capacitance MIM corner (1.78 fF/um2,
+the plate grown by 0.055 um) four plates in series give 8.64 fF, 8.67 fF with the wiring, or
+114.3 mV/fC by hand with the fitted deficit, against the cell's 114.14 at tt_cold. Setting `cf` for the MIM corner is the user's remedy for the gain;
+the rise would also need the input device's gm at that corner (rise errors of 24% at ss_hot
+and sf_hot, 34% at ss_cold and sf_cold, where the larger Cf feeds back more).
+
+The recovery after 20 ke- is S-shaped in the cell: OUT falls slowly at first, fastest near
+the middle of its travel, and undershoots its baseline by 29.5 mV at 13.9 us before it settles
+(the model: 21.9 mV at 14.0 us; datasheet figure 2). The feedback stage's internal nodes
+explain it. With the va bench's deck of the 1fc2147 sign-off run cut to the 20 ke- run and
+reading the cell's tail node ft and mirror node fd (a scratch run, not committed), ft rises
+from 1.454 V before the pulse to 1.475 V at 3 us, while fd falls from 0.352 V to 0.311 V at
+8 us and comes back to 0.354 V at 20 us. The mirror gate follows the pair's current with a
+delay of microseconds, so the current that discharges IN is not I_F/2 at once. The model
+carries the tail and mirror states for this lag; with them it gives the S shape, with the
+smaller undershoot above. A model without those states was not run against the cell.
+
+### 13.4 What the model does not hold
+
+- Noise: the model is noiseless; the ENC is the noise bench's on the cell.
+- Loads: it was fitted with Cd = 200 fF and CL = 20 fF; the rise does not follow other loads.
+- Corners and mismatch: one set of parameters, at tt (section 13.3).
+- Leakage: the model was not compared with the cell under detector leakage.
+- Bias: the bias pins draw no current, and the supply current is a constant.
+
+## 14. Open points
 
 - The baseline sigma (10.5 mV over 40 samples) misses the 5 mV stretch row.
 - The rise keeps 14% of margin at ss_hot (34.3 ns); the second pair unit's gate and OUT's
@@ -620,7 +720,6 @@ select it themselves (commit a907af5), and the noise bench keeps the default sol
   still allowed, `output_parasitic` at 14.5 fF gave the one-unit load alone, and at 14.9 or
   15 fF also sinks of 2 x 1 um and a cascode of 1 x 0.25 um (`make sizes` runs before commit
   0795b43). The prediction holds no INL, so the load's smallest count is set by hand.
-- The va bench is not built.
 - The psrr stretch row misses (section 9).
 - The ENC leaves out the bias cell's resistor bodies (about 3 e-).
 - idd has 3.7% of margin over the samples at IREF + 5%; the sinks' ratio sets it.
