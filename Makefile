@@ -23,7 +23,7 @@ TABLE_DEVICES := nfet_01v8 pfet_01v8
 TABLE_CORNERS := $(foreach p,tt ss ff sf fs,$(foreach t,m30 27 85,$(p)_$(t)))
 TABLES        := $(foreach d,$(TABLE_DEVICES),$(foreach c,$(TABLE_CORNERS),build/tables/$(d)/$(c).csv))
 
-.PHONY: all sizes netlists rebuilt layouts models datasheet check-layout lef tables table-files tables-check test signoff clean crossings mc500
+.PHONY: all sizes sf-prediction netlists rebuilt layouts models datasheet check-layout lef tables table-files tables-check test signoff clean crossings mc500
 
 # The chain in order: tables, sizes from the design inputs, netlists, layouts, models.
 all:
@@ -32,10 +32,16 @@ all:
 	@$(MAKE) --no-print-directory netlists rebuilt layouts models
 
 # sizes: cells/csa/sizes.tcl and cells/csa_bias/sizes.tcl from design/csa.tcl, predicted
-# in JOBS worker processes; a file is rewritten only when its text changes, so that its
-# netlist is not rebuilt for nothing
+# in JOBS worker processes, and cells/sf/sizes.tcl with the step prediction
+# build/sf/prediction.csv from design/sf.tcl; a file is rewritten only when its text
+# changes, so that its netlist is not rebuilt for nothing
 sizes: tables
 	JOBS=$(JOBS) $(TCLSH) bin/consize size design/csa.tcl
+	$(TCLSH) bin/consize sf design/sf.tcl
+
+# sf-prediction: the source follower's sizes and step prediction alone
+sf-prediction: tables
+	$(TCLSH) bin/consize sf design/sf.tcl
 
 netlists: $(NETLISTS)
 

@@ -5,6 +5,6 @@
 cell sf
 ports {PIX COL RST VRST VDD VSS}
 devices {
-    mr    {model sky130_fd_pr__pfet_01v8 wf 1e-06 l 1.8e-07 d PIX g RST s VRST b VRST m 1 role reset}
-    mf    {model sky130_fd_pr__pfet_01v8 wf 1e-06 l 2.5e-07 d VSS g PIX s COL b VDD m 2 role follower}
+    mr    {model sky130_fd_pr__pfet_01v8 wf 1e-06 l 1.8e-07 d PIX g RST s VRST b VRST m 2 role reset}
+    mf    {model sky130_fd_pr__pfet_01v8 wf 2e-06 l 5e-07 d VSS g PIX s COL b VDD m 1 role follower}
 }

@@ -618,13 +618,23 @@ proc consize::csa::riseTwoPole {tau1 tau2} {
     expr {$t90 - $t10}
 }
 
-# Return the step response of the two poles at time t.
-proc consize::csa::stepResponse {tau1 tau2 t} {
+# Return the unit step response of two buffered real poles at time t. Time
+# constants closer than fraction of the greater take the equal-tau form at
+# their mean, which joins the general form to second order in their
+# difference.
+proc consize::csa::stepResponse {tau1 tau2 t {fraction 1e-9}} {
+    if {$tau1 <= 0 || $tau2 < 0} {
+        error "time constants must be positive ($tau1, $tau2)"
+    }
+    if {$t < 0} {
+        return 0.0
+    }
     if {$tau2 == 0} {
         return [expr {1 - exp(-$t / $tau1)}]
     }
-    if {abs($tau1 - $tau2) < 1e-9 * $tau1} {
-        return [expr {1 - (1 + $t / $tau1) * exp(-$t / $tau1)}]
+    if {abs($tau1 - $tau2) < $fraction * max($tau1, $tau2)} {
+        set tau [expr {($tau1 + $tau2) / 2.0}]
+        return [expr {1 - (1 + $t / $tau) * exp(-$t / $tau)}]
     }
     expr {1 - ($tau1 * exp(-$t / $tau1) - $tau2 * exp(-$t / $tau2)) / ($tau1 - $tau2)}
 }
