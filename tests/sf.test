@@ -275,6 +275,13 @@ test sf-6.3 {tau_err_pct takes the greater error, either order} -body {
         [format %.1f [consize::sf::tauErrPct {200e-9 46e-9} [row 1 1 40e-9 200e-9]]]
 } -result {10.0 15.0}
 
+test sf-6.4 {the fitted amplitude over the step gives the follower gain} -body {
+    set r [row 0.8 0.05 200e-9 40e-9]
+    set actual [row 0.75 0.05 200e-9 40e-9]
+    lassign [consize::sf::window [syntheticWave $actual 1.0 0.0] $r] times changes
+    format %.4f [expr {[lindex [consize::sf::fitStep $times $changes $r] 0] / 0.05}]
+} -result 0.7500
+
 # second simulation: the follower's output resistance and gain by .ac, the
 # reset device's gds by two operating points, at tt
 test sf-7.1 {the prediction at tt against a second simulation} -body {

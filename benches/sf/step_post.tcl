@@ -19,8 +19,10 @@ if {[catch {
     set wave [consize::sf::readWave [file join $::env(SIGNOFF_DIR) step_wave.txt]]
     set match [consize::sf::matchPct $wave $row]
     lassign [consize::sf::window $wave $row] times changes
-    set fitted [consize::sf::fitTaus $times $changes $row]
+    lassign [consize::sf::fitStep $times $changes $row] amplitude slow fast
+    set fitted [list $slow $fast]
     set tauErr [consize::sf::tauErrPct $fitted $row]
+    set gainFit [expr {$amplitude / [dict get $row step_v]}]
 } msg]} {
     puts stderr "step_post: $msg"
     exit 1
@@ -32,3 +34,4 @@ puts [format "tau_fit_fast_ns = %.6g" [expr {[lindex $fitted 1] * 1e9}]]
 puts [format "tau1_predicted_ns = %.6g" [expr {[dict get $row tau1_s] * 1e9}]]
 puts [format "tau2_predicted_ns = %.6g" [expr {[dict get $row tau2_s] * 1e9}]]
 puts [format "gain_predicted = %.6g" [dict get $row gain]]
+puts [format "gain_fit = %.6g" $gainFit]

@@ -565,9 +565,15 @@ proc consize::sf::simplex {start steps times values count} {
 }
 
 # Return the two time constants fitted to the measured change on the window
-# of the prediction row, greater first, from a start at the predicted ones
-# set a factor 1.5 apart each way.
+# of the prediction row, greater first.
 proc consize::sf::fitTaus {times values row} {
+    lrange [fitStep $times $values $row] 1 2
+}
+
+# Return the fitted step {p0 tau_slow tau_fast} of the measured change on the
+# window of the prediction row, from starts at the predicted time constants
+# set a factor 1.5 apart each way.
+proc consize::sf::fitStep {times values row} {
     set tau1 [dict get $row tau1_s]
     set tau2 [dict get $row tau2_s]
     set amplitude [expr {[dict get $row gain] * [dict get $row step_v]}]
@@ -584,7 +590,7 @@ proc consize::sf::fitTaus {times values row} {
         }
     }
     lassign $best p0 u1 u2
-    lsort -real -decreasing [list [expr {exp($u1)}] [expr {exp($u2)}]]
+    list $p0 {*}[lsort -real -decreasing [list [expr {exp($u1)}] [expr {exp($u2)}]]]
 }
 
 # Return tau_err_pct: the greater error of the fitted time constants
