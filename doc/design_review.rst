@@ -7,7 +7,8 @@ row gives the failing case, its severity, the fix or the reason there is none, a
 run that covers it, or the later step that will build that cover. Figures after extraction come
 from ``signoff run signoff/csa.toml`` on the cell of commit f2a7bba (15 corners, 40 mismatch samples at tt,
 IREF at 0.95, 1.00 and 1.05 of 1.10 uA in every run); the design study (doc/design-study.md)
-gives the runs behind each figure.
+gives the runs behind each figure. The source follower's figures come from ``signoff run
+signoff/sf.toml`` on commit cfced94 (doc/sf-study.md).
 
 1. Findings of the design review
 --------------------------------
@@ -71,8 +72,12 @@ gives the runs behind each figure.
    * - R7
      - The source-follower bench cannot hold the reset device in saturation.
      - medium
-     - Not applicable until the sf cell exists.
-     - pending sf rows
+     - benches/sf/step.sp sinks 0.5 uA at the pixel node and steps the reset device's
+       source, gate and well together; its VSG is searched before the transient with PIX
+       held at VSD = 0.4 V, and the tool reads gds there. pulse_match after extraction: 0.77
+       to 1.17% at the 15 corners (limit 15%).
+     - pulse_match at 15 corners; fault plus_sign_response; tests/sf.test (equal-tau limit,
+       second simulation at tt); doc/sf-study.md
    * - R8
      - The INL bench would not measure 0.5 to 20 ke- at the MIM corners.
      - medium
@@ -391,3 +396,21 @@ gives the runs behind each figure.
        and netlists a schematic through xschem in batch mode; a missing instance line fails.
      - tests/symbols.test (pins swapped in csa and csa_bias, missing symbol, failed and cut-off
        xschem runs)
+   * - L24
+     - In the first sf bench a servo loop set the reset gate (the VSD error integrated into a
+       capacitor). The operating point settled on false roots at six corners, with VSG of
+       -200 V and PIX at -3 V, where the device model carries the sink current at extreme
+       bias, and with 1 S into 1e15 Ohm the operating point was accepted off its solution.
+     - high (the bench measured nothing at those corners)
+     - The gate's VSG is found by 40 halvings with PIX held through 1 mOhm, so that every
+       operating point has one root, and the hold is opened for the transient.
+     - pulse_match at 15 corners (the bench's VSG within 1 mV of the prediction's)
+   * - L25
+     - The two time constants fitted to the extracted cell's step miss tau2 by up to 16%
+       (ss_hot), against 6% on the schematic. The extracted cell couples 1.18 fF of wiring
+       from VRST into PIX, besides the reset device's own drain capacitance, so part of the
+       step reaches PIX at once, which the double RC form does not hold; no run has isolated
+       this cause.
+     - low (stretch row fit_tau; pulse_match is met at 1.17% or less)
+     - Not fixed: the locked form of the prediction has no feed-through term.
+     - stretch row fit_tau; doc/sf-study.md section 5

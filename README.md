@@ -2,7 +2,7 @@
 
 consize sizes pixel front-ends on SKY130 by the gm/ID method, in Tcl 8.6 driving ngspice 45,
 and proves itself on blocks that are laid out and signed off: a charge-sensitive amplifier (CSA)
-first, a source-follower output buffer second. One sizes file per cell
+first, the pixel's source-follower buffer second. One sizes file per cell
 (`cells/<cell>/sizes.tcl`, format in `doc/sizes-format.md`) is the single source of both the
 schematic netlist and the layout.
 
@@ -11,13 +11,15 @@ schematic netlist and the layout.
 Two commands set up and check a fresh machine with the tools of section 4:
 
     make              the main job: the 30 device tables, the sizes of csa and csa_bias from
-                      design/csa.tcl, netlists, rebuilt netlists, layouts (GDS), LEF and the
-                      compiled Verilog-A model (build/osdi/csa.osdi, by OpenVAF)
+                      design/csa.tcl and of sf from design/sf.tcl (with its step prediction,
+                      build/sf/prediction.csv), netlists, rebuilt netlists, layouts (GDS), LEF
+                      and the compiled Verilog-A model (build/osdi/csa.osdi, by OpenVAF)
     make test         the tcltest suites; the last line is `N passed, M failed`
 
 `bash .ci/run` is what CI runs: it installs tcllib and gnuplot-nox (apt-get), runs `make`,
 `make check-layout`, `make test`, `signoff run signoff/csa.toml`, `consize predict
---compare` and `consize datasheet signoff/csa.toml --check`, and prints `signoff/pending`.
+--compare`, `consize datasheet signoff/csa.toml --check` and `signoff run signoff/sf.toml`,
+and prints `signoff/pending`.
 Where `$PYTHON_EXE` is unset or lacks KLayout's modules or NumPy, it first installs the
 `klayout` and `numpy` packages from PyPI into a virtual environment under `build/venv`.
 Two studies run outside CI, each writing its report: `make crossings` runs the pulse bench at the
@@ -39,7 +41,11 @@ direct runs), `predict` (the CSA's figures at every
 corner from the tables and `design/csa.tcl`), `breakdown` (the ENC of every device of the noise
 bench) and `size` (both sizes files from `design/csa.tcl`: every device of csa and csa_bias
 chosen from the tables, each row checked at its own worst corners; `doc/design-study.md`
-section 7) and `datasheet` are built; `sf` is not yet (it exits 2). `size` predicts in JOBS
+section 7), `datasheet` and `sf` are built. `sf` sizes the source follower and its reset
+device from the tables and `design/sf.tcl`, writes `cells/sf/sizes.tcl` and predicts the
+follower's gain and the two time constants of its step at every corner
+(`build/sf/prediction.csv`, read by the step bench's post script; `make sf-prediction` runs
+it alone; `doc/sf-study.md`). `size` predicts in JOBS
 worker processes (the core count by default, none for JOBS=1), and its sizes do not depend on
 that count. CI fails when the sizes that `make` writes differ from the committed ones. After the sign-off, CI
 runs `consize predict design/csa.tcl cells/csa/sizes.tcl --compare`, which writes
@@ -75,9 +81,13 @@ seven planted faults (two of them caught by `make check-layout`), and every bind
 capacitance, `parasitics = "rc"` for both cells) at all 15 corners and over 40 mismatch
 samples, the rows `va_gain` and `va_rise` at tt. The last line of `signoff run
 signoff/csa.toml` on commit 1fc2147 is `SIGNOFF PASS csa: 8 passed; not applicable: goals`.
-Two stretch rows miss (baseline_spread and psrr); they gate nothing. `signoff/pending` still
-holds the source-follower buffer, the shaper and the later blocks, which are not built, so no
-release can be cut. `doc/csa-datasheet.md` gives every figure of that run, and
+Two stretch rows miss (baseline_spread and psrr); they gate nothing.
+
+The cell sf passes DRC, LVS, R+C extraction, LEF, the rebuilt views and its planted fault, and
+its locked row pulse_match is met at all 15 corners: `signoff run signoff/sf.toml` on commit
+cfced94 ends `SIGNOFF PASS sf: 8 passed; not applicable: goals`. Its stretch row fit_tau misses
+at two corners (doc/sf-study.md section 5). `signoff/pending` still holds the shaper and the
+later blocks, which are not built, so no release can be cut. `doc/csa-datasheet.md` gives every figure of that run, and
 `doc/design-study.md` the design and the runs behind it.
 
 ## 3. Layout of the repository
@@ -85,28 +95,31 @@ release can be cut. `doc/csa-datasheet.md` gives every figure of that run, and
     bin/consize        command line
     checks/            layout checks in KLayout Python (layout_features.py)
     design/csa.tcl     the specification inputs of the CSA (detector, shaping, supply, currents)
+    design/sf.tcl      the inputs of the source follower (pixel and line capacitance, currents)
     lib/consize/       the Tcl package (namespace consize::): netlist.tcl, spice.tcl (ngspice
                        runs), characterise.tcl, lookup.tcl and tablecheck.tcl (device
                        tables), worker.tcl (the sizing's workers), corners.tcl
                        (sign-off corners), csa.tcl (prediction), breakdown.tcl (ENC per
                        device), size.tcl (sizing), layout.tcl (Magic), inl.tcl (INL and
                        recovery linearity), datasheet.tcl (the datasheet) with
-                       layout_png.py (its KLayout picture)
+                       layout_png.py (its KLayout picture), sf.tcl (source follower)
     cells/<cell>/      every view of a cell: sizes.tcl, <cell>.spice, layout.tcl, <cell>.sym
                        (xschem), csa.va (Verilog-A)
     lef/               committed LEF views, compared with the rebuilt ones by signoff
     benches/csa/       ngspice decks: op, pulse, noise, inl (with inl_post.tcl, its line fits),
                        fe55, psrr, va (cell against model, with va_fit.py); the reports of
                        the two studies
+    benches/sf/        step.sp (the double RC step) and step_post.tcl (against the prediction)
     signoff/           csa.toml, crossings.toml (the crossing corners), the locked
-                       csa.limits.toml, sf.limits.toml and shaper.limits.toml, pending
+                       csa.limits.toml, sf.limits.toml and shaper.limits.toml, sf.toml,
+                       pending
     tests/             tcltest suites (*.test, run by tests/run.tcl), cases/ (with
                        layout_cases.py, which writes the layout check's GDS cases at test
                        time), faults/ (planted faults, applied to a copy by signoff);
                        tests/misses.txt would list known failing tests with their reasons
                        (there are none)
-    doc/               design study, design review table, budget, device tables, prediction
-                       and csa-datasheet.md with its plots (generated), formats
+    doc/               design study, sf study, design review table, budget, device tables,
+                       prediction and csa-datasheet.md with its plots (generated), formats
     build/             everything built (tables/, runs/ of failed ngspice runs); ignored by git
 
 ## 4. Tools
