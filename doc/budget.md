@@ -71,6 +71,7 @@ and signoff prepares every run.
 | `.ci/run` on a clean clone of commit bce2542 (stage times printed), the same way, one short test run on two other cores | 2 | 29 min 16 s | not recorded |
 | `.ci/run` on a clean clone of commit bb68a24 (layout check, redrawn cell, seven faults), the same way | 2 | 26 min 0 s | not recorded |
 | `.ci/run` on a clean clone of commit 927c46d (symbols, Verilog-A model, va bench, datasheet), the same way, with other runs on cores 2 to 7 | 2 | 26 min 55 s | not recorded |
+| `.ci/run` on a clean clone of commit a772d22 (the source follower signed off in CI), the same way, with a schematic study on cores 2 to 5 | 2 | 34 min 37 s | not recorded |
 
 Each 2-core run stands for CI on a 2-core machine. The stage times of the run of commit
 bce2542, as `.ci/run` prints them, are below. It ended with 264 tests passed and SIGNOFF OPEN
@@ -81,7 +82,12 @@ The run of commit 927c46d ended with 391 tests passed and SIGNOFF PASS: `make al
 OpenVAF's build of the model) 5 min 16 s, `make check-layout` under a second, `make test` 2 min
 40 s, the sign-off 18 min 16 s (spec runs with the va bench 823 s, faults 271 s), the prediction
 37 s and the datasheet check 4 s. The other six cores ran `make test`, the va bench at 14
-corners and `va_fit.py` during its first half. The run of commit 5577df9 took 33 min 57 s while a C-only sign-off
+corners and `va_fit.py` during its first half. The run of commit a772d22 ended with 424 tests
+passed, SIGNOFF PASS for csa and for sf: `make all` (now with `consize sf`) 6 min 14 s, `make
+test` 2 min 51 s, the CSA's sign-off 22 min 17 s (spec runs 1012 s, faults 323 s), the
+prediction 37 s, the datasheet check 3 s and the source follower's sign-off 2 min 33 s (spec
+67 s, its fault 86 s). Four other cores ran ngspice for a schematic study throughout, and the
+CSA's spec runs took 23% longer than in the run of 927c46d. The run of commit 5577df9 took 33 min 57 s while a C-only sign-off
 shared the machine for its first three minutes.
 
 | stage | start | time |
@@ -92,6 +98,14 @@ shared the machine for its first three minutes.
 | `signoff run signoff/csa.toml` on the R+C netlists: design checks, spec runs (963 s), five faults (300 s) | 06:58:45 | 21 min 3 s |
 | `consize predict --compare` | 07:19:48 | 25 s |
 | **whole** | | **29 min 16 s** |
+
+### 3.1 Source follower
+
+`signoff run signoff/sf.toml` runs the step bench once at each of the 15 corners (one
+transient of 2.6 us after 40 operating points of the VSG search) and again at the 15 corners
+for the fault plus_sign_response, after `make sf-prediction` in the fault's copy. `consize sf`
+in `make` predicts 160 follower and 160 reset candidates at tt and checks the chosen ones at 15
+corners: 14 s on two cores of this machine (commit 3adb272, `taskset -c 6,7`).
 
 ## 4. Device tables
 
