@@ -47,6 +47,45 @@ proc consize::sizes::readDict {path kind} {
     dict create {*}$body
 }
 
+# Read the design file at path against keys (key -> positive, number or
+# word); return its dict. A missing, unknown or garbled key is an error that
+# names it.
+proc consize::sizes::readDesign {path keys} {
+    set design [readDict $path design]
+    dict for {key value} $design {
+        if {![dict exists $keys $key]} {
+            error "$path: unknown key '$key'"
+        }
+    }
+    dict for {key kind} $keys {
+        if {![dict exists $design $key]} {
+            error "$path: missing key '$key'"
+        }
+        set value [dict get $design $key]
+        switch -- $kind {
+            positive {
+                if {![string is double -strict $value] || $value <= 0} {
+                    error "$path: key '$key' must be a positive number, not '$value'"
+                }
+            }
+            number {
+                if {![string is double -strict $value]} {
+                    error "$path: key '$key' must be a number, not '$value'"
+                }
+            }
+            word {
+                if {![regexp {^[a-z]+$} $value]} {
+                    error "$path: key '$key' must be a word, not '$value'"
+                }
+            }
+            default {
+                error "design key '$key' has no kind '$kind'"
+            }
+        }
+    }
+    return $design
+}
+
 # Read the sizes file at path, check it, and return its dict.
 proc consize::sizes::read {path} {
     set sizes [readDict $path sizes]

@@ -70,6 +70,22 @@ proc consize::spice::writeAtomic {path text {translation auto}} {
     return $path
 }
 
+# Write rows (dicts) as CSV to path: a comment line, the columns, then one
+# line a row, numbers with six significant digits.
+proc consize::spice::writeCsv {path comment columns rows} {
+    set text "# $comment\n"
+    append text [join $columns ,] \n
+    foreach row $rows {
+        set fields {}
+        foreach c $columns {
+            set v [dict get $row $c]
+            lappend fields [expr {[string is double -strict $v] ? [format %.6g $v] : $v}]
+        }
+        append text [join $fields ,] \n
+    }
+    writeAtomic $path $text
+}
+
 # Run deck (the text of a SPICE deck) in batch mode in a fresh folder.
 # Return a dict: folder, log (the lines of stdout and stderr), values (the
 # name = number lines in their order, as a dict).
