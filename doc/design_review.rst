@@ -138,6 +138,47 @@ signoff/sf.toml`` on commit cfced94 (doc/sf-study.md).
        the other DAC voltage, reaches IN only through the 0.5 nA feedback stage, and the
        benches drive it through its stated 10 kOhm source resistance.
      - noise bench (VBL source resistance counted)
+   * - P1
+     - A 4-bit trim cannot reach 30 e- after trim: its residue of LSB / sqrt(12) over 6 sigma of
+       spread allows at most 260 e- before trim, while the shaper's 5 mV baseline spread alone
+       is 284 e-.
+     - high
+     - Planned: 5 trim bits and MASK, six 6T cells a pixel, a test array of 16 x 6, DNL over
+       32 codes. Not built yet.
+     - the pixel's trimmed-dispersion row and the DNL row over 32 codes (trimdac, trimbit and
+       pixel cells; signoff/pending consize:later rows)
+   * - P2
+     - The CR stage turns the CSA's constant-current recovery into a steady offset of
+       e tau I_d referred to charge, about 424 e- at 0.25 nA and 100 ns, for the 13 us of a
+       20 ke- recovery.
+     - high
+     - The closed form is in the prediction's library (consize::shaper::recoveryOffsetCharge,
+       424.15 e- by hand at 0.25 nA and 100 ns). The shaper bench that prints the offset and
+       the pixel row hit.dead_us are not built yet.
+     - tests/shaper.test (hand value, ideal ramp in ngspice); later the shaper's ramp bench and
+       hit.dead_us in the pixel
+   * - P3
+     - A plain operating point of a 6T cell settles at its metastable point (Q = QB = 0.80 V)
+       and measures an undefined trim code.
+     - high
+     - Planned: the pixel benches set Q and QB from the code with .nodeset, read them back and
+       void the run between 20% and 80% of VDD. Not built yet.
+     - the trimmed-dispersion row; the fault with a trim bit's Q shorted to VSS (pixel)
+   * - P4
+     - A weak-inversion transconductor on a temperature-flat current moves the shaper's peak
+       from 73 to 134 ns over the corners, against the 80 to 120 ns row.
+     - high
+     - Planned: shaper_bias makes a current proportional to absolute temperature with a
+       start-up path shown from a zero start at every corner. Not built yet.
+     - the shaper's peak-time row at the 15 corners (shaper cells; signoff/pending shaper:*)
+   * - P5
+     - The later sign-offs would not fit CI on two cores if every netlist held the CSA and the
+       pixel repeated every block's rows.
+     - medium
+     - Each later block's own benches drive it from ideal sources that reproduce the block
+       before it; the chain is judged once, in the pixel. The CI run of commit a772d22 took
+       34 min 37 s on two cores with the CSA and the source follower.
+     - doc/budget.md; the measured CI time at every landing
 
 3. Rows found by reading what landed
 ------------------------------------
