@@ -72,6 +72,7 @@ and signoff prepares every run.
 | `.ci/run` on a clean clone of commit bb68a24 (layout check, redrawn cell, seven faults), the same way | 2 | 26 min 0 s | not recorded |
 | `.ci/run` on a clean clone of commit 927c46d (symbols, Verilog-A model, va bench, datasheet), the same way, with other runs on cores 2 to 7 | 2 | 26 min 55 s | not recorded |
 | `.ci/run` on a clean clone of commit a772d22 (the source follower signed off in CI), the same way, with a schematic study on cores 2 to 5 | 2 | 34 min 37 s | not recorded |
+| `.ci/run` on a clean clone of commit 94cf7dd (shaper closed forms and their tests), the same way, with a schematic study on cores 2 to 5 | 2 | 33 min 34 s | not recorded |
 
 Each 2-core run stands for CI on a 2-core machine. The stage times of the run of commit
 bce2542, as `.ci/run` prints them, are below. It ended with 264 tests passed and SIGNOFF OPEN
