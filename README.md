@@ -110,6 +110,8 @@ later blocks, which are not built, so no release can be cut. `doc/csa-datasheet.
                        fe55, psrr, va (cell against model, with va_fit.py); the reports of
                        the two studies
     benches/sf/        step.sp (the double RC step) and step_post.tcl (against the prediction)
+    benches/shaper/    cut1/: the shaper's first hand-sized schematic cut and its decks (study,
+                       outside CI; doc/shaper-study.md)
     signoff/           csa.toml, crossings.toml (the crossing corners), the locked
                        csa.limits.toml, sf.limits.toml and shaper.limits.toml, sf.toml,
                        pending
@@ -118,7 +120,7 @@ later blocks, which are not built, so no release can be cut. `doc/csa-datasheet.
                        time), faults/ (planted faults, applied to a copy by signoff);
                        tests/misses.txt would list known failing tests with their reasons
                        (there are none)
-    doc/               design study, sf study, design review table, budget, device tables,
+    doc/               design study, sf study, shaper study, design review table, budget, device tables,
                        prediction and csa-datasheet.md with its plots (generated), formats
     build/             everything built (tables/, runs/ of failed ngspice runs); ignored by git
 
