@@ -120,8 +120,9 @@ later blocks, which are not built, so no release can be cut. `doc/csa-datasheet.
                        time), faults/ (planted faults, applied to a copy by signoff);
                        tests/misses.txt would list known failing tests with their reasons
                        (there are none)
-    doc/               design study, sf study, shaper study, design review table, budget, device tables,
-                       prediction and csa-datasheet.md with its plots (generated), formats
+    doc/               design study, sf study, shaper study, design review table, budget,
+                       device tables, prediction and csa-datasheet.md with its plots
+                       (generated), formats
     build/             everything built (tables/, runs/ of failed ngspice runs); ignored by git
 
 ## 4. Tools
