@@ -73,6 +73,7 @@ and signoff prepares every run.
 | `.ci/run` on a clean clone of commit 927c46d (symbols, Verilog-A model, va bench, datasheet), the same way, with other runs on cores 2 to 7 | 2 | 26 min 55 s | not recorded |
 | `.ci/run` on a clean clone of commit a772d22 (the source follower signed off in CI), the same way, with a schematic study on cores 2 to 5 | 2 | 34 min 37 s | not recorded |
 | `.ci/run` on a clean clone of commit 94cf7dd (shaper closed forms and their tests), the same way, with a schematic study on cores 2 to 5 | 2 | 33 min 34 s | not recorded |
+| `.ci/run` on a clean clone of commit a58b110 (shaper study files, outside CI), the same way, the other cores idle | 2 | 42 min 39 s | not recorded |
 
 Each 2-core run stands for CI on a 2-core machine. The stage times of the run of commit
 bce2542, as `.ci/run` prints them, are below. It ended with 264 tests passed and SIGNOFF OPEN
@@ -88,7 +89,11 @@ passed, SIGNOFF PASS for csa and for sf: `make all` (now with `consize sf`) 6 mi
 test` 2 min 51 s, the CSA's sign-off 22 min 17 s (spec runs 1012 s, faults 323 s), the
 prediction 37 s, the datasheet check 3 s and the source follower's sign-off 2 min 33 s (spec
 67 s, its fault 86 s). Four other cores ran ngspice for a schematic study throughout, and the
-CSA's spec runs took 23% longer than in the run of 927c46d. The run of commit 5577df9 took 33 min 57 s while a C-only sign-off
+CSA's spec runs took 23% longer than in the run of 927c46d. The run of commit a58b110, with
+the same chain and the other cores idle, took 42 min 39 s: `make all` 8 min 18 s, the CSA's
+spec runs 1306 s and every other stage about 30% longer than in the run of 94cf7dd. Its cause
+was not found on this machine (the load average was under 2 afterwards); it stays under the
+50 minutes of the second review's P5, with 7 min 21 s to spare. The run of commit 5577df9 took 33 min 57 s while a C-only sign-off
 shared the machine for its first three minutes.
 
 | stage | start | time |
