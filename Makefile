@@ -35,9 +35,8 @@ all:
 # in JOBS worker processes, and cells/sf/sizes.tcl with the step prediction
 # build/sf/prediction.csv from design/sf.tcl; a file is rewritten only when its text
 # changes, so that its netlist is not rebuilt for nothing
-sizes: tables
+sizes: tables sf-prediction
 	JOBS=$(JOBS) $(TCLSH) bin/consize size design/csa.tcl
-	$(TCLSH) bin/consize sf design/sf.tcl
 
 # sf-prediction: the source follower's sizes and step prediction alone
 sf-prediction: tables

@@ -3,7 +3,8 @@
 * step.sp    column line's step response, reset device in saturation
 * ---------------------------------------------------------------------------
 
-* design inputs (design/sf.tcl; step_post.tcl fails when the prediction differs)
+* design inputs (design/sf.tcl; tests/sf.test fails when they differ, step_post.tcl when the
+* step differs from the prediction's)
 .param reset_level        = 0.8
 .param reset_vsd          = 0.4
 .param reset_current      = 0.5u

@@ -72,12 +72,6 @@ proc consize::sf::response {gain k tau1 tau2 t fraction} {
 # operating point and prediction
 # ---------------------------------------------------------------------------
 
-# Return the point of device dev at corner carrying current at vds and vsb
-# (magnitudes), its extensive columns scaled by m.
-proc consize::sf::look {tables corner name dev current vds vsb} {
-    consize::csa::look $tables $corner $name $dev $current $vds $vsb
-}
-
 # Return the prediction of the cell's devices at corner: a dict with the
 # columns of prediction.csv.
 proc consize::sf::predict {tables corner design reset follower} {
@@ -86,15 +80,15 @@ proc consize::sf::predict {tables corner design reset follower} {
     set vsd [dict get $design reset_vsd]
     set cname [dict get $corner name]
 
-    # reset device: source and well on VRST, VSD held by the bench's servo
-    set r [look $tables $corner mr $reset [dict get $design reset_current] $vsd 0.0]
+    # reset device: source and well on VRST, VSD held at reset_vsd by the bench
+    set r [consize::csa::look $tables $corner mr $reset [dict get $design reset_current] $vsd 0.0]
     set pixel [expr {$level - $vsd}]
 
     # follower: source on the column line, well on VDD, drain on VSS
     set vsg 0.7
     for {set k 0} {$k < 8} {incr k} {
         set column [expr {$pixel + $vsg}]
-        set f [look $tables $corner mf $follower [dict get $design follower_current] \
+        set f [consize::csa::look $tables $corner mf $follower [dict get $design follower_current] \
             $column [expr {$vdd - $column}]]
         set vsg [dict get $f vgs]
     }
@@ -194,28 +188,33 @@ proc consize::sf::firstPassing {candidates test what} {
     error "no $what candidate holds at every corner"
 }
 
-# Return 1 when the follower keeps the least gain at every corner.
-proc consize::sf::followerHolds {tables corners design follower} {
-    set probe [device reset 1e-6 0.5e-6 1]
+# Return 1 when the prediction of the two devices meets check (a command
+# given the design and the prediction) at every corner; candidate is the
+# device of role, fixed the other one.
+proc consize::sf::holds {tables corners design check role fixed candidate} {
+    if {$role eq "follower"} {
+        lassign [list $fixed $candidate] reset follower
+    } else {
+        lassign [list $candidate $fixed] reset follower
+    }
     foreach corner $corners {
-        if {[catch {predict $tables $corner $design $probe $follower} p] ||
-                [dict get $p gain] < [dict get $design follower_gain_min]} {
+        if {[catch {predict $tables $corner $design $reset $follower} p] ||
+                ![{*}$check $design $p]} {
             return 0
         }
     }
     return 1
 }
 
-# Return 1 when the reset device is in saturation at every corner.
-proc consize::sf::resetHolds {tables corners design follower reset} {
+# Return 1 when the follower keeps the least gain.
+proc consize::sf::keepsGain {design p} {
+    expr {[dict get $p gain] >= [dict get $design follower_gain_min]}
+}
+
+# Return 1 when the reset device is in saturation with the margin.
+proc consize::sf::saturated {design p} {
     variable saturationMargin
-    foreach corner $corners {
-        if {[catch {predict $tables $corner $design $reset $follower} p] ||
-                [dict get $p reset_vsd_v] < [dict get $p reset_vdsat_v] + $saturationMargin} {
-            return 0
-        }
-    }
-    return 1
+    expr {[dict get $p reset_vsd_v] >= [dict get $p reset_vdsat_v] + $saturationMargin}
 }
 
 # Return the follower with tau2 at tt nearest its target that keeps the
@@ -223,6 +222,8 @@ proc consize::sf::resetHolds {tables corners design follower reset} {
 # target that is in saturation at every corner: {reset follower}.
 proc consize::sf::size {tables corners design} {
     set tt [consize::corners::find $corners tt]
+
+    # the follower is chosen before the reset device, with a mid-grid one in C1
     set probe [device reset 1e-6 0.5e-6 1]
 
     set scored {}
@@ -232,7 +233,7 @@ proc consize::sf::size {tables corners design} {
         }
     }
     set follower [firstPassing [ranked $scored [dict get $design tau2_target]] \
-        [list followerHolds $tables $corners $design] follower]
+        [list holds $tables $corners $design keepsGain follower $probe] follower]
 
     set scored {}
     foreach reset [candidates reset] {
@@ -241,7 +242,7 @@ proc consize::sf::size {tables corners design} {
         }
     }
     set reset [firstPassing [ranked $scored [dict get $design tau1_target]] \
-        [list resetHolds $tables $corners $design $follower] reset]
+        [list holds $tables $corners $design saturated reset $follower] reset]
     list $reset $follower
 }
 
@@ -253,13 +254,6 @@ proc consize::sf::size {tables corners design} {
 proc consize::sf::sizes {reset follower} {
     variable ports
     dict create cell sf ports $ports devices [dict create mr $reset mf $follower]
-}
-
-# Return the text of the sizes file, generated from source.
-proc consize::sf::sizesText {sizes source} {
-    set text [consize::size::text $sizes $source]
-    string map [list "generated by consize size" "generated by consize sf" \
-        "sized by consize size" "sized by consize sf"] $text
 }
 
 # Write prediction rows to path as CSV.
@@ -322,16 +316,9 @@ proc consize::sf::run {path tables root} {
     }
     set source [string map [list $root/ {}] [file normalize $path]]
     set sizesPath [file join $root cells sf sizes.tcl]
-    set text [sizesText [sizes $reset $follower] $source]\n
-    set old {}
-    if {[file isfile $sizesPath]} {
-        set f [open $sizesPath r]
-        set old [read $f]
-        close $f
-    }
+    set text [consize::size::text [sizes $reset $follower] $source sf]\n
     set written {}
-    if {$old ne $text} {
-        consize::spice::writeAtomic $sizesPath $text
+    if {[consize::size::writeChanged $sizesPath $text]} {
         lappend written $sizesPath
     }
     set csv [file join $root build sf prediction.csv]
