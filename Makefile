@@ -83,12 +83,14 @@ endef
 $(foreach c,$(LAYOUT_CELLS),$(eval $(call layout_rule,$(c))))
 
 # check-layout: guard ring, IN shield and matched pairs (checks/layout_features.py) of every
-# layout cell whose sizes list IN among its ports
-IN_CELLS := $(foreach c,$(LAYOUT_CELLS),$(if $(shell grep -Eq '^ports[[:space:]]+[{](.*[[:space:]])?IN([[:space:]].*)?[}]' cells/$(c)/sizes.tcl && echo y),$(c)))
+# layout cell that takes the detector's charge: IN among its ports and a device of role input
+# on it (the shaper's IN is the CSA's driven output and needs no shield)
+IN_CELLS := $(foreach c,$(LAYOUT_CELLS),$(if $(shell grep -Eq '^ports[[:space:]]+[{](.*[[:space:]])?IN([[:space:]].*)?[}]' cells/$(c)/sizes.tcl \
+	&& grep -Eq 'role input' cells/$(c)/sizes.tcl && echo y),$(c)))
 
 check-layout: layouts
 	@test -n "$(PYTHON_EXE)" || { echo "check-layout: PYTHON_EXE is empty; set it to a Python with klayout.db"; exit 1; }
-	@test -n "$(strip $(IN_CELLS))" || { echo "check-layout: no layout cell lists IN among its ports"; exit 1; }
+	@test -n "$(strip $(IN_CELLS))" || { echo "check-layout: no layout cell lists IN among its ports with a device of role input"; exit 1; }
 	@status=0; for c in $(IN_CELLS); do \
 		echo "== $$c"; \
 		$(PYTHON_EXE) checks/layout_features.py --gds build/gds/$$c.gds \

@@ -12,6 +12,10 @@ namespace eval consize::sizes {
     }
     # keys a device may carry besides model, terminals, sizes and m
     variable extraKeys {role note}
+    # models whose devices may be a series chain of units (key series)
+    variable seriesModels {
+        sky130_fd_pr__nfet_01v8 sky130_fd_pr__pfet_01v8 sky130_fd_pr__res_xhigh_po_0p35
+    }
 }
 
 namespace eval consize::netlist {
@@ -140,6 +144,7 @@ proc consize::sizes::check {sizes source} {
     }
     set used {}
     set names {}
+    set innerNets {}
     foreach {name dev} $devices {
         set where "$source: device $name"
         if {![isWord $name]} {
@@ -161,8 +166,13 @@ proc consize::sizes::check {sizes source} {
         }
         set terms [dict get $models $model terms]
         set sizeKeys [dict get $models $model sizes]
+        variable seriesModels
+        set allowed [list model m {*}$terms {*}$sizeKeys {*}$extraKeys]
+        if {$model in $seriesModels} {
+            lappend allowed series
+        }
         foreach key [dict keys $dev] {
-            if {$key ni [list model m {*}$terms {*}$sizeKeys {*}$extraKeys]} {
+            if {$key ni $allowed} {
                 error "$where: unknown key '$key' for model $model"
             }
         }
@@ -195,6 +205,31 @@ proc consize::sizes::check {sizes source} {
         if {![regexp {^[1-9][0-9]*$} $m]} {
             error "$where: m = '$m' is not a whole number of at least 1"
         }
+        if {[dict exists $dev series]} {
+            set series [dict get $dev series]
+            if {![regexp {^[1-9][0-9]*$} $series]} {
+                error "$where: series = '$series' is not a whole number of at least 1"
+            }
+            foreach inner [consize::netlist::innerNets $name $dev] {
+                lappend innerNets $inner $name
+            }
+        }
+    }
+    # every unit's instance name is unique
+    set unitNames {}
+    foreach {name dev} $devices {
+        foreach {unitName unit} [consize::netlist::units $name $dev] {
+            if {[string toupper $unitName] in $unitNames} {
+                error "$source: device $name: unit name '$unitName' repeats another instance name"
+            }
+            lappend unitNames [string toupper $unitName]
+        }
+    }
+    # the inner nets of a chain belong to it alone
+    foreach {inner owner} $innerNets {
+        if {$inner in $used} {
+            error "$source: device $owner: its chain's inner net '$inner' is a net of the cell"
+        }
     }
     foreach p $ports {
         if {$p ni $used} {
@@ -209,7 +244,45 @@ proc consize::netlist::num {x} {
     format %.6g $x
 }
 
-# Return the SPICE line of one device (sizes in metres in, micrometres out).
+# Return the units of dev as {name dev} pairs: the device itself, or for
+# series N > 1 the units name_1 (at d or p) to name_N (at s or n), joined by
+# the inner nets name_n1 ... name_n(N-1).
+proc consize::netlist::units {name dev} {
+    set count [expr {[dict exists $dev series] ? [dict get $dev series] : 1}]
+    set unit [dict remove $dev series]
+    if {$count == 1} {
+        return [list $name $unit]
+    }
+    set top [expr {[string match *fet* [dict get $dev model]] ? "d" : "p"}]
+    set bottom [dict get {d s p n} $top]
+    set nets [list [dict get $dev $top] {*}[innerNets $name $dev] [dict get $dev $bottom]]
+    set result {}
+    for {set k 1} {$k <= $count} {incr k} {
+        lappend result ${name}_$k [dict replace $unit $top [lindex $nets $k-1] $bottom [lindex $nets $k]]
+    }
+    return $result
+}
+
+# Return the inner nets of a series chain (none for a single unit).
+proc consize::netlist::innerNets {name dev} {
+    set count [expr {[dict exists $dev series] ? [dict get $dev series] : 1}]
+    set nets {}
+    for {set k 1} {$k < $count} {incr k} {
+        lappend nets ${name}_n$k
+    }
+    return $nets
+}
+
+# Return the SPICE lines of one device, one for each unit of a chain.
+proc consize::netlist::deviceLines {name dev} {
+    set lines {}
+    foreach {unitName unit} [units $name $dev] {
+        lappend lines [deviceLine $unitName $unit]
+    }
+    join $lines \n
+}
+
+# Return the SPICE line of one unit (sizes in metres in, micrometres out).
 proc consize::netlist::deviceLine {name dev} {
     variable sdLength
     set model [dict get $dev model]
@@ -245,7 +318,7 @@ proc consize::netlist::subckt {sizes} {
     set cell [dict get $sizes cell]
     set text ".subckt $cell [join [dict get $sizes ports] { }]\n"
     dict for {name dev} [dict get $sizes devices] {
-        append text [deviceLine $name $dev] \n
+        append text [deviceLines $name $dev] \n
     }
     append text ".ends $cell\n"
     return $text
