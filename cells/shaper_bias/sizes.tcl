@@ -8,27 +8,27 @@ devices {
     mb1   {model sky130_fd_pr__nfet_01v8 d VBN g VBN s VSS b VSS wf 2e-06 l 4e-06 m 1 role core}
     mb2   {model sky130_fd_pr__nfet_01v8 d VBP g VBN s r2 b VSS wf 2e-06 l 4e-06 m 8 role core}
     rb    {model sky130_fd_pr__res_xhigh_po_0p35 p r2 n VSS b VSS l 1.05e-05 m 1 series 20 role core}
-    mb3   {model sky130_fd_pr__pfet_01v8 d VBN g VBP s VDD b VDD wf 4.2e-07 l 4e-06 m 1 series 8 role core}
-    mb4   {model sky130_fd_pr__pfet_01v8 d VBP g VBP s VDD b VDD wf 4.2e-07 l 4e-06 m 1 series 8 role core}
-    mb5   {model sky130_fd_pr__pfet_01v8 d VCN g VBP s VDD b VDD wf 4.2e-07 l 4e-06 m 1 series 8 role feeder}
+    mb3   {model sky130_fd_pr__pfet_01v8 d VBN g VBP s VDD b VDD wf 5.5e-07 l 4e-06 m 1 series 8 role core}
+    mb4   {model sky130_fd_pr__pfet_01v8 d VBP g VBP s VDD b VDD wf 5.5e-07 l 4e-06 m 1 series 8 role core}
+    mb5   {model sky130_fd_pr__pfet_01v8 d VCN g VBP s VDD b VDD wf 5.5e-07 l 4e-06 m 1 series 8 role feeder}
     mb6   {model sky130_fd_pr__nfet_01v8 d VCN g VCN s VSS b VSS wf 4.2e-07 l 4e-06 m 1 series 24 role diode}
     mb7   {model sky130_fd_pr__nfet_01v8 d VCP g VRN s VSS b VSS wf 4.2e-07 l 4e-06 m 1 series 8 role feeder}
-    mb8   {model sky130_fd_pr__pfet_01v8 d VCP g VCP s VDD b VDD wf 4.2e-07 l 4e-06 m 1 series 2 role diode}
-    mb9   {model sky130_fd_pr__pfet_01v8 d VGN g VBP s VDD b VDD wf 4.2e-07 l 4e-06 m 6 series 8 role feeder}
+    mb8   {model sky130_fd_pr__pfet_01v8 d VCP g VCP s VDD b VDD wf 5.5e-07 l 4e-06 m 1 series 6 role diode}
+    mb9   {model sky130_fd_pr__pfet_01v8 d VGN g VBP s VDD b VDD wf 5.5e-07 l 4e-06 m 6 series 8 role feeder}
     mb10  {model sky130_fd_pr__nfet_01v8 d VGN g VGN s VSS b VSS wf 4.2e-07 l 4e-06 m 1 series 4 role diode}
-    mb11  {model sky130_fd_pr__pfet_01v8 d VTN g VBP s VDD b VDD wf 4.2e-07 l 4e-06 m 16 series 8 role feeder}
-    mb12  {model sky130_fd_pr__nfet_01v8 d VTN g VTN s VSS b VSS wf 4.2e-07 l 4e-06 m 4 series 8 role diode}
-    mb15  {model sky130_fd_pr__pfet_01v8 d VRN g VBP s VDD b VDD wf 4.2e-07 l 4e-06 m 4 series 8 role feeder}
+    mb11  {model sky130_fd_pr__pfet_01v8 d VTN g VBP s VDD b VDD wf 5.5e-07 l 4e-06 m 16 series 8 role feeder}
+    mb12  {model sky130_fd_pr__nfet_01v8 d VTN g VTN s VSS b VSS wf 4.2e-07 l 4e-06 m 4 series 4 role diode}
+    mb15  {model sky130_fd_pr__pfet_01v8 d VRN g VBP s VDD b VDD wf 5.5e-07 l 4e-06 m 4 series 8 role feeder}
     mb16  {model sky130_fd_pr__nfet_01v8 d VRN g VRN s VSS b VSS wf 4.2e-07 l 4e-06 m 4 series 8 role diode}
     mb13  {model sky130_fd_pr__nfet_01v8 d VSP g VRN s VSS b VSS wf 4.2e-07 l 4e-06 m 8 series 8 role feeder}
-    mb14  {model sky130_fd_pr__pfet_01v8 d VSP g VSP s VDD b VDD wf 4.2e-07 l 4e-06 m 4 series 8 role diode}
+    mb14  {model sky130_fd_pr__pfet_01v8 d VSP g VSP s VDD b VDD wf 5.5e-07 l 4e-06 m 4 series 8 role diode}
     md1   {model sky130_fd_pr__nfet_01v8 d VSS g VBN s VSS b VSS wf 2e-06 l 4e-06 m 20 role filter}
     md2   {model sky130_fd_pr__pfet_01v8 d VDD g VBP s VDD b VDD wf 2e-06 l 4e-06 m 20 role filter}
     md6   {model sky130_fd_pr__nfet_01v8 d VSS g VRN s VSS b VSS wf 2e-06 l 4e-06 m 20 role filter}
     md3   {model sky130_fd_pr__nfet_01v8 d VSS g VGN s VSS b VSS wf 2e-06 l 4e-06 m 20 role filter}
     md4   {model sky130_fd_pr__nfet_01v8 d VSS g VTN s VSS b VSS wf 2e-06 l 4e-06 m 20 role filter}
     md5   {model sky130_fd_pr__pfet_01v8 d VDD g VSP s VDD b VDD wf 2e-06 l 4e-06 m 20 role filter}
-    ms1   {model sky130_fd_pr__pfet_01v8 d su g VSS s VDD b VDD wf 4.2e-07 l 4e-06 m 1 series 16 role startup}
+    ms1   {model sky130_fd_pr__pfet_01v8 d su g VSS s VDD b VDD wf 5.5e-07 l 4e-06 m 1 series 16 role startup}
     ms2   {model sky130_fd_pr__nfet_01v8 d su g VBN s VSS b VSS wf 2e-06 l 4e-06 m 8 role startup}
     ms3   {model sky130_fd_pr__nfet_01v8 d VBP g su s VBN b VSS wf 4.2e-07 l 1e-06 m 1 role startup}
 }

@@ -502,24 +502,21 @@ proc consize::size::evaluate {tables corners design choice} {
             $enc $encCorner $rise $riseCorner $headroom $headroomCorner $ratio $ratioCorner]
 }
 
-# Return the candidates of a step: the choices with every combination of
-# the step's grid values, in grid order (the last key varies fastest).
+# Return the candidates of a step that the CSA keeps (see keep).
 proc consize::size::candidates {choice role grid design} {
-    set result [list $choice]
-    dict for {key values} $grid {
-        set next {}
-        foreach c $result {
-            foreach v $values {
-                if {$role eq "input" && $key eq "m" && $v > [dict get $design input_units_max]} continue
-                lappend next [dict set c $role $key $v]
-            }
-        }
-        set result $next
-    }
-    lmap c $result {
-        if {$role in {feedback sink} && [rowTooLong $c $role $design] ne ""} continue
+    lmap c [consize::search::combinations $choice $role $grid] {
+        if {![keep $design $c $role]} continue
         set c
     }
+}
+
+# Return 1 when the CSA keeps a candidate: the input's units within
+# input_units_max, the matched rows within the layout's row bounds.
+proc consize::size::keep {design choice role} {
+    if {$role eq "input" && [dict get $choice input m] > [dict get $design input_units_max]} {
+        return 0
+    }
+    expr {$role ni {feedback sink} || [rowTooLong $choice $role $design] eq ""}
 }
 
 # Return why the matched row of role (feedback or sink) does not fit the
@@ -545,16 +542,10 @@ proc consize::size::rowTooLong {choice role design} {
         $key [expr {[dict get $design $key] * 1e6}]
 }
 
-# Return the candidate (a list) with the least element at index; the first
-# of equal candidates is kept; empty for no candidate.
+# Return the candidate (a list) with the least element at index (see
+# consize::search::pickLeast).
 proc consize::size::pickLeast {candidates index} {
-    set best {}
-    foreach c $candidates {
-        if {$best eq "" || [lindex $c $index] < [lindex $best $index]} {
-            set best $c
-        }
-    }
-    return $best
+    consize::search::pickLeast $candidates $index
 }
 
 # Return the chosen one of scored candidates {choice figure text} of role:
@@ -563,18 +554,14 @@ proc consize::size::pickLeast {candidates index} {
 # does not hold); the first of equals is kept; empty for none.
 proc consize::size::choose {scored role} {
     variable tolerance
+    consize::search::choose $scored $tolerance [list consize::size::signedArea $role]
+}
+
+# Return the area of the role's choice, negative for a mirror (of equal
+# figures the greatest area wins there).
+proc consize::size::signedArea {role choice} {
     variable mirrors
-    set best [pickLeast $scored 1]
-    if {$best eq ""} { return {} }
-    set sign [expr {$role in $mirrors ? -1 : 1}]
-    set least [lindex $best 1]
-    set near {}
-    foreach c $scored {
-        if {[lindex $c 1] <= $least + $tolerance * abs($least)} {
-            lappend near [list {*}$c [expr {$sign * [area [lindex $c 0] $role]}]]
-        }
-    }
-    lrange [pickLeast $near 3] 0 2
+    expr {($role in $mirrors ? -1 : 1) * [area $choice $role]}
 }
 
 # Return the figure that a step minimises from the figures of a candidate.
@@ -587,34 +574,22 @@ proc consize::size::objective {figure figures} {
     }
 }
 
-# Run one step of the search: of the feasible candidates for role, the one
-# chosen by their figure (see choose). Return {choice line}; error (refused)
-# when no candidate is feasible, with the row, corner and figure that the
-# first candidate in grid order fails.
-proc consize::size::step {tables corners design choice role figure} {
+# Return the CSA's search as a block of consize::search for the design.
+proc consize::size::block {tables corners design} {
     variable grids
+    variable steps
+    variable tolerance
+    variable passesMax
     variable searchCorners
-    set scored {}
-    set failed {}
-    set all [candidates $choice $role [dict get $grids $role] $design]
-    prefetch $tables $corners $searchCorners $all $design
-    foreach c $all {
-        set f [evaluate $tables $corners $design $c]
-        if {[dict get $f feasible]} {
-            lappend scored [list $c [objective $figure $f] [dict get $f text]]
-        } else {
-            lappend failed [list $c [dict get $f why]]
-        }
-    }
-    set best [choose $scored $role]
-    if {$best eq ""} {
-        lassign [lindex $failed 0] first why
-        error [format "refused: %s (no %s of %d candidates is feasible; the first, %s)" \
-            $why $role [llength $failed] [describe $first $role]]
-    }
-    lassign $best chosen value text
-    list $chosen [format "%-12s %-28s %s (of %d candidates, %d feasible)" $role \
-        [describe $chosen $role] $text [expr {[llength $scored] + [llength $failed]}] [llength $scored]]
+    dict create grids $grids steps $steps tolerance $tolerance passesMax $passesMax \
+        evaluate [list consize::size::evaluate $tables $corners $design] \
+        objective consize::size::objective \
+        area [list ::apply {{choice role} {consize::size::signedArea $role $choice}}] \
+        describe consize::size::describe \
+        keep [list consize::size::keep $design] \
+        prefetch [list ::apply {{tables corners names design choices} {
+            consize::size::prefetch $tables $corners $names $choices $design
+        }} $tables $corners $searchCorners $design]
 }
 
 # Return the area measure of the role's choice: W L m of its unit (um2),
@@ -718,19 +693,7 @@ proc consize::size::run {path tables} {
     lappend checks [format "Cinj: %d units of %.2f um in series" [lindex $cinj 0] [expr {[lindex $cinj 1] * 1e6}]]
     dict set choice cf [feedbackCapacitor $tables $corners $design $choice]
     # passes over the steps until one changes nothing (a fixed point)
-    variable passesMax
-    set lines {}
-    for {set pass 1} {1} {incr pass} {
-        set before $choice
-        foreach {role figure} $steps {
-            lassign [step $tables $corners $design $choice $role $figure] choice line
-            lappend lines "pass $pass: $line"
-        }
-        if {$choice eq $before} break
-        if {$pass == $passesMax} {
-            error "refused: the search does not settle in $passesMax passes"
-        }
-    }
+    lassign [consize::search::passes [block $tables $corners $design] $choice] choice lines
     dict set choice cf [feedbackCapacitor $tables $corners $design $choice]
     lappend checks [format "Cf: %d units of %.2f um in series" {*}[list [lindex [dict get $choice cf] 0] \
         [expr {[lindex [dict get $choice cf] 1] * 1e6}]]]

@@ -1,0 +1,48 @@
+# ---------------------------------------------------------------------------
+# shaper.tcl    specification inputs of the CR-RC shaper
+# ---------------------------------------------------------------------------
+# SI units unless the name says otherwise
+
+# the CSA's output as the benches reproduce it: a step of charge over
+# csa_capacitance with the CSA's rise (10 to 90%), then its discharge ramp
+csa_capacitance          10.3e-15
+csa_output_resistance    252e3
+csa_rise                 25e-9
+discharge_current        0.25e-9
+input_level              0.8
+
+# shaping and output
+shaping_time             100e-9
+shaper_baseline          1.35
+load_capacitance         10e-15
+sum_parasitic            0
+output_parasitic         0
+
+# supply and column
+supply                   1.8
+column_pixels            64
+
+# charge of the peak figures, and when the ramp's offset is read
+charge_electrons         4000
+offset_time              1.5e-6
+
+# band of the noise integral
+noise_low                100
+noise_high               1e9
+
+# limits of the rows and the margin the sizing keeps on each: the peak time
+# and the project's peak gain window for the chain (1.32 to 1.66 V/V)
+peak_min                 80e-9
+peak_max                 120e-9
+peak_margin              0.03
+gain_min                 1.32
+gain_max                 1.66
+gain_margin              0.02
+enc_limit                40
+enc_margin               0.08
+idd_limit                2e-6
+idd_margin               0.075
+saturation_margin        0.0
+
+# MIM unit of the banks Cc, Cfs and CL
+mim_side                 2e-6
