@@ -961,3 +961,189 @@ proc consize::layout::finish {{root .}} {
     puts "layout: $cell [lindex $size 0] x [lindex $size 1] um"
     return $size
 }
+
+# ---------------------------------------------------------------- drawn MOS arrays
+
+namespace eval consize::layout {
+    variable ARR_SD      0.145  ;# diffusion contact centre to gate edge, and to diffusion end
+    variable ARR_CT      0.17   ;# diffusion and poly contact (licon) size
+    variable ARR_CT_IN   0.06   ;# diffusion beyond a contact across the strip (licon.5)
+    variable ARR_LI_EXT  0.08   ;# li beyond a contact along the column (li.5)
+    variable ARR_STRIP_S 0.27   ;# diffusion to diffusion between strips (difftap.3)
+    variable ARR_POLY_EXT 0.13  ;# poly beyond the diffusion (poly.8)
+    variable ARR_PC_HW   0.165  ;# half the poly pad around a poly contact (licon.8, 0.08)
+    variable ARR_PC_OUT  0.32   ;# last diffusion end to the gate contact's centre
+}
+
+# Layout of the units of device name: fold blocks of strips, each strip a run of gates on one
+# diffusion. A device with series N > 1 is a chain of N units, drawn as m strips stacked in
+# each block (one strip per parallel chain) and folded over fold blocks, the chain running
+# left to right in block 0 and turning at the ends; a device with series 1 is m gates as
+# fingers, strips strips of m/strips fingers. Returns {k nets strips gates cols}: the gates a
+# strip, the net of every column of every block ({block {net ...}}), and the strips a block.
+proc consize::layout::array_plan {sizes name fold strips swap} {
+    set d [dev $sizes $name]
+    set n [expr {[dict exists $d series] ? [dict get $d series] : 1}]
+    set m [dict get $d m]
+    lassign [expr {$swap ? [list [dict get $d s] [dict get $d d]] : [list [dict get $d d] [dict get $d s]]}] a b
+    if {$n == 1} {
+        if {$fold != 1} { error "layout: $name has no series chain to fold" }
+        if {$m % $strips} { error "layout: $name m=$m does not split into $strips strips" }
+        set k [expr {$m / $strips}]
+        set nets {}
+        for {set c 0} {$c <= $k} {incr c} { lappend nets [expr {$c % 2 ? $b : $a}] }
+        return [list k $k strips $strips blocks [list $nets] units [list $k]]
+    }
+    if {$fold < 1 || $fold > $n} { error "layout: $name series=$n cannot fold $fold times" }
+    set k [expr {($n + $fold - 1) / $fold}]
+    if {($fold - 1) * $k >= $n} { error "layout: $name series=$n leaves an empty block in $fold folds" }
+    set chain [list $a]
+    for {set i 1} {$i < $n} {incr i} { lappend chain "${name}_n$i" }
+    lappend chain $b
+    set blocks {}; set units {}
+    for {set f 0} {$f < $fold} {incr f} {
+        set first [expr {$f * $k}]
+        set u [expr {min($k, $n - $first)}]
+        set nets [lrepeat [expr {$k + 1}] ""]
+        for {set i 0} {$i <= $u} {incr i} {
+            set c [expr {$f % 2 ? $k - $i : $i}]
+            lset nets $c [lindex $chain [expr {$first + $i}]]
+        }
+        lappend blocks $nets
+        lappend units $u
+    }
+    return [list k $k strips $m blocks $blocks units $units]
+}
+
+# Column pitch and the width of the array (diffusion ends and gate contact) of device d with
+# k gates a strip.
+proc consize::layout::array_width {d k} {
+    variable ARR_SD; variable ARR_PC_OUT; variable ARR_PC_HW
+    set p [grid [expr {[um [dict get $d l]] + 2*$ARR_SD}]]
+    return [list $p [grid [expr {$k*$p + 2*$ARR_SD + $ARR_PC_OUT + $ARR_PC_HW}]]]
+}
+
+# Draw device name as an array (see array_plan) with its left edge at x and its bottom edge
+# at ybot. The gates of every strip join on a poly bar above the top strip (below the bottom
+# one with -flip 1), contacted past the right end. Options: -fold N (blocks), -strips N (for
+# series 1), -swap 1 (d and s exchanged: s towards the bar), -dry 1.
+# Terminals: the gate at the bar's contact, pointing out of the bar side; d columns (the
+# chain's start) point towards the bar side and s columns away from it.
+# Returns {terms {...} box {x1 y1 x2 y2} w W}.
+proc consize::layout::mos_array {sizes name x ybot args} {
+    variable ARR_SD; variable ARR_CT; variable ARR_CT_IN; variable ARR_LI_EXT
+    variable ARR_STRIP_S; variable ARR_POLY_EXT; variable ARR_PC_HW; variable ARR_PC_OUT
+    variable G2PC_P; variable G2PC_N; variable STUB_W; variable MCON
+    set o [dict merge {-flip 0 -fold 1 -strips 1 -swap 0 -dry 0} $args]
+    set d [dev $sizes $name]
+    set model [dict get $d model]
+    if {![is_mos $model]} { error "layout: $name ($model) is not a MOS device" }
+    set pfet [expr {$model eq "sky130_fd_pr__pfet_01v8"}]
+    set w [um [dict get $d wf]]; set l [um [dict get $d l]]
+    set plan [array_plan $sizes $name [dict get $o -fold] [dict get $o -strips] [dict get $o -swap]]
+    set k [dict get $plan k]; set ns [dict get $plan strips]
+    set blocks [dict get $plan blocks]; set units [dict get $plan units]
+    set nb [llength $blocks]
+    lassign [array_width $d $k] p width
+    set flip [dict get $o -flip]; set dry [dict get $o -dry]
+    set g2pc [expr {$pfet ? $G2PC_P : $G2PC_N}]
+    set diff [expr {$pfet ? "pdiff" : "ndiff"}]
+    set dc [expr {$pfet ? "pdiffc" : "ndiffc"}]
+    set pc polycont
+
+    # local frame: y up from the array's bottom edge, the bar on top; flip mirrors it
+    set sp [expr {$w + $ARR_STRIP_S}]
+    set nstrips [expr {$nb * $ns}]
+    set y_low [expr {$ARR_POLY_EXT}]
+    set y_top [expr {$y_low + ($nstrips - 1)*$sp + $w}]
+    set pcy [expr {$y_top + $g2pc}]
+    set height [grid [expr {$pcy + $ARR_PC_HW}]]
+    set Y [list apply {{ybot height flip y} {
+        expr {$flip ? $ybot + $height - $y : $ybot + $y}
+    }} $ybot $height $flip]
+    set R [list apply {{Y layer x1 y1 x2 y2} {
+        consize::layout::rect $layer $x1 [{*}$Y $y1] $x2 [{*}$Y $y2]
+    }} $Y]
+    set xc0 [expr {$x + $ARR_SD}]
+    set cx {}
+    for {set c 0} {$c <= $k} {incr c} { lappend cx [grid [expr {$xc0 + $c*$p}]] }
+
+    # strip s (0 at the bar) of block b: bottom and top of its diffusion
+    set strip_y [list apply {{y_top sp w s} {
+        set t [expr {$y_top - $s*$sp}]
+        list [expr {$t - $w}] $t
+    }} $y_top $sp $w]
+
+    set terms {}
+    set hc [expr {$ARR_CT/2.0}]
+    for {set b 0} {$b < $nb} {incr b} {
+        set nets [lindex $blocks $b]
+        set used [lsearch -all -not -exact $nets ""]
+        set c1 [lindex $used 0]; set c2 [lindex $used end]
+        lassign [{*}$strip_y [expr {$b*$ns}]] -> top_b
+        lassign [{*}$strip_y [expr {$b*$ns + $ns - 1}]] bot_b
+        for {set s 0} {$s < $ns} {incr s} {
+            lassign [{*}$strip_y [expr {$b*$ns + $s}]] y1 y2
+            if {!$dry} {
+                {*}$R $diff [expr {[lindex $cx $c1] - $ARR_SD}] $y1 [expr {[lindex $cx $c2] + $ARR_SD}] $y2
+                foreach c $used {
+                    set xc [lindex $cx $c]
+                    {*}$R $dc [expr {$xc-$hc}] [expr {$y1+$ARR_CT_IN}] [expr {$xc+$hc}] [expr {$y2-$ARR_CT_IN}]
+                }
+            }
+        }
+        # columns: li down the block, and on into the next block where the chain turns
+        foreach c $used {
+            set xc [lindex $cx $c]
+            set net [lindex $nets $c]
+            set lo [expr {$bot_b + $ARR_CT_IN - $ARR_LI_EXT}]
+            set hi [expr {$top_b - $ARR_CT_IN + $ARR_LI_EXT}]
+            if {$b + 1 < $nb && [lindex $blocks [expr {$b+1}] $c] eq $net} {
+                lassign [{*}$strip_y [expr {($b+1)*$ns + $ns - 1}]] bot_n
+                set lo [expr {$bot_n + $ARR_CT_IN - $ARR_LI_EXT}]
+            }
+            if {!$dry} { {*}$R li [expr {$xc-$hc}] $lo [expr {$xc+$hc}] $hi }
+            if {[string match "${name}_n*" $net]} continue
+            # a terminal: d side columns (the chain's start, even fingers) at the top strip
+            set d_side [expr {$net eq [lindex $blocks 0 0]}]
+            if {$d_side && $b != 0} continue
+            if {!$d_side && $b != $nb - 1} continue
+            set ys [expr {$d_side ? [lindex [{*}$strip_y 0] 1] : [lindex [{*}$strip_y [expr {$nstrips-1}]] 0]}]
+            set ya [expr {$d_side ? $ys - $w + $ARR_CT_IN : $ys + $ARR_CT_IN}]
+            set yb [expr {$d_side ? $ys - $ARR_CT_IN : $ys + $w - $ARR_CT_IN}]
+            if {!$dry} {
+                {*}$R mcon [expr {$xc-$hc}] $ya [expr {$xc+$hc}] $yb
+                {*}$R m1 [expr {$xc-$STUB_W/2.0}] [expr {$ya-0.06}] [expr {$xc+$STUB_W/2.0}] [expr {$yb+0.06}]
+            }
+            set dir [expr {($d_side ? 1 : -1) * ($flip ? -1 : 1)}]
+            set ym [expr {$d_side ? $yb : $ya}]
+            lappend terms [list $net $xc [{*}$Y $ym] $dir sd]
+        }
+    }
+
+    # gates: poly over each gate position down to the lowest strip that has it, the bar, and
+    # the bar's contact past the right end
+    for {set j 0} {$j < $k} {incr j} {
+        set low ""
+        for {set b 0} {$b < $nb} {incr b} {
+            set nets [lindex $blocks $b]
+            if {[lindex $nets $j] ne "" && [lindex $nets [expr {$j+1}]] ne ""} {
+                set low [lindex [{*}$strip_y [expr {$b*$ns + $ns - 1}]] 0]
+            }
+        }
+        set gx1 [expr {[lindex $cx $j] + $ARR_SD}]
+        if {!$dry} { {*}$R poly $gx1 [expr {$low - $ARR_POLY_EXT}] [expr {$gx1 + $l}] [expr {$pcy + $ARR_PC_HW}] }
+    }
+    set gx [grid [expr {[lindex $cx end] + $ARR_SD + $ARR_PC_OUT}]]
+    if {!$dry} {
+        {*}$R poly [expr {[lindex $cx 0] + $ARR_SD}] [expr {$pcy - $ARR_PC_HW}] [expr {$gx + $ARR_PC_HW}] [expr {$pcy + $ARR_PC_HW}]
+        {*}$R $pc [expr {$gx-$hc}] [expr {$pcy-$hc}] [expr {$gx+$hc}] [expr {$pcy+$hc}]
+        {*}$R li [expr {$gx-$hc-0.08}] [expr {$pcy-$hc}] [expr {$gx+$hc+0.08}] [expr {$pcy+$hc}]
+        {*}$R mcon [expr {$gx-$hc}] [expr {$pcy-$hc}] [expr {$gx+$hc}] [expr {$pcy+$hc}]
+        {*}$R m1 [expr {$gx-$STUB_W/2.0}] [expr {$pcy-$hc-0.06}] [expr {$gx+$STUB_W/2.0}] [expr {$pcy+$hc+0.06}]
+        for {set i 0} {$i < [dict get $d m]} {incr i} { count $name }
+    }
+    lappend terms [list [dict get $d g] $gx [{*}$Y $pcy] [expr {$flip ? -1 : 1}] g]
+    set box [list $x $ybot [grid [expr {$x + $width}]] [grid [expr {$ybot + $height}]]]
+    return [list terms $terms box $box w $w]
+}
