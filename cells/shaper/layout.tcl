@@ -247,8 +247,6 @@ main {
     foreach c $chan_lists { foreach n $c { dict incr seen $n } }
     set spine_nets {}
     dict for {n k} $seen { if {$k > 1 && $n ni {VSS}} { lappend spine_nets $n } }
-    puts "rows: r1 [dict get $r1 box] r2 [dict get $r2 box] r3 [dict get $r3 box] r4 [dict get $r4 box] specs $r2_specs / $r3_specs / $r4_specs"
-    puts "channels: c1 {$c1_nets} c2 {$c2_nets} cs {$cs_nets} c4 {$c4_nets} spines {$spine_nets}"
     set spine_end [spines $spine_nets $spine_x]
     set nw_x2 [on_grid [expr {$spine_end + 0.4}]]
     nwell_ring $nw_x1 $nw_y1 $nw_x2 $nw_y2 {l r t}
@@ -284,7 +282,6 @@ main {
     if {$mim_y < $ring_y1 - 0.2} {
         error "layout: $rows rows of MIM units ([format %.2f $mim_h] um) do not fit under the channel cs"
     }
-    puts "mim rows $rows at $mim_x $mim_y h $mim_h"
     set mims [mim_banks $S $banks $mim_x $mim_y $rows]
     mim_drops $mims {cs c4}
     draw_tracks

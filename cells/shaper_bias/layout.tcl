@@ -254,7 +254,6 @@ main {
             set y [expr {$y + ($prev eq "" ? 0 : $consize::layout::BACK_GAP)}]
             set band [bias_band $S $elems $x0 $y $flip]
         }
-        puts "band $i flip $flip [lmap e $elems {list [lindex $e 1] [lindex $e 2]}] box [dict get $band box]"
         set prev $band
         set prev_kinds [lmap e $elems {lindex $e 0}]
         set y [top $band]
@@ -316,7 +315,6 @@ main {
     pin VDD metal1 $nw_x1 [expr {($nw_y1 + $nw_y2) / 2.0}]
     pin VSS metal1 $ring_x1 [expr {($ring_y1 + $ring_y2) / 2.0}]
 
-    puts "bands: [llength $bands] ([llength $nbands] nfet), spines: $spine_nets"
     check_counts $S
     finish
     puts "drc errors (Magic, full): [drc_count]"
