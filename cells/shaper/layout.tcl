@@ -67,47 +67,6 @@ proc consize::layout::to_line {row net y} {
     }
 }
 
-# Specs of a band with the series chains folded until the band fits in width um.
-proc consize::layout::fit_band {sizes specs width} {
-    variable ARRAY_GAP
-    set folds [lmap spec $specs {expr 1}]
-    while 1 {
-        set total [expr {-$ARRAY_GAP}]; set widest -1; set wmax {}
-        set i 0
-        foreach spec $specs f $folds {
-            set d [dev $sizes [lindex $spec 0]]
-            set n [expr {[dict exists $d series] ? [dict get $d series] : 1}]
-            set k [expr {($n + $f - 1) / $f}]
-            if {$n == 1} {
-                set o [dict merge {-strips 1} [lrange $spec 1 end]]
-                set k [expr {[dict get $d m] / [dict get $o -strips]}]
-            }
-            set aw [lindex [array_width $d $k] 1]
-            set total [expr {$total + $aw + $ARRAY_GAP}]
-            # fold the chain of fewest strips first (a fold adds one strip per chain), the
-            # widest of those
-            set cost [list [dict get $d m] [expr {-$aw}]]
-            if {$n > 1 && $f < $n && ($widest < 0 || [lindex $cost 0] < [lindex $wmax 0] ||
-                ([lindex $cost 0] == [lindex $wmax 0] && [lindex $cost 1] < [lindex $wmax 1]))} {
-                set wmax $cost; set widest $i
-            }
-            incr i
-        }
-        if {$total <= $width} break
-        if {$widest < 0} { error "layout: the band [lmap s $specs {lindex $s 0}] needs $total um, more than $width" }
-        set f [lindex $folds $widest]
-        set d [dev $sizes [lindex $specs $widest 0]]
-        set n [dict get $d series]
-        # the next fold count that leaves no block empty
-        while {[incr f] <= $n} {
-            set k [expr {($n + $f - 1) / $f}]
-            if {($f - 1) * $k < $n} break
-        }
-        lset folds $widest $f
-    }
-    return [lmap spec $specs f $folds { concat $spec [list -fold $f] }]
-}
-
 # MIM banks: columns of units, one bank a column, cols_rows units a column, from the
 # bottom-left corner x y. Every column gets a metal4 line over its units' top plates and one
 # over their bottom-plate contacts, run up to the height that tops gives for the net.

@@ -18,6 +18,7 @@ namespace eval consize::layout {
     variable PAD_HW     0.125   ;# half width of the resistor generator's pad metal1
     variable JUMP_W     0.30    ;# metal1 jumper between resistor pads
     variable FIT_SPAN   6.0     ;# how far a band may move right to strap clear of the stubs
+    variable MAX_ARRAY_H 24.0   ;# tallest array between two tap strips (LU.2, LU.3)
 }
 
 # Units a strip (fingers) or a block (chain units) of device d folded f times.
@@ -143,20 +144,32 @@ proc consize::layout::nets_toward {dir row} {
     return $nets
 }
 
-# Elements in bands of at most width um, in the order given; each element's width is wof.
-proc consize::layout::pack {elems widths width} {
+# Elements in bands of at most width um, in the order given (each element's width in widths),
+# as {flip elements} from flip0 on, every other band upside down. A pair element
+# {pair NAME A B} (one device drawn as two arrays joined at their inner nets) takes two bands
+# of its own, upside down and upright, so that the two arrays meet at their inner nets.
+proc consize::layout::pack {elems widths width flip0} {
     variable ARRAY_GAP
     set bands {}; set cur {}; set used 0
+    set flip $flip0
     foreach e $elems w $widths {
+        if {[lindex $e 0] eq "pair"} {
+            if {[llength $cur]} { lappend bands [list $flip $cur]; set cur {}; set used 0 }
+            lassign $e -> name a b
+            lappend bands [list 1 [list [list mos $name $a]]] [list 0 [list [list mos $name $b]]]
+            set flip 1
+            continue
+        }
         if {[llength $cur] && $used + $ARRAY_GAP + $w > $width} {
-            lappend bands $cur
+            lappend bands [list $flip $cur]
+            set flip [expr {!$flip}]
             set cur {}; set used 0
         }
         set used [expr {[llength $cur] ? $used + $ARRAY_GAP + $w : $w}]
         lappend cur $e
     }
-    if {[llength $cur]} { lappend bands $cur }
-    return $bands
+    if {[llength $cur]} { lappend bands [list $flip $cur]; set flip [expr {!$flip}] }
+    return [list $bands $flip]
 }
 
 # ---------------------------------------------------------------- shaper_bias
@@ -197,14 +210,28 @@ main {
         set opts [fold_to_fit $S $name [expr {$n == 1 ? ($row_w - $consize::layout::ARRAY_GAP) / 2.0 : $row_w}]]
         set f [lindex $opts 1]
         set w [lindex [array_width $d [per_strip $d $f]] 1]
+        set e [list mos $name $opts]
+        # An array taller than MAX_ARRAY_H would hold diffusion more than 15 um from the tap
+        # strips above and below it: such a device is drawn as two arrays, unfolded.
+        set h [top [mos_array $S $name 0 0 {*}$opts -dry 1]]
+        if {$h > $consize::layout::MAX_ARRAY_H} {
+            set m [dict get $d m]
+            set h1 [top [mos_array $S $name 0 0 -fold 1 -chains [expr {($m + 1) / 2}] -dry 1]]
+            if {$n == 1 || $h1 > $consize::layout::MAX_ARRAY_H || [lindex [array_width $d $n] 1] > $row_w} {
+                error "layout: $name (series $n, m $m) needs an array of [format %.1f $h] um, more than $consize::layout::MAX_ARRAY_H um between tap strips"
+            }
+            set e [list pair $name [list -fold 1 -inner 1 -chains [expr {($m + 1) / 2}]] \
+                [list -fold 1 -inner 1 -chains [expr {$m / 2}]]]
+            set w [lindex [array_width $d $n] 1]
+        }
         if {$model eq "sky130_fd_pr__nfet_01v8"} {
-            lappend nelems [list mos $name $opts]; lappend nwidths $w
+            lappend nelems $e; lappend nwidths $w
         } else {
-            lappend pelems [list mos $name $opts]; lappend pwidths $w
+            lappend pelems $e; lappend pwidths $w
         }
     }
-    set nbands [pack $nelems $nwidths $row_w]
-    set pbands [pack $pelems $pwidths $row_w]
+    lassign [pack $nelems $nwidths $row_w 0] nbands flip
+    lassign [pack $pelems $pwidths $row_w $flip] pbands
     set bands [concat $nbands $pbands]
     set first_p [llength $nbands]
 
@@ -223,8 +250,7 @@ main {
     set taps {}
     set nw_y1 ""
     for {set i 0} {$i < [llength $bands]} {incr i} {
-        set elems [lindex $bands $i]
-        set flip [expr {$i % 2}]
+        lassign [lindex $bands $i] flip elems
         if {$i == $first_p} {
             set nw_y1 [on_grid [expr {[top $prev] + $nw_ndiff + $well_margin}]]
             set y [expr {max($y + $G, $nw_y1 - $well_margin + 0.05)}]

@@ -1026,7 +1026,10 @@ proc consize::layout::array_width {d k} {
 # Draw device name as an array (see array_plan) with its left edge at x and its bottom edge
 # at ybot. The gates of every strip join on a poly bar above the top strip (below the bottom
 # one with -flip 1), contacted past the right end. Options: -fold N (blocks), -strips N (for
-# series 1), -swap 1 (d and s exchanged: s towards the bar), -dry 1.
+# series 1), -swap 1 (d and s exchanged: s towards the bar), -chains C (of a series device,
+# only C of its m parallel chains, for a device drawn as several arrays), -inner 1 (with
+# -fold 1, the chain's inner nets get terminals too, away from the bar, so that the arrays
+# of one device can be joined), -dry 1.
 # Terminals: the gate at the bar's contact, pointing out of the bar side; d columns (the
 # chain's start) point towards the bar side and s columns away from it.
 # Returns {terms {...} box {x1 y1 x2 y2} w W}.
@@ -1034,7 +1037,7 @@ proc consize::layout::mos_array {sizes name x ybot args} {
     variable ARR_SD; variable ARR_CT; variable ARR_CT_IN; variable ARR_LI_EXT
     variable ARR_STRIP_S; variable ARR_POLY_EXT; variable ARR_PC_HW; variable ARR_PC_OUT
     variable G2PC_P; variable G2PC_N; variable STUB_W; variable MCON
-    set o [dict merge {-flip 0 -fold 1 -strips 1 -swap 0 -dry 0} $args]
+    set o [dict merge {-flip 0 -fold 1 -strips 1 -swap 0 -dry 0 -chains 0 -inner 0} $args]
     set d [dev $sizes $name]
     set model [dict get $d model]
     if {![is_mos $model]} { error "layout: $name ($model) is not a MOS device" }
@@ -1042,6 +1045,14 @@ proc consize::layout::mos_array {sizes name x ybot args} {
     set w [um [dict get $d wf]]; set l [um [dict get $d l]]
     set plan [array_plan $sizes $name [dict get $o -fold] [dict get $o -strips] [dict get $o -swap]]
     set k [dict get $plan k]; set ns [dict get $plan strips]
+    set copies [dict get $d m]
+    set inner [dict get $o -inner]
+    if {[dict get $o -chains] > 0} {
+        if {![dict exists $d series] || [dict get $d series] < 2} { error "layout: $name has no chains to split" }
+        set ns [dict get $o -chains]
+        set copies $ns
+    }
+    if {$inner && [llength [dict get $plan blocks]] != 1} { error "layout: -inner needs $name unfolded" }
     set blocks [dict get $plan blocks]; set units [dict get $plan units]
     set nb [llength $blocks]
     lassign [array_width $d $k] p width
@@ -1103,7 +1114,7 @@ proc consize::layout::mos_array {sizes name x ybot args} {
                 set lo [expr {$bot_n + $ARR_CT_IN - $ARR_LI_EXT}]
             }
             if {!$dry} { {*}$R li [expr {$xc-$hc}] $lo [expr {$xc+$hc}] $hi }
-            if {[string match "${name}_n*" $net]} continue
+            if {!$inner && [string match "${name}_n*" $net]} continue
             # a terminal: d side columns (the chain's start, even fingers) at the top strip
             set d_side [expr {$net eq [lindex $blocks 0 0]}]
             if {$d_side && $b != 0} continue
@@ -1141,9 +1152,71 @@ proc consize::layout::mos_array {sizes name x ybot args} {
         {*}$R li [expr {$gx-$hc-0.08}] [expr {$pcy-$hc}] [expr {$gx+$hc+0.08}] [expr {$pcy+$hc}]
         {*}$R mcon [expr {$gx-$hc}] [expr {$pcy-$hc}] [expr {$gx+$hc}] [expr {$pcy+$hc}]
         {*}$R m1 [expr {$gx-$STUB_W/2.0}] [expr {$pcy-$hc-0.06}] [expr {$gx+$STUB_W/2.0}] [expr {$pcy+$hc+0.06}]
-        for {set i 0} {$i < [dict get $d m]} {incr i} { count $name }
+        for {set i 0} {$i < $copies} {incr i} { count $name }
     }
     lappend terms [list [dict get $d g] $gx [{*}$Y $pcy] [expr {$flip ? -1 : 1}] g]
     set box [list $x $ybot [grid [expr {$x + $width}]] [grid [expr {$ybot + $height}]]]
     return [list terms $terms box $box w $w]
+}
+
+# Fold options of device name for mos_array: {-fold F} for every fold of a series chain that
+# leaves no block empty, {-strips S} for every equal split of the fingers of series 1.
+proc consize::layout::array_options {sizes name} {
+    set d [dev $sizes $name]
+    set n [expr {[dict exists $d series] ? [dict get $d series] : 1}]
+    set m [dict get $d m]
+    set out {}
+    if {$n == 1} {
+        for {set s 1} {$s <= $m} {incr s} { if {$m % $s == 0} { lappend out [list -strips $s] } }
+    } else {
+        for {set f 1} {$f <= $n} {incr f} {
+            if {($f - 1) * (($n + $f - 1) / $f) < $n} { lappend out [list -fold $f] }
+        }
+    }
+    return $out
+}
+
+# Specs {name option ...} of a band of arrays side by side (gap um apart), each given the fold
+# (see array_options) that makes the band lowest within width um, then narrowest. Fails when
+# no choice fits.
+proc consize::layout::fit_band {sizes specs width {gap 0.6}} {
+    set choices {}
+    foreach spec $specs {
+        set name [lindex $spec 0]
+        set opts {}
+        foreach o [array_options $sizes $name] {
+            set r [mos_array $sizes $name 0 0 {*}[lrange $spec 1 end] {*}$o -dry 1]
+            lappend opts [list $o [right $r] [top $r]]
+        }
+        lappend choices $opts
+    }
+    set best ""
+    set pick [lrepeat [llength $specs] 0]
+    while 1 {
+        set w [expr {-$gap}]; set h 0
+        foreach opts $choices i $pick {
+            lassign [lindex $opts $i] o ow oh
+            set w [expr {$w + $ow + $gap}]
+            set h [expr {max($h, $oh)}]
+        }
+        if {$w <= $width + 1e-9 && ($best eq "" || $h < [lindex $best 1] - 1e-9 ||
+                (abs($h - [lindex $best 1]) < 1e-9 && $w < [lindex $best 2]))} {
+            set best [list $pick $h $w]
+        }
+        # next choice, counting through the options of every spec
+        set k 0
+        while {$k < [llength $pick]} {
+            lset pick $k [expr {[lindex $pick $k] + 1}]
+            if {[lindex $pick $k] < [llength [lindex $choices $k]]} break
+            lset pick $k 0
+            incr k
+        }
+        if {$k == [llength $pick]} break
+    }
+    if {$best eq ""} {
+        error "layout: the arrays [lmap s $specs {lindex $s 0}] do not fit side by side in $width um"
+    }
+    return [lmap spec $specs opts $choices i [lindex $best 0] {
+        concat $spec [lindex $opts $i 0]
+    }]
 }
