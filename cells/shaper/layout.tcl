@@ -14,7 +14,7 @@ namespace eval consize::layout {
     variable ROW_GAP    0.25    ;# row to channel
     variable ARRAY_GAP  0.60    ;# array to array in a band
     variable RING_IN    0.45    ;# ring centre line to the nearest array
-    variable ROW_W      35.5    ;# widest band, so that the spines fit beside it
+    variable ROW_W      36.5    ;# widest band, so that the spines fit beside it
     variable MIM_GAP    1.14    ;# MIM plate to plate: capm.11 less the plate's margin
     variable MIM_CLEAR  1.50    ;# MIM plate to a via stack or spine on metal3
     variable MIM_TOP_DX -0.73   ;# unit origin to its top-plate metal4 line
@@ -139,8 +139,8 @@ main {
     set ring_y1 0.0
     set x0 [on_grid [expr {$ring_x1 + $ring_in}]]
 
-    # R1: gain-stage sink and tail, gates up; sources (VSS) straight down to the ring
-    set r1 [band $S [fit_band $S {m4 mtt} $row_w] $x0 [expr {$ring_y1 + $ring_in}]]
+    # R1: the gain stage's sink chains, gates up; sources (VSS) straight down to the ring
+    set r1 [band $S [fit_band $S {m4} $row_w] $x0 [expr {$ring_y1 + $ring_in}]]
 
     # R2, upside down: the OUT-side pair device and the nfet cascode
     set r2_specs [fit_band $S {{mt1 -flip 1} {m3 -flip 1 -swap 1}} $row_w]
@@ -152,8 +152,9 @@ main {
     set r2 [band $S $r2_specs $r2_x [expr {$y + $G}]]
     strap $r2 c1
 
-    # R3: the VBS-side pair device, gates up
-    set r3_specs [fit_band $S {mt2} $row_w]
+    # R3: the VBS-side pair device with its gates up, and the tail upside down, so that the
+    # tail node ts stays in c2 with the pair's sources
+    set r3_specs [fit_band $S {{mt2} {mtt -flip 1}} $row_w]
     set r3_probe [band $S $r3_specs $x0 0 -dry 1]
     set c2_nets [lsort -unique [concat [nets_toward 1 [list $r2]] [nets_toward -1 [list $r3_probe]]]]
     set y [channel c2 [expr {[top $r2] + $G}] $c2_nets]
@@ -164,15 +165,16 @@ main {
 
     # R4 in the n-well, upside down: pfet source, input device and cascode. The summing
     # node's channel cs lies between R3 and R4 and holds no OUT track; sum runs between VBS
-    # and the input drain a1.
+    # and VSS.
     set r4_specs [fit_band $S {{mts -flip 1} {m1 -flip 1} {m2 -flip 1 -swap 1}} $row_w]
     set r4_probe [band $S $r4_specs $x0 0 -dry 1]
     set cs_nets [concat [nets_toward 1 [list $r3]] [nets_toward -1 [list $r4_probe]]]
-    set order {VCP VSP VBS sum a1}
+    set order {VBS sum VSS a1 VSP VCP}
     set cs_nets [concat [lmap n $order {expr {$n in $cs_nets ? $n : [continue]}}] \
         [lmap n [lsort -unique $cs_nets] {expr {$n in $order ? [continue] : $n}}]]
     set y [channel cs [expr {[top $r3] + $G}] $cs_nets]
-    set r4_y [on_grid [expr {max($y + $G, $y + $nw_ndiff + 0.18)}]]
+    # the n-well's edge lies inside cs, 0.18 below R4's diffusion
+    set r4_y [on_grid [expr {max($y + $G, [top $r3] + $nw_ndiff + 0.18 - 0.13)}]]
     strap $r3 cs
     set nw_x1 [on_grid [expr {$ring_x1 + $well_margin + $nw_ptap + 0.2}]]
     set r4_x [band_fit $S $r4_specs [on_grid [expr {$nw_x1 + $ring_in}]] 3.0 $r4_y cs]
@@ -196,16 +198,44 @@ main {
 
     # n-well round R4 and c4, taps on the left, right and top
     set right_rows [tcl::mathfunc::max [right $r1] [right $r2] [right $r3] [right $r4]]
-    set nw_y1 [on_grid [expr {[bottom $r4] - 0.18 + $well_margin}]]
+    set nw_y1 [on_grid [expr {[bottom $r4] + 0.13 - 0.18 + $well_margin}]]
     set nw_y2 [on_grid [expr {$y + 0.45}]]
 
-    # spines right of the rows
-    set spine_x [on_grid [expr {$right_rows + 0.5}]]
+    # spines right of the rows and of the MIM banks
     set chan_lists [list $c1_nets $c2_nets $cs_nets $c4_nets]
     set seen [dict create]
     foreach c $chan_lists { foreach n $c { dict incr seen $n } }
     set spine_nets {}
     dict for {n k} $seen { if {$k > 1 && $n ni {VSS}} { lappend spine_nets $n } }
+
+    # MIM banks over R1 to R3, below the via stacks in cs: the fewest rows of units whose
+    # block ends left of the spines, or if none does, as many rows as fit, with the spines
+    # moved right of the block
+    set spine_x [on_grid [expr {$right_rows + 0.5}]]
+    set mim_top [expr {[track_y cs [lindex $cs_nets 0]] - 0.165 - $mim_clear}]
+    set mim_x [on_grid [expr {$ring_x1 + 0.3}]]
+    set uw 0; set uh 0
+    foreach b $banks {
+        lassign [bbox [mim_cell [dev $S $b]]] ux1 uy1 ux2 uy2
+        set uw [expr {max($uw, $ux2 - $ux1)}]; set uh [expr {max($uh, $uy2 - $uy1)}]
+    }
+    set rows_max [expr {int(floor(($mim_top - $ring_y1 + 0.2 + $mim_gap) / ($uh + $mim_gap)))}]
+    if {$rows_max < 1} { error "layout: no row of MIM units fits under the channel cs" }
+    set rows 0
+    for {set r 1} {$r <= $rows_max} {incr r} {
+        set cols 0
+        foreach b $banks { set cols [expr {$cols + (([dict get $S devices $b m] + $r - 1) / $r)}] }
+        set mim_w [expr {$cols*($uw + $mim_gap) - $mim_gap}]
+        set need [on_grid [expr {$mim_x + $mim_w + $mim_clear + $spine_w/2.0}]]
+        if {$need <= $spine_x || $r == $rows_max} {
+            set rows $r
+            set spine_x [expr {max($spine_x, $need)}]
+            break
+        }
+    }
+    set mim_h [expr {$rows*($uh + $mim_gap) - $mim_gap}]
+    set mim_y [on_grid [expr {$mim_top - $mim_h}]]
+
     set spine_end [spines $spine_nets $spine_x]
     set nw_x2 [on_grid [expr {$spine_end + 0.4}]]
     nwell_ring $nw_x1 $nw_y1 $nw_x2 $nw_y2 {l r t}
@@ -220,27 +250,7 @@ main {
         if {[dict exists $consize::layout::tracks $c VSS]} { to_ring $c VSS $ring_x1 }
     }
 
-    # MIM banks over R1 to R3, clear of the spines and of the via stacks in cs
-    set mim_top [expr {[track_y cs [lindex $cs_nets 0]] - 0.165 - $mim_clear}]
-    set mim_right [expr {$spine_x - $spine_w/2.0 - $mim_clear}]
-    set mim_x [on_grid [expr {$ring_x1 + 0.3}]]
-    set rows 1
-    while 1 {
-        set cols 0
-        foreach b $banks {
-            set cols [expr {$cols + (([dict get $S devices $b m] + $rows - 1) / $rows)}]
-        }
-        set unit [bbox [mim_cell [dev $S [lindex $banks 0]]]]
-        set uw [expr {[lindex $unit 2] - [lindex $unit 0]}]
-        set uh [expr {[lindex $unit 3] - [lindex $unit 1]}]
-        if {$mim_x + $cols*($uw + $mim_gap) - $mim_gap <= $mim_right} break
-        incr rows
-    }
-    set mim_h [expr {$rows*($uh + $mim_gap) - $mim_gap}]
-    set mim_y [on_grid [expr {$mim_top - $mim_h}]]
-    if {$mim_y < $ring_y1 - 0.2} {
-        error "layout: $rows rows of MIM units ([format %.2f $mim_h] um) do not fit under the channel cs"
-    }
+    # MIM banks and their metal4 lines up to the channels
     set mims [mim_banks $S $banks $mim_x $mim_y $rows]
     mim_drops $mims {cs c4}
     draw_tracks
@@ -257,8 +267,11 @@ main {
     }
     pin VDD metal1 $nw_x1 [expr {($nw_y1 + $nw_y2) / 2.0}]
     pin VSS metal1 $ring_x1 [expr {($ring_y1 + $ring_y2) / 2.0}]
-    name_track sum cs
-    name_track ts c1
+    foreach net {sum ts} {
+        set at [lmap c {cs c2 c1 c4} {expr {[dict exists $consize::layout::tracks $c $net] ? $c : [continue]}}]
+        if {![llength $at]} { error "layout: $net has no track to label" }
+        name_track $net [lindex $at 0]
+    }
 
     check_counts $S
     set size [finish]
