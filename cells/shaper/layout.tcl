@@ -16,7 +16,8 @@ namespace eval consize::layout {
     variable RING_IN    0.45    ;# ring centre line to the nearest array
     variable ROW_W      36.5    ;# widest band, so that the spines fit beside it
     variable MIM_GAP    1.14    ;# MIM plate to plate: capm.11 less the plate's margin
-    variable MIM_CLEAR  1.50    ;# MIM plate to a via stack or spine on metal3
+    variable MIM_CLEAR  1.30    ;# MIM plate to other metal3: capm.11 less the plate's margin, and 0.16
+    variable PATCH_HL   0.375   ;# half length of a via stack's metal3 (met3.6 area 0.24 um2)
     variable MIM_TOP_DX -0.73   ;# unit origin to its top-plate metal4 line
     variable MIM_BOT_DX 1.67    ;# unit origin to its bottom-plate metal4 line
     variable MIM_BOT_W  0.48    ;# bottom-plate contact column of the generator's unit
@@ -103,7 +104,7 @@ proc consize::layout::mim_banks {sizes banks x y rows} {
 # Take each MIM column line of the banks up to its net's track in a channel of chans (the
 # first that has one) and drop onto it with a via3 and a via2.
 proc consize::layout::mim_drops {banks chans} {
-    variable tracks
+    variable tracks; variable PATCH_HL
     foreach line [dict get $banks lines] {
         lassign $line net x w y0
         set at ""
@@ -114,8 +115,8 @@ proc consize::layout::mim_drops {banks chans} {
         set ty [track_y $at $net]
         rect m4 [expr {$x - $w/2.0}] [expr {$y0 + 0.2}] [expr {$x + $w/2.0}] [expr {$ty + 0.2}]
         track_reach $at $net $x
-        # a metal3 patch long enough for met3.6 (0.24 um2) and via3.5 along it
-        rect m3 [expr {$x - 0.165}] [expr {$ty - 0.375}] [expr {$x + 0.165}] [expr {$ty + 0.375}]
+        # a metal3 patch long enough for met3.6 and via3.5 along it
+        rect m3 [expr {$x - 0.165}] [expr {$ty - $PATCH_HL}] [expr {$x + 0.165}] [expr {$ty + $PATCH_HL}]
         via2 $x $ty
         via3 $x $ty
     }
@@ -212,7 +213,7 @@ main {
     # block ends left of the spines, or if none does, as many rows as fit, with the spines
     # moved right of the block
     set spine_x [on_grid [expr {$right_rows + 0.5}]]
-    set mim_top [expr {[track_y cs [lindex $cs_nets 0]] - 0.165 - $mim_clear}]
+    set mim_top [expr {[track_y cs [lindex $cs_nets 0]] - $consize::layout::PATCH_HL - $mim_clear}]
     set mim_x [on_grid [expr {$ring_x1 + 0.3}]]
     set uw 0; set uh 0
     foreach b $banks {
@@ -274,10 +275,12 @@ main {
     }
 
     check_counts $S
-    set size [finish]
-    lassign $size w h
+    select top cell
+    lassign [lmap v [box values] {expr {$v * 0.005}}] bx1 by1 bx2 by2
+    set w [on_grid [expr {$bx2 - $bx1}]]; set h [on_grid [expr {$by2 - $by1}]]
     if {$w > $max_w || $h > $max_h} {
         error "layout: the shaper is $w x $h um, more than $max_w x $max_h"
     }
+    finish
     puts "drc errors (Magic, full): [drc_count]"
 }

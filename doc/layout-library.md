@@ -23,6 +23,20 @@ instance per unit, and a MIM string is one cap_mim_m3_1 instance per unit, joine
 metal4. Sizes come in metres from the sizes dict; floorplan coordinates are micrometres on the
 5 nm grid.
 
+The shaper's cells draw their MOS devices as arrays instead (`mos_array`), painted by the
+library with the generators' own spacings. An array is a set of strips, each a run of gates on
+one diffusion with a contact column between every two gates, and every gate is one unit of
+the device (nf = 1), so that the extraction gives the same units with the same W and L. A
+device with series N is drawn as its m parallel chains stacked strip on strip, each column's
+li joining the same inner net of every chain; a long chain is folded over blocks of strips and
+turns at the ends (`-fold`). A device of series 1 is drawn as fingers, in equal strips
+(`-strips`). All gates of an array join on a poly bar above the top strip (below it when the
+array is flipped), contacted past the right end. The drain side of the chain leaves towards the
+bar, the source side away from it (`-swap` exchanges them). `-chains` and `-inner` draw part
+of the parallel chains with their inner nets brought out, so that two arrays of one device
+can be joined in a channel. `fit_band` chooses the folds that make a band of arrays lowest
+within a width, and `array_options` lists the folds that leave no block empty.
+
 ## 3. Routing
 
 Rows of units are placed bottom to top with channels between them. Each terminal is on metal1;
