@@ -11,6 +11,7 @@ namespace path ::consize::layout
 namespace eval consize::layout {
     variable MAX_W      40.0    ;# cell outline, locked rows shaper.width_um and height_um
     variable MAX_H      20.0
+    variable IMPLANT_OUT 0.21   ;# ring centre line to the edge of its p+ implant in the GDS
     variable ROW_GAP    0.25    ;# row to channel
     variable ARRAY_GAP  0.60    ;# array to array in a band
     variable RING_IN    0.45    ;# ring centre line to the nearest array
@@ -274,12 +275,15 @@ main {
         name_track $net [lindex $at 0]
     }
 
+    # The GDS box reaches past Magic's to the edge of the ring's p+ implant.
     check_counts $S
     select top cell
     lassign [lmap v [box values] {expr {$v * 0.005}}] bx1 by1 bx2 by2
-    set w [on_grid [expr {$bx2 - $bx1}]]; set h [on_grid [expr {$by2 - $by1}]]
+    set out $consize::layout::IMPLANT_OUT
+    set w [on_grid [expr {max($bx2, $ring_x2 + $out) - min($bx1, $ring_x1 - $out)}]]
+    set h [on_grid [expr {max($by2, $ring_y2 + $out) - min($by1, $ring_y1 - $out)}]]
     if {$w > $max_w || $h > $max_h} {
-        error "layout: the shaper is $w x $h um, more than $max_w x $max_h"
+        error "layout: the shaper is $w x $h um (GDS box), more than $max_w x $max_h"
     }
     finish
     puts "drc errors (Magic, full): [drc_count]"
