@@ -210,7 +210,7 @@ main {
     set spine_nets {}
     dict for {n k} $seen { if {$k > 1 && $n ni {VSS}} { lappend spine_nets $n } }
 
-    # MIM banks over R1 to R3, below the via stacks in cs: the fewest rows of units whose
+    # MIM banks over the nfet bands, below the via stacks in cs: the fewest rows of units whose
     # block ends left of the spines, or if none does, as many rows as fit, with the spines
     # moved right of the block
     set spine_x [on_grid [expr {$right_rows + 0.5}]]
