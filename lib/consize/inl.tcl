@@ -53,6 +53,17 @@ proc consize::inl::inlPct {charges amplitudes} {
     expr {100.0 * abs($d) / $top}
 }
 
+# Return the INL in percent over the largest amplitude: the worst deviation
+# of the amplitudes from their least-squares line in charge, over the
+# greatest of them (the shaper's peaks).
+proc consize::inl::inlOfLargestPct {charges amplitudes} {
+    checkNumbers $charges $amplitudes amplitude
+    set largest [tcl::mathfunc::max {*}$amplitudes]
+    if {$largest <= 0} { error "inl: the largest amplitude is not positive ($largest)" }
+    lassign [worstDeviation $charges $amplitudes] x d
+    expr {100.0 * abs($d) / $largest}
+}
+
 # Return the recovery non-linearity in percent: the worst deviation of the
 # times over threshold from their least-squares line in charge, over the
 # longest time.

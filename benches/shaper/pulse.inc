@@ -1,0 +1,140 @@
+* shaper pulse testbench, common part
+* ---------------------------------------------------------------------------
+* pulse.inc    pulses of 0.5 to 20 ke- from the CSA's model
+* ---------------------------------------------------------------------------
+
+* CSA output: rise, discharge current, output resistance, baseline
+* One rise serves every corner: 31.25 ns linear, which is the CSA's 25.0 ns from 10 to 90%
+* at tt. The CSA's rise follows its resistor and MIM corner, not the temperature: 18.7 ns at
+* ss_cold and sf_cold, 33 ns at ss_hot and sf_hot, 24.0 to 25.6 ns at the other eleven
+* corners (doc/prediction.md, section 1). A rise chosen by temperature class would be wrong
+* at eight of the ten cold and hot corners. The fixed rise lies on the pessimistic side of
+* the peak window at the four corners where it differs, because the shaper peaks latest at
+* ss_cold and sf_cold and earliest at ss_hot and sf_hot.
+.param csa_rise      = 31.25n
+.param csa_discharge = 0.25n
+.param csa_rout      = 252k
+.param csa_baseline  = 0.8
+.param electron      = 1.602176634e-19
+.param t_step        = 20n
+.param qe            = 4000
+
+* supplies, VBS from the DAC, column bias
+vdds    vdds     0    {vdd}
+vddb    vddb     0    {vdd}
+vvbs    VBS      0    1.35
+xbias   VGN VTN VSP VCN VCP vddb 0 shaper_bias
+
+* pixel and the discriminator's input
+xshaper IN OUT VBS VGN VTN VSP VCN VCP vdds 0 shaper
+cdisc   OUT      0    10f
+
+* CSA output: step of qe electrons over step_capacitance at t_step, then the discharge ramp
+* back to the baseline, through the CSA's output resistance (noiseless)
+vcsa    csa      0    pwl(0 {csa_baseline} {t_step} {csa_baseline}
++                         {t_step+csa_rise} {csa_baseline+qe*electron/step_capacitance}
++                         {t_step+csa_rise+qe*electron/csa_discharge} {csa_baseline})
+rcsa    csa      IN   {csa_rout} noisy=0
+
+.options klu
+
+* Working point. The first operating point takes about 500 Newton iterations at tt and 1400
+* at ff_cold (gmin stepping), whatever the nodesets, while every later one starts from the
+* first one's node voltages (alterparam and reset) and converges within about 20. Nodes
+* are those that the layout labels.
+.param ns_vbn = 0.51
+.param ns_vbp = 0.57
+.param ns_r2  = 0.07
+.param ns_vrn = 0.74
+.param ns_su  = 0.02
+.param ns_vgn = 0.88
+.param ns_vtn = 0.94
+.param ns_vsp = 0.43
+.param ns_vcn = 0.89
+.param ns_vcp = 0.76
+.param ns_out = 1.35
+.param ns_sum = 0.91
+.param ns_ts  = 0.44
+.nodeset v(xbias.VBN)={ns_vbn} v(xbias.VBP)={ns_vbp} v(xbias.r2)={ns_r2}
+.nodeset v(xbias.VRN)={ns_vrn} v(xbias.su)={ns_su}
+.nodeset v(VGN)={ns_vgn} v(VTN)={ns_vtn} v(VSP)={ns_vsp} v(VCN)={ns_vcn} v(VCP)={ns_vcp}
+.nodeset v(OUT)={ns_out} v(xshaper.sum)={ns_sum} v(xshaper.ts)={ns_ts}
+
+.control
+save OUT csa i(vdds) i(vddb) xbias.VBN xbias.VBP xbias.r2 xbias.VRN xbias.su
+save VGN VTN VSP VCN VCP xshaper.sum xshaper.ts
+
+* working point: baseline and supply current
+op
+* measure: working point
+let baseline_v = v(OUT)
+let idd_ua = -(i(vdds) + i(vddb)/64)*1e6
+* end measure
+print baseline_v idd_ua
+
+* the working point as the start of every later one
+foreach node vbn vbp r2 vrn su
+  let ns_v = v(xbias.$node)
+  alterparam ns_$node = $&ns_v
+end
+foreach node vgn vtn vsp vcn vcp out
+  let ns_v = v($node)
+  alterparam ns_$node = $&ns_v
+end
+foreach node sum ts
+  let ns_v = v(xshaper.$node)
+  alterparam ns_$node = $&ns_v
+end
+reset
+
+* The pwl above is that of 4 ke-. Each charge scales its step and the ramp's length:
+* entries 5 (top of the step) and 6 (end of the ramp). It is kept in the plot const, which
+* every later plot reads.
+setplot const
+let pwl4000 = @vcsa[pwl]
+
+* Peaks: each charge runs to 200 ns after its step, 2 ns maximum step. The ramp starts at
+* the end of the rise, so it lowers every peak as it does in the CSA.
+foreach q 4000 500 1000 2000 8000 12000 16000 20000
+  let pwlq = pwl4000
+  let pwlq[5] = pwl4000[3] + (pwl4000[5] - pwl4000[3])*$q/4000
+  let pwlq[6] = pwl4000[4] + (pwl4000[6] - pwl4000[4])*$q/4000
+  alter @vcsa[pwl] = [ $&pwlq ]
+  tran 0.5n 220n 0 2n
+  meas tran base_q$q find v(OUT) at=19n
+  meas tran low_q$q min v(OUT) from=20n to=220n
+* measure: peak
+  let peak_mv_q$q = (base_q$q - low_q$q)*1e3
+* end measure
+  print peak_mv_q$q
+  if $q = 4000
+* measure: gain and peak time (the shaper inverts: its pulse falls)
+    meas tran low_at_s min_at v(OUT) from=20n to=220n
+    meas tran csa_base_v find v(csa) at=19n
+    meas tran csa_top_v max v(csa) from=20n to=220n
+    let step_v = csa_top_v - csa_base_v
+    let peak_gain = (base_q4000 - low_q4000)/step_v
+    let peak_ns = (low_at_s - 20e-9)*1e9
+* end measure
+    print peak_gain peak_ns
+  end
+end
+
+* 20 ke- over the whole discharge ramp (12.8 us), at a 50 ns maximum step; its peak is
+* that of the 2 ns run above. At tt the undershoot came out 0.5% (of its value) below
+* that of a 2 ns step, and 10% above it at 100 ns.
+set peak_20ke_mv = "$&peak_mv_q20000"
+tran 0.5n 13.0u 0 50n
+meas tran ramp_base_v find v(OUT) at=19n
+meas tran ramp_low_at_s min_at v(OUT) from=20n to=220n
+* measure: undershoot (above the baseline, from the peak to the end of the ramp)
+meas tran ramp_high_v max v(OUT) from=$&ramp_low_at_s to=12.86u
+let undershoot_pct = (ramp_high_v - ramp_base_v)/$peak_20ke_mv*1e5
+* end measure
+print undershoot_pct
+* measure: offset (OUT's shift 1.5 us after the step, in electrons)
+meas tran ramp_shift_v find v(OUT) at=1.52u
+let offset_e = (ramp_shift_v - ramp_base_v)/$peak_20ke_mv*1e3*20000
+* end measure
+print offset_e
+.endc
