@@ -1,64 +1,10 @@
-* shaper pulse testbench, common part
+* shaper pulse testbench, measurements
 * ---------------------------------------------------------------------------
-* pulse.inc    pulses of 0.5 to 20 ke- from the CSA's model
+* pulse.inc    peaks of 0.5 to 20 ke-, undershoot and working point
 * ---------------------------------------------------------------------------
 
-* CSA output: rise, discharge current, output resistance, baseline
-* One rise serves every corner: 31.25 ns linear, which is the CSA's 25.0 ns from 10 to 90%
-* at tt. The CSA's rise follows its resistor and MIM corner, not the temperature: 18.7 ns at
-* ss_cold and sf_cold, 33 ns at ss_hot and sf_hot, 24.0 to 25.6 ns at the other eleven
-* corners (doc/prediction.md, section 1). A rise chosen by temperature class would be wrong
-* at eight of the ten cold and hot corners. The fixed rise lies on the pessimistic side of
-* the peak window at the four corners where it differs, because the shaper peaks latest at
-* ss_cold and sf_cold and earliest at ss_hot and sf_hot.
-.param csa_rise      = 31.25n
-.param csa_discharge = 0.25n
-.param csa_rout      = 252k
-.param csa_baseline  = 0.8
-.param electron      = 1.602176634e-19
-.param t_step        = 20n
-.param qe            = 4000
-
-* supplies, VBS from the DAC, column bias
-vdds    vdds     0    {vdd}
-vddb    vddb     0    {vdd}
-vvbs    VBS      0    1.35
-xbias   VGN VTN VSP VCN VCP vddb 0 shaper_bias
-
-* pixel and the discriminator's input
-xshaper IN OUT VBS VGN VTN VSP VCN VCP vdds 0 shaper
-cdisc   OUT      0    10f
-
-* CSA output: step of qe electrons over step_capacitance at t_step, then the discharge ramp
-* back to the baseline, through the CSA's output resistance (noiseless)
-vcsa    csa      0    pwl(0 {csa_baseline} {t_step} {csa_baseline}
-+                         {t_step+csa_rise} {csa_baseline+qe*electron/step_capacitance}
-+                         {t_step+csa_rise+qe*electron/csa_discharge} {csa_baseline})
-rcsa    csa      IN   {csa_rout} noisy=0
-
+.include bench.inc
 .options klu
-
-* Working point. The first operating point takes about 500 Newton iterations at tt and 1400
-* at ff_cold (gmin stepping), whatever the nodesets, while every later one starts from the
-* first one's node voltages (alterparam and reset) and converges within about 20. Nodes
-* are those that the layout labels.
-.param ns_vbn = 0.51
-.param ns_vbp = 0.57
-.param ns_r2  = 0.07
-.param ns_vrn = 0.74
-.param ns_su  = 0.02
-.param ns_vgn = 0.88
-.param ns_vtn = 0.94
-.param ns_vsp = 0.43
-.param ns_vcn = 0.89
-.param ns_vcp = 0.76
-.param ns_out = 1.35
-.param ns_sum = 0.91
-.param ns_ts  = 0.44
-.nodeset v(xbias.VBN)={ns_vbn} v(xbias.VBP)={ns_vbp} v(xbias.r2)={ns_r2}
-.nodeset v(xbias.VRN)={ns_vrn} v(xbias.su)={ns_su}
-.nodeset v(VGN)={ns_vgn} v(VTN)={ns_vtn} v(VSP)={ns_vsp} v(VCN)={ns_vcn} v(VCP)={ns_vcp}
-.nodeset v(OUT)={ns_out} v(xshaper.sum)={ns_sum} v(xshaper.ts)={ns_ts}
 
 .control
 save OUT csa i(vdds) i(vddb) xbias.VBN xbias.VBP xbias.r2 xbias.VRN xbias.su
