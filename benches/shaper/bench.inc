@@ -8,9 +8,10 @@
 * at tt. The CSA's rise follows its resistor and MIM corner, not the temperature: 18.7 ns at
 * ss_cold and sf_cold, 33 ns at ss_hot and sf_hot, 24.0 to 25.6 ns at the other eleven
 * corners (doc/prediction.md, section 1). A rise chosen by temperature class would be wrong
-* at eight of the ten cold and hot corners. The fixed rise lies on the pessimistic side of
-* the peak window at the four corners where it differs, because the shaper peaks latest at
-* ss_cold and sf_cold and earliest at ss_hot and sf_hot.
+* at eight of the ten cold and hot corners. Where the fixed rise differs, it errs toward the
+* nearer end of the peak window: at ss_cold the peak came 118.3 ns after the step, against
+* 114.4 ns with a rise of 18.7 ns, and at ss_hot 88.3 ns, against 95.9 ns with 34.3 ns
+* (signoff sim --schematic); the gain moved by 0.1 and 0.6%.
 .param csa_rise      = 31.25n
 .param csa_discharge = 0.25n
 .param csa_rout      = 252k

@@ -45,9 +45,11 @@ reset
 
 * peak of 4 ke-, 2 ns maximum step
 tran 0.5n 220n 0 2n
+* measure: peak of one electron
 meas tran base_v find v(OUT) at=19n
 meas tran low_v min v(OUT) from=20n to=220n
 let peak_uv_per_e = (base_v - low_v)/4000*1e6
+* end measure
 print peak_uv_per_e
 set peak_text = "$&peak_uv_per_e"
 

@@ -47,9 +47,9 @@ foreach q 4000 500 1000 2000 8000 12000 16000 20000
   let pwlq[6] = pwl4000[4] + (pwl4000[6] - pwl4000[4])*$q/4000
   alter @vcsa[pwl] = [ $&pwlq ]
   tran 0.5n 220n 0 2n
+* measure: peak
   meas tran base_q$q find v(OUT) at=19n
   meas tran low_q$q min v(OUT) from=20n to=220n
-* measure: peak
   let peak_mv_q$q = (base_q$q - low_q$q)*1e3
 * end measure
   print peak_mv_q$q
@@ -71,9 +71,9 @@ end
 * that of a 2 ns step, and 10% above it at 100 ns.
 set peak_20ke_mv = "$&peak_mv_q20000"
 tran 0.5n 13.0u 0 50n
+* measure: undershoot (above the baseline, from the peak to the end of the ramp)
 meas tran ramp_base_v find v(OUT) at=19n
 meas tran ramp_low_at_s min_at v(OUT) from=20n to=220n
-* measure: undershoot (above the baseline, from the peak to the end of the ramp)
 meas tran ramp_high_v max v(OUT) from=$&ramp_low_at_s to=12.86u
 let undershoot_pct = (ramp_high_v - ramp_base_v)/$peak_20ke_mv*1e5
 * end measure

@@ -32,12 +32,11 @@ set final_text = "$&final_v"
 * ss_cold) twice over. The 5 us maximum step moved the settling time by 0.01 us against
 * 2 us at tt; most points fall in the first microseconds anyway.
 tran 0.1u 200u 0 5u uic
-let deviation = abs(v(xbias.r2)/$final_text - 1)
 * measure: settle (last time the core lies 2% from its final value, after the ramp)
+let deviation = abs(v(xbias.r2)/$final_text - 1)
 meas tran settled_s when deviation=0.02 cross=last
+let end_v = v(xbias.r2)[length(time) - 1]
 let settle_us = (settled_s - 1e-6)*1e6
-* end measure
-meas tran end_v find v(xbias.r2) at=200u
 let core_mv = $final_text*1e3
 let core_end_mv = end_v*1e3
 print core_mv core_end_mv
@@ -48,5 +47,6 @@ if abs(end_v/$final_text - 1) > 0.02
 else
   print settle_us
 end
+* end measure
 .endc
 .end
