@@ -129,7 +129,15 @@ test shaper_bench-2.4 {post: no run log fails} -body {
     list [catch {exec env SIGNOFF_DIR=$dir tclsh $::post 2>@1} out] [string match "*no run log*" $out]
 } -result {1 1}
 
-test shaper_bench-2.5 {post: without SIGNOFF_DIR it fails} -body {
+test shaper_bench-2.5 {post: a mismatch sample's log (working point only) prints nothing} -body {
+    runPost sample "baseline_v = 1.3553515572e+00\nidd_ua = 1.1871592257e+00\nmismatch sample: working point only\n"
+} -result {0 {}}
+
+test shaper_bench-2.6 {post: a corner's log without peaks and without the sample line fails} -body {
+    runPost corner "baseline_v = 1.3553515572e+00\nidd_ua = 1.1871592257e+00\n"
+} -result {1 {pulse_post: no peak at 500 e- in the run log}}
+
+test shaper_bench-2.7 {post: without SIGNOFF_DIR it fails} -body {
     list [catch {exec env -u SIGNOFF_DIR tclsh $::post 2>@1} out] \
         [string match "*SIGNOFF_DIR is not set*" $out]
 } -result {1 1}

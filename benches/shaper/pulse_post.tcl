@@ -16,6 +16,8 @@ if {[catch {
     set f [open $path r]
     set log [read $f]
     close $f
+    # A mismatch sample's run ends after the working point and has no peaks.
+    if {[regexp -line {^mismatch sample: working point only$} $log]} { exit 0 }
     set peaks [consize::inl::valuesAt [consize::inl::readSeries $log {peak_mv_q([0-9]+)}] \
         $charges peak]
     set inl [consize::inl::inlOfLargestPct $charges $peaks]
