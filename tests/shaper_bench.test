@@ -301,4 +301,21 @@ test shaper_bench-6.5 {a core that never starts fails the run} -body {
     startupRun settle_dead {{.param top = 0.077} {.param top = 0} {.param final = 0.07} {.param final = 0}}
 } -returnCodes error -match glob -result {settle_dead: ngspice: Error: measure*settled_s*}
 
+# ---------------------------------------------------------------------------
+# the two pulse decks
+# ---------------------------------------------------------------------------
+
+# Return {step capacitance, included files} of a pulse deck.
+proc deckParts {name} {
+    set text [viewFile $name [file join $::root benches shaper]]
+    if {![regexp -line {^\.param step_capacitance = (\S+)$} $text -> capacitance]} {
+        error "$name: no step_capacitance"
+    }
+    list $capacitance [regexp -all -inline -line {^\.include \S+$} $text]
+}
+
+test shaper_bench-7.1 {pulse and pulse_hi share pulse.inc, at 10.3 and 8.7 fF} -body {
+    list [deckParts pulse.sp] [deckParts pulse_hi.sp]
+} -result {{10.3f {{.include pulse.inc}}} {8.7f {{.include pulse.inc}}}}
+
 cleanupTests

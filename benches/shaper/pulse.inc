@@ -55,9 +55,9 @@ else
     alter @vcsa[pwl] = [ $&pwlq ]
     tran 0.5n 220n 0 2n
 * measure: peak
-    meas tran base_q$q find v(OUT) at=19n
-    meas tran low_q$q min v(OUT) from=20n to=220n
-    let peak_mv_q$q = (base_q$q - low_q$q)*1e3
+    meas tran base_v_q$q find v(OUT) at=19n
+    meas tran low_v_q$q min v(OUT) from=20n to=220n
+    let peak_mv_q$q = (base_v_q$q - low_v_q$q)*1e3
 * end measure
     print peak_mv_q$q
     if $q = 4000
@@ -66,7 +66,7 @@ else
       meas tran csa_base_v find v(csa) at=19n
       meas tran csa_top_v max v(csa) from=20n to=220n
       let step_v = csa_top_v - csa_base_v
-      let peak_gain = (base_q4000 - low_q4000)/step_v
+      let peak_gain = (base_v_q4000 - low_v_q4000)/step_v
       let peak_ns = (low_at_s - 20e-9)*1e9
 * end measure
       print peak_gain peak_ns

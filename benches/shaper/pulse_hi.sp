@@ -1,6 +1,6 @@
 * shaper pulse testbench at the CSA's highest gain
 * ---------------------------------------------------------------------------
-* pulse_hi.sp    INL and undershoot of 590 mV at 20 ke-
+* pulse_hi.sp    INL and undershoot at the CSA's highest gain
 * ---------------------------------------------------------------------------
 
 * CSA's feedback capacitance at its low-MIM corners
