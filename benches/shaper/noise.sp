@@ -14,7 +14,8 @@
 *   lumped lines, 20 points a decade     37.03 e- at tt
 *   bare lines                           37.67 e- at tt   46.57 e- at ss_hot
 *   full column, first cut (noise_v2)    37.0 e- at tt    46.0 e- at ss_hot
-* The lumped lines stay within 0.4% of the full column, the bare ones 1.2 to 1.8% above it.
+* The lumped loads are kept: they stay within 0.4% of the full column, while the bare
+* lines read 1.2 to 1.8% above it.
 cgn     VGN      0    11.9p
 ctn     VTN      0    5.95p
 csp     VSP      0    5.75p
