@@ -25,7 +25,7 @@ ccp     VCP      0    0.78p
 * ngspice runs no .noise under KLU, so this deck keeps the default solver.
 
 .control
-save OUT csa xbias.VBN xbias.VBP xbias.r2 xbias.VRN xbias.su
+save OUT xbias.VBN xbias.VBP xbias.r2 xbias.VRN xbias.su
 save VGN VTN VSP VCN VCP xshaper.sum xshaper.ts
 
 * working point, passed on to the later analyses
