@@ -32,11 +32,14 @@ all:
 	@$(MAKE) --no-print-directory netlists rebuilt layouts models
 
 # sizes: cells/csa/sizes.tcl and cells/csa_bias/sizes.tcl from design/csa.tcl, predicted
-# in JOBS worker processes, and cells/sf/sizes.tcl with the step prediction
-# build/sf/prediction.csv from design/sf.tcl; a file is rewritten only when its text
-# changes, so that its netlist is not rebuilt for nothing
+# in JOBS worker processes, cells/sf/sizes.tcl with the step prediction
+# build/sf/prediction.csv from design/sf.tcl, and cells/shaper/sizes.tcl and
+# cells/shaper_bias/sizes.tcl with the prediction build/shaper/prediction.csv from
+# design/shaper.tcl; a file is rewritten only when its text changes, so that its netlist
+# is not rebuilt for nothing
 sizes: tables sf-prediction
 	JOBS=$(JOBS) $(TCLSH) bin/consize size design/csa.tcl
+	$(TCLSH) bin/consize size design/shaper.tcl
 
 # sf-prediction: the source follower's sizes and step prediction alone
 sf-prediction: tables

@@ -15,8 +15,14 @@ input_level              0.8
 shaping_time             100e-9
 shaper_baseline          1.35
 load_capacitance         10e-15
-sum_parasitic            0
-output_parasitic         0
+
+# wiring of the layout from its R+C extraction (signoff run signoff/shaper.toml,
+# netlists/shaper.spice): sum to IN (beside Cc), sum to OUT (beside Cfs), the rest of
+# sum and of OUT to the supplies and bias lines
+coupling_parasitic       7.2e-15
+feedback_parasitic       3.8e-15
+sum_parasitic            9.6e-15
+output_parasitic         20.8e-15
 
 # supply and column
 supply                   1.8

@@ -13,7 +13,7 @@ package require consize
 namespace eval toy {
     variable limit 100
 }
-proc toy::evaluate {choice} {
+proc toy::evaluate {choice figure} {
     variable limit
     set a [dict get $choice x a]
     set b [dict get $choice x b]

@@ -170,4 +170,32 @@ test shaper-size-5.2 {the ramp's steady offset of the linear circuit is gain tim
     list [near [lindex $samples end] $hand 0.01] [format "%.4f %.4f" [lindex $samples end] $hand]
 } -match glob -result {1 *}
 
+# the search's figures and limits
+
+test shaper-size-6.1 {offCentre takes the worse end, in both orders} -body {
+    list [format %.4f [consize::shaper::offCentre {80 130} 100]] \
+        [format %.4f [consize::shaper::offCentre {130 80} 100]] \
+        [format %.4f [consize::shaper::offCentre {70 110} 100]]
+} -result {0.2624 0.2624 0.3567}
+
+test shaper-size-6.2 {keep: the banks' columns of two units within ten, just past and at the bound} -body {
+    set c [consize::shaper::startChoice]
+    list [consize::shaper::keep [dict replace $c banks {cc 12 cfs 6}] banks] \
+        [consize::shaper::keep [dict replace $c banks {cc 13 cfs 6}] banks] \
+        [consize::shaper::keep [dict replace $c banks {cc 12 cfs 7}] banks]
+} -result {1 0 0}
+
+test shaper-size-6.3 {keep: a pair chain shorter than six units is left out} -body {
+    set c [consize::shaper::startChoice]
+    list [consize::shaper::keep [dict replace $c pair {series 6 lines 7}] pair] \
+        [consize::shaper::keep [dict replace $c pair {series 5 lines 7}] pair]
+} -result {1 0}
+
+test shaper-size-6.4 {expand: the source's and the tail's feeders follow Cfs, two to one} -body {
+    set c [consize::shaper::expand [dict replace [consize::shaper::startChoice] banks {cc 12 cfs 6} \
+        pair {series 8 lines 8}]]
+    list [dict get $c fsp m] [dict get $c ftn m] [dict get $c mt series] [dict get $c cc m] \
+        [dict get $c dtn series] [dict get $c mtt series]
+} -result {12 24 8 12 4 4}
+
 cleanupTests

@@ -7,8 +7,10 @@
 #   steps      {role figure ...}: the steps of one pass, in order
 #   tolerance  figures within this fraction of the least count as equal
 #   passesMax  passes at most; the last must change nothing
-#   evaluate   command prefix: + choice -> dict feasible, why, text and
-#              the figures that objective reads
+#   evaluate   command prefix: + choice figure -> dict feasible, why,
+#              text and the figures that objective reads (figure: the
+#              one the step minimises, which a block may leave out of the
+#              candidate's feasibility)
 #   objective  command prefix: + figure figures -> the number minimised
 #   area       command prefix: + choice role -> the area that breaks a tie
 #              among equal figures (the least wins; a block returns its
@@ -80,7 +82,7 @@ proc consize::search::step {block choice role figure} {
     set scored {}
     set failed {}
     foreach c $all {
-        set f [{*}[dict get $block evaluate] $c]
+        set f [{*}[dict get $block evaluate] $c $figure]
         if {[dict get $f feasible]} {
             lappend scored [list $c [{*}[dict get $block objective] $figure $f] [dict get $f text]]
         } else {

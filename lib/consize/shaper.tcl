@@ -187,6 +187,8 @@ namespace eval consize::shaper {
         input_level            positive
         shaper_baseline        positive
         load_capacitance       positive
+        coupling_parasitic     number
+        feedback_parasitic     number
         sum_parasitic          number
         output_parasitic       number
         supply                 positive
@@ -728,6 +730,8 @@ proc consize::shaper::predict {tables corner pixel bias design} {
     # of the other pair device (first-order non-quasi-static transit time).
     set gmsA [expr {[dict get $pa gm] + [dict get $pa gmb]}]
     set gmsB [expr {[dict get $pb gm] + [dict get $pb gmb]}]
+    set cc [expr {$cc + [dict get $design coupling_parasitic]}]
+    set cfs [expr {$cfs + [dict get $design feedback_parasitic]}]
     set ss [dict create rout [dict get $design csa_output_resistance] cx 1e-15 cc $cc cfs $cfs \
         cs [expr {[dict get $points m1 cgg] + [dict get $pb cdd] + [dict get $points mts cdd] \
             + [dict get $design sum_parasitic]}] \
@@ -783,8 +787,13 @@ proc consize::shaper::predict {tables corner pixel bias design} {
 # ---------------------------------------------------------------------------
 
 namespace eval consize::shaper {
-    # The first cut's sizes (doc/shaper-study.md), with the pfet units at
-    # the tables' least width; the search starts here.
+    # The search starts from the first cut's sizes (doc/shaper-study.md)
+    # with the pfet units at the tables' least width and three changes that
+    # make the start meet every condition of the search: the VCP diode of
+    # six units (two left M1 at a VSD of 79 mV at ff_cold), a tail of four
+    # units (eight were out of saturation at ss_hot), and pair chains of
+    # nine units on feeders of seven and fourteen units (the peak time of
+    # 77 to 110 ns, centred).
     variable start {
         m1  {wf 2e-6    l 0.5e-6 m 6}
         m2  {wf 1e-6    l 0.5e-6 m 6}
@@ -793,23 +802,23 @@ namespace eval consize::shaper {
         cc  {w 2e-6 l 2e-6 m 8}
         cfs {w 2e-6 l 2e-6 m 4}
         cl  {w 2e-6 l 2e-6 m 1}
-        mt  {wf 0.42e-6 l 4e-6 m 1 series 8}
-        mtt {wf 0.42e-6 l 4e-6 m 1 series 8}
+        mt  {wf 0.42e-6 l 4e-6 m 1 series 9}
+        mtt {wf 0.42e-6 l 4e-6 m 1 series 4}
         mts {wf 0.55e-6 l 4e-6 m 1 series 8}
         mb1 {wf 2e-6 l 4e-6 m 1}
         mb2 {wf 2e-6 l 4e-6 m 8}
         rb  {l 10.5e-6 series 20}
         mb3 {wf 0.55e-6 l 4e-6 m 1 series 8}
         mb6 {wf 0.42e-6 l 4e-6 m 1 series 24}
-        mb8 {wf 0.55e-6 l 4e-6 m 1 series 2}
+        mb8 {wf 0.55e-6 l 4e-6 m 1 series 6}
         ms1 {wf 0.55e-6 l 4e-6 m 1 series 16}
         ms2 {wf 2e-6 l 4e-6 m 8}
         ms3 {wf 0.42e-6 l 1e-6 m 1}
         fgn {wf 0.55e-6 l 4e-6 m 6 series 8}
         dgn {wf 0.42e-6 l 4e-6 m 1 series 4}
-        ftn {wf 0.55e-6 l 4e-6 m 16 series 8}
+        ftn {wf 0.55e-6 l 4e-6 m 14 series 8}
         dtn {wf 0.42e-6 l 4e-6 m 4 series 8}
-        fsp {wf 0.42e-6 l 4e-6 m 8 series 8}
+        fsp {wf 0.42e-6 l 4e-6 m 7 series 8}
         fcp {wf 0.42e-6 l 4e-6 m 1 series 8}
         frn {wf 0.55e-6 l 4e-6 m 4 series 8}
         drn {wf 0.42e-6 l 4e-6 m 4 series 8}
@@ -819,26 +828,35 @@ namespace eval consize::shaper {
     }
 
     # the steps of one pass: the role each chooses and the figure it
-    # minimises; the MIM banks (Cc and Cfs units) for the added noise, the
-    # pair's chains for the peak time, the VCP diode's chain for headroom
+    # minimises; the pair's chains and current for the peak time, the VCP
+    # diode's chain for headroom, the tail's and the source's units and
+    # the MIM banks (Cc and Cfs units) for the added noise
     variable steps {
-        mb8 headroom tail headroom banks enc pair peak
+        pair peak mb8 headroom tail enc source enc banks enc
     }
 
     # the grid of each step: key {values}, every combination a candidate
     variable grids {
         banks {cc {6 7 8 9 10 11 12 13 14} cfs {3 4 5 6 7}}
-        pair  {series {6 7 8 9 10 11 12} m {1 2}}
+        pair  {series {6 7 8 9 10 11 12} lines {6 7 8 9 10 11 12}}
         mb8   {series {2 4 6 8 12 16}}
         tail  {wf {0.42e-6 1e-6 2e-6} series {4 6 8}}
+        source {series {8 12}}
     }
 
-    # MIM units of the three banks together at most (the layout's area)
-    variable mimUnitsMax 20
+    # the layout's MIM block: each bank in columns of mimRows units, at most
+    # mimColumnsMax columns over the nfet bands (cells/shaper/layout.tcl)
+    variable mimRows       2
+    variable mimColumnsMax 10
 
     # pair chains shorter than this move the pair towards weak inversion,
     # whose linear range (about 4 n Ut) the 20 ke- swing exceeds
     variable pairSeriesMin 6
+
+    # The chains' grids stop at twelve units: the layout's bands held the
+    # first cut's pixel (66 units) in 39.8 x 19.3 um and chains of twelve
+    # (90 units) in 39.8 x 20.0 um, while a source chain of 24 units folded
+    # into 40.3 x 20.3 um.
 
     variable tolerance 0.01
     variable passesMax 4
@@ -855,10 +873,12 @@ namespace eval consize::shaper {
 
 # Return the choices with the composite roles resolved: banks {cc cfs}
 # into the banks' units, tail {wf series} into the tail's unit, pair
-# {series m} into the pair's chains and the tail and source units (m each;
-# the source keeps half the tail's current through the bias cell's
-# ratios); the line diodes of the tail, the source and the sink take
-# their pixel device's unit.
+# {series lines} into the pair's chains and the feeders of the source's
+# line (lines units for every four Cfs units, so that the transconductor's
+# current follows Cfs and a change of the banks keeps the time constant
+# near) and of the tail's (twice as many), so that the source keeps half
+# the tail's current; the line diodes of the tail, the source and the
+# sink take their pixel device's unit.
 proc consize::shaper::expand {choice} {
     if {[dict exists $choice banks]} {
         dict set choice cc m [dict get $choice banks cc]
@@ -871,6 +891,10 @@ proc consize::shaper::expand {choice} {
         }
         dict unset choice tail
     }
+    if {[dict exists $choice source]} {
+        dict set choice mts series [dict get $choice source series]
+        dict unset choice source
+    }
     # every pixel mirror's diode in the bias cell is its unit
     foreach {device diode} {mtt dtn mts dsp m4 dgn} {
         foreach key {wf l series} {
@@ -879,9 +903,9 @@ proc consize::shaper::expand {choice} {
     }
     if {[dict exists $choice pair]} {
         dict set choice mt series [dict get $choice pair series]
-        foreach group {mtt mts} {
-            dict set choice $group m [dict get $choice pair m]
-        }
+        set lines [expr {max(1, round([dict get $choice pair lines] * [dict get $choice cfs m] / 4.0))}]
+        dict set choice fsp m $lines
+        dict set choice ftn m [expr {2 * $lines}]
         dict unset choice pair
     }
     return $choice
@@ -893,7 +917,8 @@ proc consize::shaper::startChoice {} {
     dict replace $start \
         banks [list cc [dict get $start cc m] cfs [dict get $start cfs m]] \
         tail [list wf [dict get $start mtt wf] series [dict get $start mtt series]] \
-        pair [list series [dict get $start mt series] m [dict get $start mtt m]]
+        source [list series [dict get $start mts series]] \
+        pair [list series [dict get $start mt series] lines [dict get $start fsp m]]
 }
 
 # Return the prediction of the choices at corner (memoised, as is its error).
@@ -921,24 +946,25 @@ proc consize::shaper::bounds {design} {
         iddMax [expr {[dict get $design idd_limit] * 1e6 * (1 - [dict get $design idd_margin])}]
 }
 
-# Return the worst distance of a figure's values from the geometric centre
-# of low and high, as |ln(value / centre)|.
-proc consize::shaper::offCentre {values low high} {
-    set centre [expr {sqrt($low * $high)}]
+# Return the worst distance of a figure's values from centre, as
+# |ln(value / centre)|.
+proc consize::shaper::offCentre {values centre} {
     set worst 0.0
     foreach v $values {
-        set worst [expr {max($worst, abs(log($v / $centre)))}]
+        set worst [expr {max($worst, abs(log(double($v) / $centre)))}]
     }
     return $worst
 }
 
 # Return the figures of the choices over the search corners: a dict with
-# enc (the greatest), peak and gain (the worst distance from their
-# windows' centres), headroom (the least), feasible (1 when every corner
-# has an operating point, and supply current and gain keep their
-# margins), why and text. Headroom is the figure of its own steps and of
-# the final check, so that those steps can start from a cut without it.
-proc consize::shaper::evaluate {tables corners design choice} {
+# enc (the greatest), peak (the worst distance from the shaping time, the
+# peak of an ideal CR-RC) and gain (from the centre of its window),
+# headroom (the least), feasible (1 when every corner
+# has an operating point, headroom keeps its margin, the peak time lies
+# within its limits, and supply current and gain keep their margins), why
+# and text. The step of a figure (headroom, peak) does not hold its own
+# figure as a condition.
+proc consize::shaper::evaluate {tables corners design choice {figure {}}} {
     variable searchCorners
     set bound [bounds $design]
     dict with bound {}
@@ -957,7 +983,16 @@ proc consize::shaper::evaluate {tables corners design choice} {
     lassign [consize::csa::worst $rows peak_ns min] fastCorner peakMin
     lassign [consize::csa::worst $rows peak_ns max] slowCorner peakMax
     set why {}
-    if {$idd > $iddMax} {
+    if {$figure ne "headroom" && $headroom < [dict get $design saturation_margin]} {
+        set why [format "row headroom at %s: %.3f V < %g V" $headroomCorner $headroom \
+            [dict get $design saturation_margin]]
+    } elseif {$figure eq "peak"} {
+        # the step that sets the peak time starts from wherever it lies
+    } elseif {$peakMin < [dict get $design peak_min] * 1e9} {
+        set why [format "row peak at %s: predicted %.1f ns < %g ns" $fastCorner $peakMin [expr {[dict get $design peak_min] * 1e9}]]
+    } elseif {$peakMax > [dict get $design peak_max] * 1e9} {
+        set why [format "row peak at %s: predicted %.1f ns > %g ns" $slowCorner $peakMax [expr {[dict get $design peak_max] * 1e9}]]
+    } elseif {$idd > $iddMax} {
         set why [format "row idd at %s: predicted %.3f uA > %.3f uA" $iddCorner $idd $iddMax]
     } elseif {$gainMin < $gainLow} {
         set why [format "row peak_gain at %s: predicted %.3f < %.3f" $lowCorner $gainMin $gainLow]
@@ -965,8 +1000,8 @@ proc consize::shaper::evaluate {tables corners design choice} {
         set why [format "row peak_gain at %s: predicted %.3f > %.3f" $highCorner $gainMax $gainHigh]
     }
     dict create enc $enc headroom $headroom feasible [expr {$why eq ""}] why $why \
-        peak [offCentre [list $peakMin $peakMax] $peakLow $peakHigh] \
-        gain [offCentre [list $gainMin $gainMax] $gainLow $gainHigh] \
+        peak [offCentre [list $peakMin $peakMax] [expr {[dict get $design shaping_time] * 1e9}]] \
+        gain [offCentre [list $gainMin $gainMax] [expr {sqrt($gainLow * $gainHigh)}]] \
         text [format "ENC %.1f e- (%s), peak %.1f to %.1f ns (%s, %s), gain %.3f to %.3f, headroom %.3f V (%s)" \
             $enc $encCorner $peakMin $peakMax $fastCorner $slowCorner $gainMin $gainMax $headroom $headroomCorner]
 }
@@ -980,28 +1015,32 @@ proc consize::shaper::objective {figure figures} {
     }
 }
 
-# Return 1 when the sizing keeps a candidate: the banks within
-# mimUnitsMax, the pair's chains at least pairSeriesMin long.
+# Return 1 when the sizing keeps a candidate: the banks' columns within
+# mimColumnsMax, the pair's chains at least pairSeriesMin long.
 proc consize::shaper::keep {choice role} {
-    variable mimUnitsMax
+    variable mimRows
+    variable mimColumnsMax
     variable pairSeriesMin
     set full [expand $choice]
-    set units [expr {[dict get $full cc m] + [dict get $full cfs m] + [dict get $full cl m]}]
-    expr {$units <= $mimUnitsMax && [dict get $full mt series] >= $pairSeriesMin}
+    set columns 0
+    foreach bank {cc cfs cl} {
+        incr columns [expr {([dict get $full $bank m] + $mimRows - 1) / $mimRows}]
+    }
+    expr {$columns <= $mimColumnsMax && [dict get $full mt series] >= $pairSeriesMin}
 }
 
 # Return the area measure of the role's choice, with which the least wins
 # among equal figures: MIM units of the banks; the negative gate area
-# (um2) of the tail and of the pair with its tail and source, because
-# their mismatch sets the baseline (the greatest wins); chain units.
+# (um2) of the tail, the source and the pair, because their mismatch sets
+# the baseline (the greatest wins); chain units.
 proc consize::shaper::area {choice role} {
     set full [expand $choice]
     switch -- $role {
         banks { expr {[dict get $full cc m] + [dict get $full cfs m]} }
         tail { expr {-1e12 * [dict get $full mtt wf] * [dict get $full mtt l] * [dict get $full mtt series]} }
+        source { expr {-1e12 * [dict get $full mts wf] * [dict get $full mts l] * [dict get $full mts series]} }
         pair {
-            expr {-1e12 * [dict get $full mt wf] * [dict get $full mt l] * [dict get $full mt series] \
-                * (2 + [dict get $full mtt m] + [dict get $full mts m])}
+            expr {-1e12 * [dict get $full mt wf] * [dict get $full mt l] * [dict get $full mt series]}
         }
         default { dict get $full $role series }
     }
@@ -1011,7 +1050,7 @@ proc consize::shaper::area {choice role} {
 proc consize::shaper::describe {choice role} {
     set parts {}
     dict for {key value} [dict get $choice $role] {
-        if {$key in {m series cc cfs}} {
+        if {$key in {m series cc cfs lines}} {
             lappend parts "$key $value"
         } else {
             lappend parts [format "%s %.3g" $key [expr {$value * 1e6}]]
@@ -1034,7 +1073,8 @@ proc consize::shaper::block {tables corners design} {
 
 # Size shaper and shaper_bias from the design file at path. Return a dict:
 # pixel, bias (the sizes dicts), choice, rows (the prediction at every
-# corner), checks and steps (text lines for the report).
+# corner), checks and steps (text lines for the report), misses (the rows
+# predicted to miss their limits, with corner and figure).
 proc consize::shaper::run {path tables} {
     set design [readDesign $path]
     set corners [dict create]
@@ -1046,27 +1086,44 @@ proc consize::shaper::run {path tables} {
     set pixel [pixelSizes $full]
     set bias [biasSizes $full]
 
-    # every row at every corner
+    # Every row at every corner, against the bound the sizing keeps and the
+    # limit. A row that misses its limit is written into the result rather
+    # than refused, because no candidate of the grids may meet it; the
+    # operating point and headroom are refused.
     set bound [bounds $design]
     dict with bound {}
     set rows {}
     set checks {}
+    set misses {}
     dict for {name corner} $corners {
         if {[catch {predictAt $tables $corners $name $choice $design} p]} {
             error "refused: operating point at $name: $p"
         }
         lappend rows $p
-        foreach {row figure test} [list peak peak_ns ">= $peakLow" peak peak_ns "<= $peakHigh" \
-                peak_gain peak_gain ">= $gainLow" peak_gain peak_gain "<= $gainHigh" \
-                noise enc_e "<= $encMax" idd idd_ua "<= $iddMax" \
-                headroom headroom_min_v ">= [dict get $design saturation_margin]"] {
+        if {[dict get $p headroom_min_v] < [dict get $design saturation_margin]} {
+            error [format "refused: row headroom at %s: %s has %.3f V" $name \
+                [dict get $p headroom_device] [dict get $p headroom_min_v]]
+        }
+        foreach {row figure sense kept limit} [list \
+                peak peak_ns >= $peakLow [expr {[dict get $design peak_min] * 1e9}] \
+                peak peak_ns <= $peakHigh [expr {[dict get $design peak_max] * 1e9}] \
+                peak_gain peak_gain >= $gainLow [dict get $design gain_min] \
+                peak_gain peak_gain <= $gainHigh [dict get $design gain_max] \
+                noise enc_e <= $encMax [dict get $design enc_limit] \
+                idd idd_ua <= $iddMax [expr {[dict get $design idd_limit] * 1e6}]] {
             set value [dict get $p $figure]
-            set met [expr "$value $test"]
-            lappend checks [format "%s at %s: %s = %.4g (%s)%s" $row $name $figure $value $test \
-                [expr {$met ? "" : ": short of the margin"}]]
+            if {[expr "$value $sense $kept"]} {
+                set state ""
+            } elseif {[expr "$value $sense $limit"]} {
+                set state ": within the limit, short of the margin"
+            } else {
+                set state [format ": misses the limit %s %.4g" $sense $limit]
+                lappend misses [format "%s at %s (%s = %.4g)" $row $name $figure $value]
+            }
+            lappend checks [format "%s at %s: %s = %.4g (%s %.4g)%s" $row $name $figure $value $sense $kept $state]
         }
     }
-    dict create pixel $pixel bias $bias choice $choice rows $rows checks $checks steps $lines
+    dict create pixel $pixel bias $bias choice $choice rows $rows checks $checks steps $lines misses $misses
 }
 
 # Write both sizes files under root and the prediction CSV; return the

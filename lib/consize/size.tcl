@@ -582,7 +582,9 @@ proc consize::size::block {tables corners design} {
     variable passesMax
     variable searchCorners
     dict create grids $grids steps $steps tolerance $tolerance passesMax $passesMax \
-        evaluate [list consize::size::evaluate $tables $corners $design] \
+        evaluate [list ::apply {{tables corners design choice figure} {
+            consize::size::evaluate $tables $corners $design $choice
+        }} $tables $corners $design] \
         objective consize::size::objective \
         area [list ::apply {{choice role} {consize::size::signedArea $role $choice}}] \
         describe consize::size::describe \
