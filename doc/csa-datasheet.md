@@ -36,8 +36,8 @@ The table gives every row of the locked specification (signoff/csa.limits.toml) 
 | idd | at most 10 | 8.318 | 8.794 | 9.256 | 0.1671 (40) | ff_hot | 0.3700 (3.700 %) | uA | met |
 | width | at most 40 | 37.03 | 37.03 | 37.03 | - | the bounding box of csa | 2.970 (7.425 %) | um | met |
 | height | at most 40 | 37.21 | 37.21 | 37.21 | - | the bounding box of csa | 2.790 (6.975 %) | um | met |
-| va_gain | at most 10 | 0.006244 | 0.006244 | 0.006244 | - | tt | 9.994 (99.94 %) | % | met |
-| va_rise | at most 10 | 0.1620 | 0.1620 | 0.1620 | - | tt | 9.838 (98.38 %) | % | met |
+| va_gain | at most 10 | 0.006244 | 0.006244 | 16.48 | - | ff_hot | -6.479 (-64.79 %) | % | pending (not met at every corner: the Verilog-A model is fitted at tt only (14 to 16% off at the cold and hot corners)) |
+| va_rise | at most 10 | 0.001643 | 0.1620 | 34.31 | - | sf_cold | -24.31 (-243.1 %) | % | pending (not met at every corner: the Verilog-A model is fitted at tt only (up to 34% off at the cold and hot corners)) |
 
 The rows measure the following.
 
@@ -48,8 +48,8 @@ The rows measure the following.
 - idd: supply current of one pixel: the csa cell plus its share of the column bias generator.
 - width: cell width (area at most 40 x 40 um2).
 - height: cell height (area at most 40 x 40 um2).
-- va_gain: Verilog-A model's charge gain against the transistor bench (at tt only, because the behavioural model is one model, fitted at the typical corner).
-- va_rise: Verilog-A model's rise time at 4 ke- against the transistor bench (at tt only, because the behavioural model is one model, fitted at the typical corner).
+- va_gain: Verilog-A model's charge gain against the transistor bench.
+- va_rise: Verilog-A model's rise time at 4 ke- against the transistor bench.
 
 ## 4. Stretch rows
 
@@ -110,7 +110,7 @@ Figure 4. Layout of csa (build/gds/csa.gds, the layout of the sign-off run of se
 
 Every figure above comes from the sign-off run below, read from build/signoff/csa/report.json and build/signoff/csa/spec/values.csv, except the plot of section 6.2, which comes from the device tables.
 
-- Date: 2026-12-23 14:48 UTC
-- Commit: 1fc2147
-- Sign-off: signoff 1.6c, verdict PASS
+- Date: 2026-12-23 23:10 UTC
+- Commit: 6924c89
+- Sign-off: signoff 1.6c, verdict OPEN
 - Datasheet: consize datasheet signoff/csa.toml
