@@ -14,7 +14,7 @@ namespace eval shapercut {
 # bench constants
 namespace eval shapercut {
     variable csa_rout    252e3
-    variable csa_cf      10.3e-15
+    variable csa_cf      [expr {[info exists ::env(SHAPER_CSA_CF)] ? $::env(SHAPER_CSA_CF) : 10.3e-15}]
     variable csa_rise    31.25e-9
     variable discharge   0.25e-9
     variable baseline    0.8
@@ -55,9 +55,12 @@ proc shapercut::common {corner sizes {mismatch 0} {seed 1} {column 0}} {
     if {$mismatch} {
         set header [string map {"MC_MM_SWITCH=0" "MC_MM_SWITCH=1"} $header]
     }
-    set f [open [file join $here shaper.spice] w]
+    # Written under a private name and renamed, so that parallel runs
+    # never read a half-written netlist.
+    set f [open [file join $here shaper.spice.[pid]] w]
     puts $f [netlist $sizes]
     close $f
+    file rename -force [file join $here shaper.spice.[pid]] [file join $here shaper.spice]
     join [list \
         "* shaper bench, corner [dict get $corner name]" \
         $header \

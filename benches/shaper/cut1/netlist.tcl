@@ -31,8 +31,9 @@ proc shapercut::device {name type drain gate source bulk sizes} {
     join $lines \n
 }
 
-# Return a MIM capacitor of m units.
+# Return a MIM capacitor of m units, or nothing for m = 0.
 proc shapercut::mim {name plus minus sizes} {
+    if {[dict get $sizes m] == 0} { return "" }
     format "X%-8s %-8s %-8s sky130_fd_pr__cap_mim_m3_1 W=%s L=%s m=%s" \
         $name $plus $minus [dict get $sizes w] [dict get $sizes l] [dict get $sizes m]
 }

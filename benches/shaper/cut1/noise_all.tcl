@@ -1,6 +1,6 @@
 #!/usr/bin/env tclsh
 # ---------------------------------------------------------------------------
-# noise_all.tcl    added ENC at every corner, four runs at a time
+# noise_all.tcl    added ENC at every corner, three runs at a time
 # ---------------------------------------------------------------------------
 
 set here [file dirname [file normalize [info script]]]
@@ -10,14 +10,23 @@ if {[llength $argv]} { set names $argv }
 
 set pending $names
 set running {}
-while {[llength $pending] || [llength $running]} {
-    while {[llength $pending] && [llength $running] < 4} {
+set free {2 3 4}
+while {[llength $pending] || [dict size $running]} {
+    while {[llength $pending] && [llength $free]} {
         set name [lindex $pending 0]
         set pending [lrange $pending 1 end]
-        lappend running [exec tclsh [file join $here noise.tcl] $name > [file join $here build noise_$name.out] 2>@1 &]
+        set core [lindex $free 0]
+        set free [lrange $free 1 end]
+        dict set running [exec taskset -c $core tclsh [file join $here noise.tcl] $name \
+            > [file join $here build noise_$name.out] 2>@1 &] $core
     }
     after 1000
-    set running [lmap pid $running {expr {[catch {exec kill -0 $pid}] ? [continue] : $pid}}]
+    dict for {pid core} $running {
+        if {[catch {exec kill -0 $pid}]} {
+            dict unset running $pid
+            lappend free $core
+        }
+    }
 }
 foreach name $names {
     set fh [open [file join $here build noise_$name.out]]; puts -nonewline [read $fh]; close $fh

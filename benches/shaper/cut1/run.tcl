@@ -10,24 +10,26 @@ if {$charges eq ""} { set charges {500 1000 2000 4000 8000 12000 16000 20000} }
 
 set decks [exec tclsh [file join $here tran.tcl] $corner {*}$charges]
 
-# four ngspice runs at a time on cores 2 to 5
+# three ngspice runs at a time, one each on cores 2 to 4
 set pending $decks
 set running {}
-set core 2
-while {[llength $pending] || [llength $running]} {
-    while {[llength $pending] && [llength $running] < 4} {
+set free {2 3 4}
+while {[llength $pending] || [dict size $running]} {
+    while {[llength $pending] && [llength $free]} {
         set deck [lindex $pending 0]
         set pending [lrange $pending 1 end]
+        set core [lindex $free 0]
+        set free [lrange $free 1 end]
         set log [file rootname $deck].log
-        set pid [exec ngspice -b $deck > $log 2>@1 &]
-        lappend running $pid
+        dict set running [exec taskset -c $core ngspice -b $deck > $log 2>@1 &] $core
     }
     after 200
-    set still {}
-    foreach pid $running {
-        if {![catch {exec kill -0 $pid}]} { lappend still $pid }
+    dict for {pid core} $running {
+        if {[catch {exec kill -0 $pid}]} {
+            dict unset running $pid
+            lappend free $core
+        }
     }
-    set running $still
 }
 
 # figures of each charge

@@ -2,6 +2,12 @@
 # sizes.tcl    first-cut sizes of shaper and shaper_bias
 # ---------------------------------------------------------------------------
 
+# another sizes file in place of this one
+if {[info exists ::env(SHAPER_SIZES_FILE)]} {
+    source $::env(SHAPER_SIZES_FILE)
+    return
+}
+
 set sizes {
     M1   {w 2    l 0.5  m 6}
     M2   {w 1    l 0.5  m 6}
