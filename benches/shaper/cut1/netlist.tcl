@@ -53,12 +53,17 @@ proc shapercut::resistor {name plus minus bulk sizes} {
 }
 
 # Return the shaper and shaper_bias subcircuits for the sizes dict.
+# SHAPER_MISMATCH_ONLY (shaper or shaper_bias) turns the kit's mismatch
+# off inside the other cell, to split the baseline spread between them.
 proc shapercut::netlist {sizes} {
+    set only [expr {[info exists ::env(SHAPER_MISMATCH_ONLY)] ? $::env(SHAPER_MISMATCH_ONLY) : ""}]
+    set quiet ".param mismatch_factor=0"
     set lines {}
     lappend lines "* ---------------------------------------------------------------------------"
     lappend lines "* shaper.spice    shaper and shaper_bias from the sizes dict"
     lappend lines "* ---------------------------------------------------------------------------"
     lappend lines ".subckt shaper IN OUT VBS VGN VTN VSP VCN VCP VDD VSS"
+    if {$only eq "shaper_bias"} { lappend lines $quiet }
     lappend lines "* gain stage"
     lappend lines [device M1  pfet a1  sum VDD VDD [dict get $sizes M1]]
     lappend lines [device M2  pfet OUT VCP a1  VDD [dict get $sizes M2]]
@@ -76,6 +81,7 @@ proc shapercut::netlist {sizes} {
     lappend lines ".ends shaper"
     lappend lines ""
     lappend lines ".subckt shaper_bias VGN VTN VSP VCN VCP VDD VSS"
+    if {$only eq "shaper"} { lappend lines $quiet }
     lappend lines "* PTAT core"
     lappend lines [device MB1 nfet VBN VBN VSS VSS [dict get $sizes MB1]]
     lappend lines [device MB2 nfet VBP VBN r2  VSS [dict get $sizes MB2]]

@@ -10,7 +10,7 @@ if {[llength $argv]} { set names $argv }
 
 set pending $names
 set running {}
-set free {2 3 4}
+set free [expr {[info exists ::env(SHAPER_CORES)] ? $::env(SHAPER_CORES) : {2 3 4}}]
 while {[llength $pending] || [dict size $running]} {
     while {[llength $pending] && [llength $free]} {
         set name [lindex $pending 0]

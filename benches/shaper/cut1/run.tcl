@@ -13,7 +13,7 @@ set decks [exec tclsh [file join $here tran.tcl] $corner {*}$charges]
 # three ngspice runs at a time, one each on cores 2 to 4
 set pending $decks
 set running {}
-set free {2 3 4}
+set free [expr {[info exists ::env(SHAPER_CORES)] ? $::env(SHAPER_CORES) : {2 3 4}}]
 while {[llength $pending] || [dict size $running]} {
     while {[llength $pending] && [llength $free]} {
         set deck [lindex $pending 0]
