@@ -13,7 +13,8 @@ set corner  [consize::corners::find $corners $name]
 set here    $shapercut::here
 set deck    [file join $here build startup_$name.sp]
 set wave    [file join $here build startup_$name.txt]
-set stop    [expr {$ramp + 400e-6}]
+set follow  [expr {[llength $argv] > 2 ? [lindex $argv 2] : 400e-6}]
+set stop    [expr {$ramp + $follow}]
 
 # Both supplies ramp from 0 V and every node starts at 0 V (uic).
 set text [shapercut::common $corner $sizes]
