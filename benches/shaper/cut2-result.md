@@ -120,7 +120,7 @@ The three figures are given below.
 | tt | 38.6 e- | 39.1 e- | 38.6 e- |
 | ss_hot | 49.3 e- | 49.6 e- | 49.3 e- |
 
-The one-pixel bench reads 0.3 to 0.5 e- above the column bench at these corners. The one-pixel figures at all 15 corners are in the table of section 3 (`noise_single_v3.txt`).
+The one-pixel bench reads 0.3 to 0.5 e- above the column bench at these corners, and the bench with the lumped line load gives the column figure to the first decimal. The one-pixel figures at all 15 corners are in the table of section 3 (`noise_single_v3.txt`).
 
 ## 5. Mismatch
 
