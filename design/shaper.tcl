@@ -24,6 +24,13 @@ feedback_parasitic       3.8e-15
 sum_parasitic            9.6e-15
 output_parasitic         20.8e-15
 
+# The extracted cell peaks later than the model with the wiring above: by 1.077 on the mean
+# of the 15 corners, 1.061 to 1.095 (signoff run signoff/shaper.toml on c6f212c, 90.3 to
+# 128.3 ns against 84.1 to 118.7 ns predicted), from the resistance of the long gates and
+# the chains' inner capacitance, which the model does not hold. The prediction's peak time
+# is scaled by it.
+extraction_peak_ratio    1.077
+
 # supply and column
 supply                   1.8
 column_pixels            64

@@ -85,7 +85,11 @@ test shaper-size-3.1 {a chain of eight nfet units carries an eighth of the unit'
 
 # the prediction at tt against the transistor-level schematic
 
-set predicted [consize::shaper::predict $tables $tt $pixel $bias $design]
+# The schematic has no wiring, so the prediction set against it leaves out
+# the layout's parasitics of the design file.
+set schematicDesign [dict replace $design coupling_parasitic 0 feedback_parasitic 0 \
+    sum_parasitic 0 output_parasitic 0 extraction_peak_ratio 1]
+set predicted [consize::shaper::predict $tables $tt $pixel $bias $schematicDesign]
 
 test shaper-size-4.1 {peak time, peak gain and the ramp's offset at tt against a transient of the schematic} -body {
     set qe [dict get $design charge_electrons]
@@ -196,6 +200,48 @@ test shaper-size-6.4 {expand: the source's and the tail's feeders follow Cfs, tw
         pair {series 8 lines 8}]]
     list [dict get $c fsp m] [dict get $c ftn m] [dict get $c mt series] [dict get $c cc m] \
         [dict get $c dtn series] [dict get $c mtt series]
-} -result {12 24 8 12 4 4}
+} -result {24 48 8 12 4 4}
+
+# the comparison with the sign-off's run logs
+
+# Write a run log of figures under folder/bench/corner.
+proc runLog {folder bench corner text} {
+    file mkdir [file join $folder $bench $corner]
+    set f [open [file join $folder $bench $corner run.log] w]
+    puts $f $text
+    close $f
+}
+
+set cmpDir [makeDirectory compare]
+set cmpCsv [makeFile "# generated\ncorner,peak_ns,peak_gain,offset_e,enc_e,idd_ua,baseline_v\ntt,100,1.5,250,36,1.25,1.35\n" pred.csv]
+
+test shaper-size-7.1 {compare: the prediction's error against the run logs, of both signs} -setup {
+    runLog $cmpDir shaper tt "noise line\npeak_ns = 1.1e2\npeak_gain = 1.5\noffset_e = 2.0e2\nidd_ua = 1.25\nbaseline_v = 1.35"
+    runLog $cmpDir shaper_noise tt "enc_added_e = 40"
+} -body {
+    lmap r [consize::shaper::compare $cmpCsv $cmpDir] { format "%s %.2f" [lindex $r 1] [lindex $r 4] }
+} -result {{peak_ns -9.09} {peak_gain 0.00} {offset_e 25.00} {enc_e -10.00} {idd_ua 0.00} {baseline_v 0.00}}
+
+test shaper-size-7.2 {compare: a missing run log fails} -setup {
+    file delete -force [file join $cmpDir shaper_noise]
+} -body {
+    consize::shaper::compare $cmpCsv $cmpDir
+} -returnCodes error -match glob -result {*shaper_noise/tt/run.log: no such run log}
+
+test shaper-size-7.3 {compare: a garbled figure fails} -setup {
+    runLog $cmpDir shaper_noise tt "enc_added_e = nan"
+} -body {
+    consize::shaper::compare $cmpCsv $cmpDir
+} -returnCodes error -match glob -result {*run.log: enc_added_e = 'nan' is not a number}
+
+test shaper-size-7.4 {compare: a figure the log lacks fails} -setup {
+    runLog $cmpDir shaper_noise tt "onoise = 1e-3"
+} -body {
+    consize::shaper::compare $cmpCsv $cmpDir
+} -returnCodes error -match glob -result {*run.log: no figure enc_added_e}
+
+test shaper-size-7.5 {readPrediction: a short line fails} -body {
+    consize::shaper::readPrediction [makeFile "corner,peak_ns\ntt\n" short.csv]
+} -returnCodes error -match glob -result {*short.csv: a line of 1 fields under a header of 2}
 
 cleanupTests

@@ -2,7 +2,8 @@
 
 consize sizes pixel front-ends on SKY130 by the gm/ID method, in Tcl 8.6 driving ngspice 45,
 and proves itself on blocks that are laid out and signed off: a charge-sensitive amplifier (CSA)
-first, the pixel's source-follower buffer second. One sizes file per cell
+first, the pixel's source-follower buffer second, the CR-RC shaper after the CSA third. One
+sizes file per cell
 (`cells/<cell>/sizes.tcl`, format in `doc/sizes-format.md`) is the single source of both the
 schematic netlist and the layout.
 
@@ -11,15 +12,17 @@ schematic netlist and the layout.
 Two commands set up and check a fresh machine with the tools of section 4:
 
     make              the main job: the 30 device tables, the sizes of csa and csa_bias from
-                      design/csa.tcl and of sf from design/sf.tcl (with its step prediction,
-                      build/sf/prediction.csv), netlists, rebuilt netlists, layouts (GDS), LEF
-                      and the compiled Verilog-A model (build/osdi/csa.osdi, by OpenVAF)
+                      design/csa.tcl, of sf from design/sf.tcl (with its step prediction,
+                      build/sf/prediction.csv) and of shaper and shaper_bias from
+                      design/shaper.tcl (with their prediction, build/shaper/prediction.csv),
+                      netlists, rebuilt netlists, layouts (GDS), LEF and the compiled
+                      Verilog-A model (build/osdi/csa.osdi, by OpenVAF)
     make test         the tcltest suites; the last line is `N passed, M failed`
 
 `bash .ci/run` is what CI runs: it installs tcllib and gnuplot-nox (apt-get), runs `make`,
 `make check-layout`, `make test`, `signoff run signoff/csa.toml`, `consize predict
---compare`, `consize datasheet signoff/csa.toml --check` and `signoff run signoff/sf.toml`,
-and prints `signoff/pending`.
+--compare`, `consize datasheet signoff/csa.toml --check`, `signoff run signoff/sf.toml` and
+`signoff run signoff/shaper.toml`, and prints `signoff/pending`.
 Where `$PYTHON_EXE` is unset or lacks KLayout's modules or NumPy, it first installs the
 `klayout` and `numpy` packages from PyPI into a virtual environment under `build/venv`.
 Two studies run outside CI, each writing its report: `make crossings` runs the pulse bench at the
@@ -41,7 +44,8 @@ direct runs), `predict` (the CSA's figures at every
 corner from the tables and `design/csa.tcl`), `breakdown` (the ENC of every device of the noise
 bench) and `size` (both sizes files from `design/csa.tcl`: every device of csa and csa_bias
 chosen from the tables, each row checked at its own worst corners; `doc/design-study.md`
-section 7), `datasheet` and `sf` are built. `sf` sizes the source follower and its reset
+section 7; with design/shaper.tcl the shaper's and shaper_bias's, doc/shaper-study.md
+section 3), `datasheet` and `sf` are built. `sf` sizes the source follower and its reset
 device from the tables and `design/sf.tcl`, writes `cells/sf/sizes.tcl` and predicts the
 follower's gain and the two time constants of its step at every corner
 (`build/sf/prediction.csv`, read by the step bench's post script; `make sf-prediction` runs
@@ -96,13 +100,16 @@ later blocks, which are not built, so no release can be cut. `doc/csa-datasheet.
     checks/            layout checks in KLayout Python (layout_features.py)
     design/csa.tcl     the specification inputs of the CSA (detector, shaping, supply, currents)
     design/sf.tcl      the inputs of the source follower (pixel and line capacitance, currents)
+    design/shaper.tcl  the inputs of the shaper (the CSA's output, shaping, wiring, margins)
     lib/consize/       the Tcl package (namespace consize::): netlist.tcl, spice.tcl (ngspice
                        runs), characterise.tcl, lookup.tcl and tablecheck.tcl (device
                        tables), worker.tcl (the sizing's workers), corners.tcl
                        (sign-off corners), csa.tcl (prediction), breakdown.tcl (ENC per
                        device), size.tcl (sizing), layout.tcl (Magic), inl.tcl (INL and
                        recovery linearity), datasheet.tcl (the datasheet) with
-                       layout_png.py (its KLayout picture), sf.tcl (source follower)
+                       layout_png.py (its KLayout picture), sf.tcl (source follower),
+                       search.tcl (the sizing search that csa and shaper share),
+                       shaper.tcl (the shaper's prediction and sizing)
     cells/<cell>/      every view of a cell: sizes.tcl, <cell>.spice, layout.tcl, <cell>.sym
                        (xschem), csa.va (Verilog-A)
     lef/               committed LEF views, compared with the rebuilt ones by signoff
@@ -110,19 +117,23 @@ later blocks, which are not built, so no release can be cut. `doc/csa-datasheet.
                        fe55, psrr, va (cell against model, with va_fit.py); the reports of
                        the two studies
     benches/sf/        step.sp (the double RC step) and step_post.tcl (against the prediction)
-    benches/shaper/    cut1/: the shaper's first hand-sized schematic cut and its decks (study,
-                       outside CI; doc/shaper-study.md)
-    signoff/           csa.toml, crossings.toml (the crossing corners), the locked
-                       csa.limits.toml, sf.limits.toml and shaper.limits.toml, sf.toml,
-                       pending
+    benches/shaper/    the shaper's sign-off decks: pulse.sp and pulse_hi.sp (one include,
+                       pulse.inc, with pulse_post.tcl for the INL), noise.sp, startup.sp and
+                       bench.inc (the circuit they share); prediction_report.tcl (the
+                       prediction against a sign-off run); cut1/: the hand-sized cuts 1 and
+                       2 and their study decks (outside CI; cut2-result.md)
+    signoff/           csa.toml, crossings.toml (the crossing corners), sf.toml,
+                       shaper.toml, the locked csa.limits.toml, sf.limits.toml,
+                       shaper.limits.toml, disc.limits.toml, trimbit.limits.toml and
+                       pixel.limits.toml, pending
     tests/             tcltest suites (*.test, run by tests/run.tcl), cases/ (with
                        layout_cases.py, which writes the layout check's GDS cases at test
                        time), faults/ (planted faults, applied to a copy by signoff);
                        tests/misses.txt would list known failing tests with their reasons
                        (there are none)
-    doc/               design study, sf study, shaper study, design review table, budget,
-                       device tables, prediction and csa-datasheet.md with its plots
-                       (generated), formats
+    doc/               design study, sf study, shaper study and shaper layout, design review
+                       table, budget, device tables, layout library, prediction and
+                       csa-datasheet.md with its plots (generated), formats
     build/             everything built (tables/, runs/ of failed ngspice runs); ignored by git
 
 ## 4. Tools
