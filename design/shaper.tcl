@@ -11,8 +11,7 @@ csa_rise                 25e-9
 discharge_current        0.25e-9
 input_level              0.8
 
-# shaping and output
-shaping_time             100e-9
+# output
 shaper_baseline          1.35
 load_capacitance         10e-15
 
@@ -54,7 +53,7 @@ gain_margin              0.02
 enc_limit                40
 enc_margin               0.08
 idd_limit                2e-6
-idd_margin               0.075
+idd_margin               0.05
 saturation_margin        0.0
 
 # MIM unit of the banks Cc, Cfs and CL

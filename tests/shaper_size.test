@@ -49,10 +49,10 @@ test shaper-size-1.2 {solve: a singular system fails} -body {
 # the design file
 
 test shaper-size-2.1 {a design file without a key fails, naming it} -body {
-    set text [string map {"shaping_time             100e-9" ""} \
+    set text [string map {"discharge_current        0.25e-9" ""} \
         [viewFile [file join $root design shaper.tcl]]]
-    consize::shaper::readDesign [makeFile $text noshaping.tcl]
-} -returnCodes error -match glob -result {*noshaping.tcl: missing key 'shaping_time'}
+    consize::shaper::readDesign [makeFile $text nodischarge.tcl]
+} -returnCodes error -match glob -result {*nodischarge.tcl: missing key 'discharge_current'}
 
 test shaper-size-2.2 {a garbled value fails, naming the key} -body {
     set text [string map {"csa_rise                 25e-9" "csa_rise                 fast"} \

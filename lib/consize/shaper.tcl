@@ -179,7 +179,6 @@ proc consize::shaper::biasSizes {choice} {
 namespace eval consize::shaper {
     # design inputs: key -> kind
     variable designKeys {
-        shaping_time           positive
         csa_capacitance        positive
         csa_output_resistance  positive
         csa_rise               positive
@@ -789,7 +788,7 @@ proc consize::shaper::predict {tables corner pixel bias design} {
 # ---------------------------------------------------------------------------
 
 namespace eval consize::shaper {
-    # The search starts from the first cut's sizes (doc/shaper-study.md)
+    # The search starts from the first cut's sizes (benches/shaper/cut1-result.md)
     # with the pfet units at the tables' least width and three changes that
     # make the start meet every condition of the search: the VCP diode of
     # six units (two left M1 at a VSD of 79 mV at ff_cold), a tail of four
@@ -962,8 +961,8 @@ proc consize::shaper::offCentre {values centre} {
 }
 
 # Return the figures of the choices over the search corners: a dict with
-# enc (the greatest), peak (the worst distance from the shaping time, the
-# peak of an ideal CR-RC) and gain (from the centre of its window),
+# enc (the greatest), peak and gain (the worst distance from the centres
+# of their windows),
 # headroom (the least), feasible (1 when every corner
 # has an operating point, headroom keeps its margin, the peak time lies
 # within its limits, and supply current and gain keep their margins), why
@@ -987,25 +986,30 @@ proc consize::shaper::evaluate {tables corners design choice {figure {}}} {
     lassign [consize::csa::worst $rows peak_gain max] highCorner gainMax
     lassign [consize::csa::worst $rows peak_ns min] fastCorner peakMin
     lassign [consize::csa::worst $rows peak_ns max] slowCorner peakMax
+    # the first condition that fails, the step's own figure left out
+    set peakLimitLow [expr {[dict get $design peak_min] * 1e9}]
+    set peakLimitHigh [expr {[dict get $design peak_max] * 1e9}]
     set why {}
-    if {$figure ne "headroom" && $headroom < [dict get $design saturation_margin]} {
-        set why [format "row headroom at %s: %.3f V < %g V" $headroomCorner $headroom \
-            [dict get $design saturation_margin]]
-    } elseif {$figure eq "peak"} {
-        # the step that sets the peak time starts from wherever it lies
-    } elseif {$peakMin < [dict get $design peak_min] * 1e9} {
-        set why [format "row peak at %s: predicted %.1f ns < %g ns" $fastCorner $peakMin [expr {[dict get $design peak_min] * 1e9}]]
-    } elseif {$peakMax > [dict get $design peak_max] * 1e9} {
-        set why [format "row peak at %s: predicted %.1f ns > %g ns" $slowCorner $peakMax [expr {[dict get $design peak_max] * 1e9}]]
-    } elseif {$idd > $iddMax} {
-        set why [format "row idd at %s: predicted %.3f uA > %.3f uA" $iddCorner $idd $iddMax]
-    } elseif {$gainMin < $gainLow} {
-        set why [format "row peak_gain at %s: predicted %.3f < %.3f" $lowCorner $gainMin $gainLow]
-    } elseif {$gainMax > $gainHigh} {
-        set why [format "row peak_gain at %s: predicted %.3f > %.3f" $highCorner $gainMax $gainHigh]
+    foreach {own failed text} [list \
+            headroom [expr {$headroom < [dict get $design saturation_margin]}] \
+                [format "row headroom at %s: %.3f V < %g V" $headroomCorner $headroom [dict get $design saturation_margin]] \
+            peak [expr {$peakMin < $peakLimitLow}] \
+                [format "row peak at %s: predicted %.1f ns < %g ns" $fastCorner $peakMin $peakLimitLow] \
+            peak [expr {$peakMax > $peakLimitHigh}] \
+                [format "row peak at %s: predicted %.1f ns > %g ns" $slowCorner $peakMax $peakLimitHigh] \
+            idd [expr {$idd > $iddMax}] \
+                [format "row idd at %s: predicted %.3f uA > %.3f uA" $iddCorner $idd $iddMax] \
+            gain [expr {$gainMin < $gainLow}] \
+                [format "row peak_gain at %s: predicted %.3f < %.3f" $lowCorner $gainMin $gainLow] \
+            gain [expr {$gainMax > $gainHigh}] \
+                [format "row peak_gain at %s: predicted %.3f > %.3f" $highCorner $gainMax $gainHigh]] {
+        if {$failed && $own ne $figure} {
+            set why $text
+            break
+        }
     }
     dict create enc $enc headroom $headroom feasible [expr {$why eq ""}] why $why \
-        peak [offCentre [list $peakMin $peakMax] [expr {[dict get $design shaping_time] * 1e9}]] \
+        peak [offCentre [list $peakMin $peakMax] [expr {sqrt($peakLow * $peakHigh)}]] \
         gain [offCentre [list $gainMin $gainMax] [expr {sqrt($gainLow * $gainHigh)}]] \
         text [format "ENC %.1f e- (%s), peak %.1f to %.1f ns (%s, %s), gain %.3f to %.3f, headroom %.3f V (%s)" \
             $enc $encCorner $peakMin $peakMax $fastCorner $slowCorner $gainMin $gainMax $headroom $headroomCorner]

@@ -1,6 +1,6 @@
 # Shaper cut 2: result
 
-Cut 2 keeps the circuit of cut 1 (`doc/shaper-study.md`) and changes only device sizes. Its
+Cut 2 keeps the circuit of cut 1 (`benches/shaper/cut1-result.md`) and changes only device sizes. Its
 sizes are in `benches/shaper/cut1/sizes_cut2.tcl`, and every figure below comes from a result
 file beside it, made at commit 688edac (sizes and scripts) or be20efb (the same sizes, two
 more environment switches) with the commands of section 9. Cut 2 does not meet every target

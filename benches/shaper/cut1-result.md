@@ -1,4 +1,4 @@
-# Shaper and shaper_bias: design study
+# Shaper cut 1: result
 
 This study holds the first schematic cut of the shaper and its bias cell, sized by hand and
 simulated on the kit's models at the 15 corners of `signoff/shaper.limits.toml`. It was made
