@@ -53,7 +53,7 @@ gain_margin              0.02
 enc_limit                40
 enc_margin               0.08
 idd_limit                2e-6
-idd_margin               0.05
+idd_margin               0.075
 saturation_margin        0.0
 
 # MIM unit of the banks Cc, Cfs and CL

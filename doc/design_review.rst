@@ -152,11 +152,13 @@ signoff/sf.toml`` on commit cfced94 (doc/sf-study.md).
        e tau I_d referred to charge, about 424 e- at 0.25 nA and 100 ns, for the 13 us of a
        20 ke- recovery.
      - high
-     - The closed form is in the prediction's library (consize::shaper::recoveryOffsetCharge,
-       424.15 e- by hand at 0.25 nA and 100 ns). The shaper bench that prints the offset and
-       the pixel row hit.dead_us are not built yet.
-     - tests/shaper.test (hand value, ideal ramp in ngspice); later the shaper's ramp bench and
-       hit.dead_us in the pixel
+     - The shaper's prediction holds the offset at every corner (offset_e from the model's ramp
+       response, offset_closed_e from e tau I_d at the predicted peak time), and the shaper
+       bench prints it from the extracted cell (offset_e, doc/shaper-study.md section 6). The
+       pixel row hit.dead_us is not built yet.
+     - tests/shaper.test (hand value, ideal ramp in ngspice); tests/shaper_size.test
+       (shaper-size-4.1 against the schematic, 5.2 against a hand value); the shaper bench;
+       later hit.dead_us in the pixel
    * - P3
      - A plain operating point of a 6T cell settles at its metastable point (Q = QB = 0.80 V)
        and measures an undefined trim code.
@@ -168,16 +170,20 @@ signoff/sf.toml`` on commit cfced94 (doc/sf-study.md).
      - A weak-inversion transconductor on a temperature-flat current moves the shaper's peak
        from 73 to 134 ns over the corners, against the 80 to 120 ns row.
      - high
-     - Planned: shaper_bias makes a current proportional to absolute temperature with a
-       start-up path shown from a zero start at every corner. Not built yet.
-     - the shaper's peak-time row at the 15 corners (shaper cells; signoff/pending shaper:*)
+     - Built: shaper_bias makes a current proportional to absolute temperature (a weak-inversion
+       pair over res_xhigh_po) with a start-up path, shown from a zero start at every corner by
+       the startup bench. The peak time still spreads by a ratio of about 1.43 over the corners,
+       most of it the MIM corner of Cfs (1.37 from low to high) that signoff pairs with the
+       resistor corner; the sizing centres it in the window (doc/shaper-study.md section 7).
+     - the shaper's peak row at the 15 corners; the startup row
    * - P5
      - The later sign-offs would not fit CI on two cores if every netlist held the CSA and the
        pixel repeated every block's rows.
      - medium
      - Each later block's own benches drive it from ideal sources that reproduce the block
-       before it; the chain is judged once, in the pixel. The CI run of commit a772d22 took
-       34 min 37 s on two cores with the CSA and the source follower.
+       before it; the chain is judged once, in the pixel. The shaper's sign-off does so, but it
+       costs about 50 CPU-minutes on the R+C netlists, most of it the bias cell's 8,700
+       resistors (doc/budget.md section 4), against the 8 of its allocation: not met.
      - doc/budget.md; the measured CI time at every landing
 
 3. Rows found by reading what landed

@@ -18,6 +18,13 @@ xbias   VGN VTN VSP VCN VCP vddb 0 shaper_bias
 xshaper IN OUT VBS VGN VTN VSP VCN VCP vdds 0 shaper
 cdisc   OUT      0    10f
 
+* The working point's search starts here. From no start it was seen to step the resistor's
+* body model out of range at four corners (an ngspice error voids the run) before gmin
+* stepping found the point. The transient starts from 0 V (uic), which these leave alone.
+.nodeset v(xbias.VBN)=0.51 v(xbias.VBP)=0.57 v(xbias.r2)=0.07 v(xbias.VRN)=0.74 v(xbias.su)=0.02
+.nodeset v(VGN)=0.88 v(VTN)=0.94 v(VSP)=0.43 v(VCN)=0.89 v(VCP)=0.76
+.nodeset v(OUT)=1.35 v(xshaper.sum)=0.91 v(xshaper.ts)=0.44
+
 .options klu
 
 .control

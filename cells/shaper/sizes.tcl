@@ -14,6 +14,6 @@ devices {
     cl    {model sky130_fd_pr__cap_mim_m3_1 p OUT n VSS w 2e-06 l 2e-06 m 1 role load}
     mt1   {model sky130_fd_pr__nfet_01v8 d VDD g OUT s ts b VSS wf 4.2e-07 l 4e-06 m 1 series 6 role pair}
     mt2   {model sky130_fd_pr__nfet_01v8 d sum g VBS s ts b VSS wf 4.2e-07 l 4e-06 m 1 series 6 role pair}
-    mtt   {model sky130_fd_pr__nfet_01v8 d ts g VTN s VSS b VSS wf 4.2e-07 l 4e-06 m 1 series 4 role tail}
+    mtt   {model sky130_fd_pr__nfet_01v8 d ts g VTN s VSS b VSS wf 4.2e-07 l 4e-06 m 1 series 6 role tail}
     mts   {model sky130_fd_pr__pfet_01v8 d sum g VSP s VDD b VDD wf 5.5e-07 l 4e-06 m 1 series 12 role source}
 }

@@ -16,11 +16,11 @@ devices {
     mb8   {model sky130_fd_pr__pfet_01v8 d VCP g VCP s VDD b VDD wf 5.5e-07 l 4e-06 m 1 series 6 role diode}
     mb9   {model sky130_fd_pr__pfet_01v8 d VGN g VBP s VDD b VDD wf 5.5e-07 l 4e-06 m 6 series 8 role feeder}
     mb10  {model sky130_fd_pr__nfet_01v8 d VGN g VGN s VSS b VSS wf 4.2e-07 l 4e-06 m 1 series 4 role diode}
-    mb11  {model sky130_fd_pr__pfet_01v8 d VTN g VBP s VDD b VDD wf 5.5e-07 l 4e-06 m 36 series 8 role feeder}
-    mb12  {model sky130_fd_pr__nfet_01v8 d VTN g VTN s VSS b VSS wf 4.2e-07 l 4e-06 m 8 series 4 role diode}
+    mb11  {model sky130_fd_pr__pfet_01v8 d VTN g VBP s VDD b VDD wf 5.5e-07 l 4e-06 m 32 series 8 role feeder}
+    mb12  {model sky130_fd_pr__nfet_01v8 d VTN g VTN s VSS b VSS wf 4.2e-07 l 4e-06 m 8 series 6 role diode}
     mb15  {model sky130_fd_pr__pfet_01v8 d VRN g VBP s VDD b VDD wf 5.5e-07 l 4e-06 m 8 series 8 role feeder}
     mb16  {model sky130_fd_pr__nfet_01v8 d VRN g VRN s VSS b VSS wf 4.2e-07 l 4e-06 m 8 series 8 role diode}
-    mb13  {model sky130_fd_pr__nfet_01v8 d VSP g VRN s VSS b VSS wf 4.2e-07 l 4e-06 m 18 series 8 role feeder}
+    mb13  {model sky130_fd_pr__nfet_01v8 d VSP g VRN s VSS b VSS wf 4.2e-07 l 4e-06 m 16 series 8 role feeder}
     mb14  {model sky130_fd_pr__pfet_01v8 d VSP g VSP s VDD b VDD wf 5.5e-07 l 4e-06 m 8 series 12 role diode}
     md1   {model sky130_fd_pr__nfet_01v8 d VSS g VBN s VSS b VSS wf 2e-06 l 4e-06 m 20 role filter}
     md2   {model sky130_fd_pr__pfet_01v8 d VDD g VBP s VDD b VDD wf 2e-06 l 4e-06 m 20 role filter}
