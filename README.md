@@ -81,18 +81,26 @@ release can be cut.
 
 The cells csa and csa_bias pass DRC, LVS, extraction, the LEF and rebuilt-view checks and the
 seven planted faults (two of them caught by `make check-layout`), and every binding row of
-`signoff/csa.limits.toml` is met on the R+C extracted netlists (Magic's wire resistance and
-capacitance, `parasitics = "rc"` for both cells) at all 15 corners and over 40 mismatch
-samples, the rows `va_gain` and `va_rise` at tt. The last line of `signoff run
-signoff/csa.toml` on commit 1fc2147 is `SIGNOFF PASS csa: 8 passed; not applicable: goals`.
-Two stretch rows miss (baseline_spread and psrr); they gate nothing.
+`signoff/csa.limits.toml` but two is met on the R+C extracted netlists (Magic's wire resistance
+and capacitance, `parasitics = "rc"` for both cells) at all 15 corners and over 40 mismatch
+samples. The locked rows `va_gain` and `va_rise` now hold at every corner; the Verilog-A model,
+fitted at tt, misses them by up to 16.5% and 34.3% at the cold and hot corners, so they stand on
+`signoff/pending`. `signoff run signoff/csa.toml` on commit 6924c89 ends `SIGNOFF OPEN csa`.
+`doc/csa-datasheet.md` gives every figure of that run, and `doc/design-study.md` the design and
+the runs behind it.
 
 The cell sf passes DRC, LVS, R+C extraction, LEF, the rebuilt views and its planted fault, and
 its locked row pulse_match is met at all 15 corners: `signoff run signoff/sf.toml` on commit
 cfced94 ends `SIGNOFF PASS sf: 8 passed; not applicable: goals`. Its stretch row fit_tau misses
-at two corners (doc/sf-study.md section 5). `signoff/pending` still holds the shaper and the
-later blocks, which are not built, so no release can be cut. `doc/csa-datasheet.md` gives every figure of that run, and
-`doc/design-study.md` the design and the runs behind it.
+at two corners (doc/sf-study.md section 5).
+
+The cells shaper and shaper_bias pass DRC, LVS, R+C extraction, LEF, the rebuilt views and the
+planted fault cfs_doubled, and meet peak gain, INL, supply current (corners and samples),
+baseline spread and area. `signoff run signoff/shaper.toml` on commit 6a4d83f missed the peak
+time at ss_cold (120.25 ns against 120), the added noise at ss_hot and sf_hot (43.9 e- against
+40) and the project's start-up row at four corners; with those rows on `signoff/pending` it
+ends `SIGNOFF OPEN` (doc/shaper-study.md). `signoff/pending` also holds the discriminator, the
+trim bits and the pixel, which are not built, so no release can be cut.
 
 ## 3. Layout of the repository
 

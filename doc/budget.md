@@ -188,3 +188,29 @@ cases (`taskset -c 6,7 tclsh tests/run.tcl tests/size.test`).
 `make mc500` and `make crossings` run outside CI. On commit 61fe00a, beside a CI run on two
 other cores of this machine, the 500-sample run of op took 3 min 0 s on four cores, those of
 pulse and noise about 7 and 8 min on six, and the 24 crossing cases about 1.5 min on six.
+
+## 8. The shaper's sign-off
+
+`signoff run signoff/shaper.toml` runs the shaper and shaper_hi decks and the noise and startup
+decks at the 15 corners, the shaper deck over 40 samples at tt (the working point alone) and,
+for the fault cfs_doubled, the shaper deck at the 15 corners again: 115 runs. On commit 6a4d83f,
+on cores 2 to 7 of this machine, it took 8 min 22 s of wall time and 45 min 18 s of user CPU;
+its spec stage took 387 s and the fault 115 s. The time between a run's deck and its log gives
+each run's cost (one thread, six runs at a time, commit 71e49a9's sizes).
+
+| bench | s a run, tt | s a run, ss_cold | runs |
+|---|---|---|---|
+| shaper | 37 | 44 | 15 + 15 (fault) |
+| shaper, one mismatch sample | 3 | | 40 |
+| shaper_hi | 38 | 43 | 15 |
+| shaper_noise | 32 | 89 | 15 |
+| startup | 53 | 55 | 15 |
+
+The R+C netlist of shaper_bias holds about 8,700 resistors (commit c6f212c, whose bias cell was
+smaller: 6,785), against 794 in the shaper, and it sets the cost: on the schematic the same decks
+ran in 2.7, 1.0 and 2.0 s. On two cores the sign-off would take about 23 minutes against the 4
+of architecture 11.5, so CI on two cores is not expected to end within 60 minutes with csa
+(about 26 minutes with the va bench at every corner), sf and the shaper; the two-core run was
+not made for this landing. The first cuts are the bias cell's resistor count (the CSA's fell
+from 28,000 to 3,955 resistors with denser tap contacts) and one deck for the shaper and
+shaper_hi figures.

@@ -44,12 +44,12 @@ that run), as units in series times parallel units.
 | m2, m3 | cascodes | pfet, nfet | 1 / 0.5, 1 / 1 | 1 x 6 each |
 | m4 | sink | nfet | 0.42 / 4 | 4 x 4 |
 | mt1, mt2 | transconductor pair | nfet | 0.42 / 4 | 6 x 1 each |
-| mtt | tail | nfet | 0.42 / 4 | 4 x 1 |
+| mtt | tail | nfet | 0.42 / 4 | 6 x 1 |
 | mts | source into sum | pfet | 0.55 / 4 | 12 x 1 |
 | cc, cfs, cl | MIM banks | cap_mim_m3_1 | 2 x 2 | 8, 4, 1 units |
-| mb11, mb12 | VTN feeder and diode | pfet, nfet | 0.55 / 4, 0.42 / 4 | 8 x 36, 4 x 8 |
+| mb11, mb12 | VTN feeder and diode | pfet, nfet | 0.55 / 4, 0.42 / 4 | 8 x 32, 6 x 8 |
 | mb15, mb16 | VRN feeder and diode | pfet, nfet | 0.55 / 4, 0.42 / 4 | 8 x 8, 8 x 8 |
-| mb13, mb14 | VSP feeder and diode | nfet, pfet | 0.42 / 4, 0.55 / 4 | 8 x 18, 12 x 8 |
+| mb13, mb14 | VSP feeder and diode | nfet, pfet | 0.42 / 4, 0.55 / 4 | 8 x 16, 12 x 8 |
 | mb8 | VCP diode | pfet | 0.55 / 4 | 6 x 1 |
 
 The other bias devices keep the first cut's sizes (benches/shaper/cut1-result.md section 1.2)
@@ -125,9 +125,9 @@ every row is checked at the 15 corners. A row predicted to miss its limit is pri
 (`predicted to miss its limit: ...`) and the sizes are written, because no candidate of the
 grids meets it. The run takes about 3.5 minutes on one core.
 
-The prediction of these sizes misses the added-noise row at ss_hot (47.6 e-), sf_hot (48.4 e-)
-and three fast corners (40.1 to 40.4 e-). Every candidate whose added noise was lower either
-left the peak-time window (larger banks) or the supply current (more transconductor current).
+The prediction of these sizes misses the added-noise row at ss_hot (45.2 e-) and sf_hot
+(46.0 e-). Every candidate whose added noise was lower either left the peak-time window (larger
+banks) or the supply current (more transconductor current).
 
 ## 4. Benches
 
@@ -150,15 +150,82 @@ undershoot_hi (stretch) and startup (at most 150 us at every corner).
 
 ## 5. Sign-off
 
-FIGURES_SIGNOFF
+`signoff run signoff/shaper.toml` on commit 6a4d83f (cores 2 to 7 of this machine, 8 min
+22 s wall, 45 min of CPU) passed DRC, LVS, R+C extraction, LEF, the rebuilt views, the lock and
+the planted fault cfs_doubled (peak_gain 0.80 to 0.83 V/V with Cfs doubled), and ended `SIGNOFF FAIL` on three
+spec rows: peak, noise and the project's startup row. With the rows of signoff/pending that name
+them, the verdict is OPEN. The table gives every row on the R+C extracted netlists: the least
+and greatest over the 15 corners, or the sample statistic.
+
+| row | limit | least | greatest | worst corner | status |
+|---|---|---|---|---|---|
+| peak (ns) | 80 to 120 | 84.25 | 120.25 | ss_cold | missed by 0.25 ns |
+| peak_gain (V/V) | 1.25 to 1.75 | 1.394 | 1.480 | ff_cold | met |
+| gain_window (V/V, project) | 1.32 to 1.66 | 1.394 | 1.480 | ff_cold | met |
+| inl (% of full scale) | at most 2 | 0.112 | 0.813 | sf_cold | met |
+| inl_hi (%, project) | at most 2 | 0.184 | 1.165 | sf_cold | met |
+| noise (e- rms) | at most 40 | 28.2 | 43.87 | sf_hot | missed at ss_hot (43.3) and sf_hot |
+| idd (uA) | at most 2 | 0.907 | 1.776 | ss_hot | met |
+| idd_samples (uA, 40 samples at tt) | at most 2 | 1.209 | 1.365 | sample 10 | met |
+| baseline_spread (V, sigma of 40 samples) | at most 0.005 | | 0.00494 | tt | met, 1.3% margin |
+| width, height (um) | 40, 20 | | 39.38 x 19.36 | | met |
+| undershoot (%, stretch) | at most 5 | 1.31 | 2.19 | sf_hot | met |
+| undershoot_hi (%, stretch) | at most 5 | 1.20 | 1.87 | fs_hot | met |
+| startup (us, project) | at most 150 | 128.0 | 157.7 | ss_cold | missed at ss, sf, ss_cold, sf_cold |
+
+The ramp's offset during the CSA's discharge is 175 e- (ff_cold) to 317 e- (ss_cold, tt_hot)
+referred to charge, 0.5 to 0.65 of the closed form e tau I_d at the measured peak time. Every
+corner's core settles from a zero start; the slowest, ss_cold, in 158 us after the supply ramp.
+shaper_bias is 46.8 x 178.9 um (8,400 um2, one per column).
 
 ## 6. Prediction against the benches
 
-FIGURES_PREDICTION
+doc/shaper-prediction.md (written by `tclsh benches/shaper/prediction_report.tcl
+build/shaper/prediction.csv build/signoff/shaper/spec 6a4d83f`) sets the prediction of
+`consize size design/shaper.tcl` against that run at every corner. The errors are:
+
+| figure | error over the 15 corners |
+|---|---|
+| peak time | -2.5% (ss_hot) to +0.6% |
+| peak gain | -2.4% to -0.1% |
+| ramp offset | -6.9% to -2.9% |
+| added noise | +4.3% to +9.3% (the prediction reads high) |
+| supply current | +1.7% to +3.8% |
+| baseline | within 8 mV |
+
+The peak time's agreement holds the calibration of extraction_peak_ratio (section 3.1), which
+was taken from the sign-off of other sizes (commit c6f212c); at these sizes it moved by at most
+2.5%.
 
 ## 7. What misses, and the attempts
 
-FIGURES_MISSES
+Three rows stay on signoff/pending with the figures above.
+
+- **Added noise at ss_hot and sf_hot.** These corners have the low resistor at 85 C, so the PTAT
+  core carries 63 nA against 45 nA at tt, and every current of the transconductor rises by 40%.
+  By the prediction's breakdown the tail chain (a quarter of its noise current reaches `sum`)
+  gives the most, then the pair devices and the source. The noise falls as one over the square
+  root of the banks' capacitance when the transconductor's current follows Cfs, but the peak
+  time's spread then grows (a larger share of the peak is Cfs / gm_f, which the MIM corner
+  moves), and a bank of 10 and 5 units already left 120 ns at ss_cold in the prediction. Three
+  recorded attempts: the first cut (46.0 e- at ss_hot on the schematic,
+  benches/shaper/cut1-result.md), the second cut (49.3 e-, benches/shaper/cut2-result.md), and
+  the search's cuts signed off on commits c6f212c (42.9 e-) and 6a4d83f (43.9 e-). The second
+  cut's study names the next step: a gain-stage current that does not follow the PTAT core, a
+  second reference in shaper_bias.
+- **Peak time at ss_cold,** 0.25 ns over 120 ns. The spread of 1.43 over the corners leaves 5%
+  of the window's 1.5. The pair's current moves in steps of one feeder unit a fourth of Cfs,
+  about 6% of the peak time; the next step (82.7 to 116.9 ns predicted) breaks the supply
+  current's 7.5% margin at sf_hot (1.877 uA predicted). With a margin of 5% the search took it,
+  and its sign-off (the sizes of commit d0f1187) met the peak row, but its tail of four units,
+  chosen for headroom at the larger current, gave a baseline spread of 7.1 mV and 45.5 e- at
+  sf_hot. The margin went back to 7.5%.
+- **Start-up (project row),** 158 us at ss_cold against the 150 us that the first cut's 98 us
+  suggested. The transconductor's lines of twice the first cut's units, which brought the
+  baseline spread from 6.9 to 4.9 mV, add their gate capacitance to VBP.
+
+The baseline spread is met with 1.3% of margin, and a sigma of 40 samples is itself uncertain
+by about 11%.
 
 ## 8. Earlier cuts
 
