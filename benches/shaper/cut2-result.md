@@ -4,7 +4,7 @@ Cut 2 keeps the circuit of cut 1 (`benches/shaper/cut1-result.md`) and changes o
 sizes are in `benches/shaper/cut1/sizes_cut2.tcl`, and every figure below comes from a result
 file beside it, made at commit 688edac (sizes and scripts) or be20efb (the same sizes, two
 more environment switches) with the commands of section 9. Cut 2 does not meet every target
-of its brief. Section 8 lists what misses, and the exploration runs that led to these sizes are
+of its study's targets. Section 8 lists what misses, and the exploration runs that led to these sizes are
 summarised in section 7.
 
 ## 1. Design
@@ -84,9 +84,9 @@ are those of the study (section 3 there). The table gives every corner.
 | ss_hot | 90.2 | 1.643 | 0.44 | 49.3 | 49.6 | 1.844 | 5.35 | 1.3132 | 227 |
 | sf_hot | 84.2 | 1.597 | 0.21 | 49.0 | 49.4 | 1.845 | 6.40 | 1.3446 | 183 |
 
-The next table holds each figure against its row and the brief's target.
+The next table holds each figure against its row and the study's target.
 
-| figure | locked row | brief's target | cut 2 (worst corner) | target |
+| figure | locked row | study's target | cut 2 (worst corner) | target |
 |---|---|---|---|---|
 | peak time at 4 ke- | 80 to 120 ns | 84 to 116 ns | 80.2 ns (ff_cold) to 118.2 ns (ss_cold) | missed at ff_cold, tt_cold, fs_cold (82.2 ns) and ss_cold |
 | peak gain at 4 ke- | 1.25 to 1.75 (project 1.32 to 1.66) | 1.36 to 1.62 | 1.513 (sf_cold) to 1.643 (ss_hot) | missed at ss_hot |
@@ -203,7 +203,7 @@ or for four corners only and are not results of cut 2. What they showed is liste
 ## 8. What misses
 
 Cut 2 improves the baseline spread of cut 1 and keeps its pulse figures, but it does not meet
-the brief. The following items miss.
+the study's targets. The following items miss.
 
 - **Baseline sigma (6.2 mV, row 5 mV).** The bias cell's chains lowered its part, but the
   pixel's pair (MT1, MT2) and the core's current error remain. The trials show that the baseline
