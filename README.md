@@ -98,8 +98,8 @@ The cells shaper and shaper_bias pass DRC, LVS, R+C extraction, LEF, the rebuilt
 planted fault cfs_doubled, and meet peak gain, INL, supply current (corners and samples),
 baseline spread and area. `signoff run signoff/shaper.toml` on commit 6a4d83f missed the peak
 time at ss_cold (120.25 ns against 120), the added noise at ss_hot and sf_hot (43.9 e- against
-40) and the project's start-up row at four corners; with those rows on `signoff/pending` it
-ends `SIGNOFF OPEN` (doc/shaper-study.md). `signoff/pending` also holds the discriminator, the
+40) and the project's start-up row at four corners. With those rows on `signoff/pending`, the
+clean-clone CI run of commit 7428023 ended `SIGNOFF OPEN shaper` (doc/shaper-study.md). `signoff/pending` also holds the discriminator, the
 trim bits and the pixel, which are not built, so no release can be cut.
 
 ## 3. Layout of the repository

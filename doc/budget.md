@@ -74,6 +74,8 @@ and signoff prepares every run.
 | `.ci/run` on a clean clone of commit a772d22 (the source follower signed off in CI), the same way, with a schematic study on cores 2 to 5 | 2 | 34 min 37 s | not recorded |
 | `.ci/run` on a clean clone of commit 94cf7dd (shaper closed forms and their tests), the same way, with a schematic study on cores 2 to 5 | 2 | 33 min 34 s | not recorded |
 | `.ci/run` on a clean clone of commit a58b110 (shaper study files, outside CI), the same way, the other cores idle | 2 | 42 min 39 s | not recorded |
+| `.ci/run` on a clean clone of commit 7428023 (the shaper signed off in CI, the va bench at every corner), all eight cores, empty HOME | 8 | 23 min 36 s | 120.7 min |
+| `.ci/run` on a clean clone of commit 7428023, pinned to two cores, empty HOME, the other cores idle | 2 | 64 min 31 s | 122.0 min |
 
 Each 2-core run stands for CI on a 2-core machine. The stage times of the run of commit
 bce2542, as `.ci/run` prints them, are below. It ended with 264 tests passed and SIGNOFF OPEN
@@ -209,8 +211,11 @@ each run's cost (one thread, six runs at a time, commit 71e49a9's sizes).
 The R+C netlist of shaper_bias holds about 8,700 resistors (commit c6f212c, whose bias cell was
 smaller: 6,785), against 794 in the shaper, and it sets the cost: on the schematic the same decks
 ran in 2.7, 1.0 and 2.0 s. On two cores the sign-off would take about 23 minutes against the 4
-of architecture 11.5, so CI on two cores is not expected to end within 60 minutes with csa
-(about 26 minutes with the va bench at every corner), sf and the shaper; the two-core run was
-not made for this landing. The first cuts are the bias cell's resistor count (the CSA's fell
+of architecture 11.5. The clean-clone CI run of commit 7428023 pinned to two cores (section 3)
+took 64 min 31 s, over the 60-minute wall: `make all` 9 min 21 s, `make test` 2 min 51 s, the
+CSA's sign-off 27 min 5 s (the va bench now at every corner), the prediction and datasheet
+checks 30 s, the source follower's sign-off 1 min 59 s and the shaper's 23 min 10 s. It ended
+510 passed, 0 failed, SIGNOFF OPEN for csa and the shaper and SIGNOFF PASS for sf. CI on two
+cores does not fit its wall until the cost repairs land. The first cuts are the bias cell's resistor count (the CSA's fell
 from 28,000 to 3,955 resistors with denser tap contacts) and one deck for the shaper and
 shaper_hi figures.
