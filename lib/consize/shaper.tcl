@@ -1184,7 +1184,7 @@ proc consize::shaper::runFigures {path} {
     set figures [dict create]
     foreach line [split $text \n] {
         if {[regexp {^([a-z][a-z0-9_]*) = (\S+)$} [string trim $line] -> name value]} {
-            if {![regexp {^[-+]?([0-9]+[.]?[0-9]*|[.][0-9]+)([eE][-+]?[0-9]+)?$} $value]} {
+            if {![consize::spice::isNumber $value]} {
                 error "$path: $name = '$value' is not a number"
             }
             dict set figures $name $value
