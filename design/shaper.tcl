@@ -4,7 +4,9 @@
 # SI units unless the name says otherwise
 
 # the CSA's output as the benches reproduce it: a step of charge over
-# csa_capacitance with the CSA's rise (10 to 90%), then its discharge ramp
+# csa_capacitance with the CSA's rise (10 to 90%), then a discharge ramp.
+# The ramp is slower than the CSA's own discharge (about 0.4 nA). The peak
+# sees it only from the end of the rise, the undershoot over the whole recovery.
 csa_capacitance          10.3e-15
 csa_output_resistance    252e3
 csa_rise                 25e-9

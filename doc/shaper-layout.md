@@ -106,16 +106,21 @@ between them (`-chains`, `-inner`).
 
 ## 5. Cell sizes
 
-The following table gives the LEF size and the area figure of the sign-off run of section 6,
-and the GDS box read from `build/gds/<cell>.gds` with KLayout. The GDS box includes the ring's
-p+ implant, 0.21 um beyond the ring's centre line, and the area figure is its area.
+The following table gives the size of the committed LEF views (`lef/<cell>.lef`), the area
+figure of the sign-off run of `.ci/run` on a clean clone of commit 568a58e, and the GDS box read
+from that run's `build/gds/<cell>.gds` with KLayout. The GDS box includes the ring's p+ implant,
+and the area figure is its area.
 
 | cell | LEF size (um) | GDS box (um) | area figure (um2) |
 |---|---|---|---|
-| shaper | 39.71 x 19.09 | 39.815 x 19.28 | 767.63 |
-| shaper_bias | 46.815 x 132.005 | 46.92 x 132.195 | 6202.6 |
+| shaper | 39.27 x 19.17 | 39.375 x 19.36 | 762.3 |
+| shaper_bias | 46.815 x 178.87 | 46.92 x 179.06 | 8401.5 |
 
 ## 6. Sign-off
+
+The lines below are of the earlier layout of commit 1e5b612, drawn for the first cut's sizes.
+The sign-off of the committed layout, with its benches on the extracted netlists, is given in
+the shaper study (doc/shaper-study.md), section 5.
 
 The checks were run at commit 1e5b612 on the layouts built by `make layouts`, with
 
@@ -175,10 +180,8 @@ below.
 
 ## 8. Not done
 
-- No bench runs on the extracted netlists yet (signoff/shaper.toml has none), so the spec
-  rows, including shaper.width_um and shaper.height_um, were not judged.
 - The bias lines VBS, VSP and VCP share the channel cs with sum. VBS is sum's neighbour. Their
   coupling to sum is below 0.6 fF each in the extraction above.
-- shaper_bias is one tall column (132 um). No other arrangement was tried.
+- shaper_bias is one tall column (178.87 um). No other arrangement was tried.
 - The shaper keeps its outline only while its bands fit. A growth of m in m1 to m4 together with
   the chains (third row of section 7) does not fit 40 x 20 um with this floorplan.

@@ -134,8 +134,10 @@ banks) or the supply current (more transconductor current).
 The benches drive IN from an ideal source that reproduces the CSA's output through its output
 resistance (252 kOhm, noiseless): a step of charge / 10.3 fF with a linear rise of 31.25 ns (the
 CSA's 25.0 ns from 10 to 90% at tt, one rise for every corner, as benches/shaper/bench.inc
-explains), then the constant-current discharge ramp at 0.25 nA / 10.3 fF. OUT carries 10 fF for
-the discriminator.
+explains), then a constant-current discharge ramp at 0.25 nA / 10.3 fF. The ramp is slower than
+the CSA's own discharge, which is about 0.4 nA (CSA datasheet, section 1). The rows at the peak
+see the ramp only between the end of the rise and the peak, while the undershoot (stretch)
+follows it over the whole recovery. OUT carries 10 fF for the discriminator.
 
 | bench | deck | figures |
 |---|---|---|
