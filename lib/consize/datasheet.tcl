@@ -16,7 +16,7 @@ namespace eval consize::datasheet {
             title "pixel charge-sensitive amplifier"
             text {csa is the charge-sensitive amplifier of one pixel: a folded-cascode amplifier with a p-channel input device, a MIM feedback capacitor Cf of four plates in series, and a constant-current feedback (a p-channel pair with its tail set by VFB and an n-channel mirror) that returns OUT to the baseline VBL at about 0.4 nA, near I_F (the recovery times of the design study, section 8), after each pulse and takes up detector leakage. A collected charge Q gives a step of Q/Cf at OUT. A 4 fF injection capacitor from INJ to IN takes test charges. The gate biases come from csa_bias, one cell per column of 64 pixels.
 
-The rows of section 3 hold with 20 fF on OUT besides its wiring. With the shaper's input capacitor Cc (eight 2 x 2 um MIM units) on OUT, the rise row fails (over 40 ns). After power-up, OUT reaches its baseline only once the 0.5 nA VFB sink has discharged VFB's decoupling capacitor, which takes milliseconds.}
+The rows of section 3 hold with 20 fF on OUT besides its wiring. With the shaper's input capacitor Cc (eight 2 x 2 um MIM units) on OUT, the rise row fails (over 40 ns). After power-up, OUT reaches its baseline only once the 0.5 nA VFB sink has discharged VFB's decoupling capacitor, which takes a time of the order of ms.}
         }
     }
 
